@@ -10,8 +10,10 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists sim test clean
 all: netlists rtl
+
+include rtl/rtl.mk
 
 netlists: $(NETLISTS)
 
@@ -22,6 +24,15 @@ build/%.spice: cells/%.sch | build/xhome/.xschem
 
 build/xhome/.xschem:
 	mkdir -p $@
+
+# The pattern bench at typical, through signoff (which supplies models, corner and cells).
+sim: all
+	signoff sim signoff/dilstacksram.toml pattern --corner tt --out build/signoff/sim
+
+# The project's test: signoff, whole, on every configuration; the last line of each is its verdict.
+test: all
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  signoff run -j $${SIGNOFF_JOBS:-$$(nproc)} $$c || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

@@ -1,0 +1,7 @@
+* col_rw13: one half's column periphery (8 columns), row decoder and timer, a half at its 1.3 V floor
+* 20 ns cycles: write 1, read, write 0, read to words 0 and 9; prints errors (wrong reads),
+* disturb (other cells flipped), t_sa_ns (clk rise to the SA output's fall), restore_ns
+* (pre_n fall to a written bitline within 50 mV of vh), q_vh_pc (charge from vh per cycle)
+.param vhalf=1.3
+.include col_rw.inc
+.end

@@ -1,0 +1,1 @@
+* nodesets for the powerup bench: filled in when the shifter's keeper nodes are known

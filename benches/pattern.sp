@@ -1,0 +1,78 @@
+* dilstacksram pattern bench (rows pattern_tt, pattern, pattern_mc, access, wake)
+* Two runs from the same vectors. Run A wakes with the top half low (VMID = min(VSTACK - 1.3 V,
+* 1.95 V)) and stops after the first read of all words (the second review, case 2). Run B holds
+* the checkerboard in standby with the bottom half low (VMID = max(1.3 V, VSTACK - 1.95 V), design
+* review R8) and goes through the whole sequence. In both the controller is brought to STANDBY
+* by a fast-clocked preamble that the halves do not see. Then, at 50 MHz: STANDBY with pin
+* activity (writes that must reach no half), wake (SLEEP falls 0.5 ns after an edge, the worst
+* case), a write that READY low must refuse, read all, write the inverse, read all, write the
+* checkerboard, read all. Sequence: tools/stim.py (pattern); vectors: tests/cases/pattern.vec.
+* Figures (benches/post/macro.py): bit_errors (both runs summed), t_access_ns over run B's reads
+* from 1 us after wake, all 16 bits at Q (worst bit named), wake_ns from SLEEP's fall to the
+* first read valid at Q (the longer of the two runs), v_half_max_v. Schematic netlists.
+.include ../macro/dilstacksram.sp
+.include inc/harness.sp
+.include inc/nodeset_checker.sp
+.model stim d_source(input_file="$ROOT/tests/cases/pattern.vec")
+vstk VSTACK_S 0 {vdd}
+* The standby point: VMID held by .ic through the operating point only, then free.
+.param edge_b = 0
+.param vmid0 = {edge_b > 0.5 ? max(1.3, vdd - 1.95) : min(vdd - 1.3, 1.95)}
+.ic v(VMID)={vmid0}
+.save v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
++ v(Q14) v(Q15) v(xdut.xcore.xhb.xarr.xc0_1.q) v(xdut.xcore.xhb.xarr.xc0_1.qb)
++ v(xdut.xcore.xht.xarr.xc1_0.q) v(xdut.xcore.xht.xarr.xc1_0.qb)
+.control
+set wr_singlescale
+set wr_vecnames
+* ---- run A: top half low, wake and the first read of every word
+op
+let vma = v(VMID)
+echo "op_a_vmid_v = $&vma"
+* the start state is checked: two cells of each half on the right side (word 0 bit 1 holds a 1,
+* word 1 bit 9 a 0), else the run fails
+let c_b = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
+let c_t = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
+echo "op_cell_b_v = $&c_b"
+echo "op_cell_t_v = $&c_t"
+if c_b < 0.5
+  echo "start state: bottom cell wrong"
+  quit 1
+end
+if c_t > -0.5
+  echo "start state: top cell wrong"
+  quit 1
+end
+tran 1n 650n
+wrdata pattern_a.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
++ v(Q14) v(Q15)
+destroy all
+* ---- run B: bottom half low, the whole sequence
+alterparam edge_b = 1
+reset
+op
+let vm0 = v(VMID)
+echo "op_vmid_v = $&vm0"
+* the start state is checked: two cells of each half on the right side (word 0 bit 1 holds a 1,
+* word 1 bit 9 a 0), else the run fails
+let c_b = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
+let c_t = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
+echo "op_cell_b_v = $&c_b"
+echo "op_cell_t_v = $&c_t"
+if c_b < 0.5
+  echo "start state: bottom cell wrong"
+  quit 1
+end
+if c_t > -0.5
+  echo "start state: top cell wrong"
+  quit 1
+end
+tran 1n 1.95u
+rusage totaltime
+wrdata pattern.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
++ v(Q14) v(Q15)
+.endc
+.end

@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Figures of dilstacksram's macro benches, from the waveforms that the deck wrote.
+
+Usage (signoff's `post`, from the project's root): python3 benches/post/macro.py pattern|midrail
+It reads $SIGNOFF_DIR/NAME.dat (ngspice wrdata: one time column, named vectors) and the run's
+own log, takes the sequence from tools/stim.py, and prints `name = value` lines. It exits non-zero,
+printing nothing to judge, when the waveforms are missing or short of the sequence's end.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+import stim  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+
+def fail(msg):
+    print(f"post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def load(path):
+    if not os.path.exists(path):
+        fail(f"{path} was not written: the simulation did not run to its end")
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        fail(f"{path}: {data.shape} does not match its {len(names)} columns")
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, v, level):
+    """Times at which v crosses level (either way), by linear interpolation."""
+    s = v - level
+    idx = np.nonzero(np.signbit(s[:-1]) != np.signbit(s[1:]))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def value_at(t, v, when):
+    return float(np.interp(when, t, v))
+
+
+def powerup(seq, t, w, q, edge, vcore, half):
+    rise = [x for x in crossings(t, w["v(ready)"], half)
+            if np.interp(x + 0.05, t, w["v(ready)"]) > half]
+    ok = 1
+    if not rise:
+        ok = 0
+        print("post: READY never rose", file=sys.stderr)
+    k_first = seq.marks["first_access"]
+    for k in range(k_first, len(seq.cycles) - 1):
+        if value_at(t, w["v(ready)"], edge(k) - 0.2) < 0.8 * vcore:
+            ok = 0
+            print(f"post: READY low at the access edge of cycle {k}", file=sys.stderr)
+    errors = 0
+    for k, word, expect in seq.reads:
+        ts = edge(k) + seq.cycles[k][1] - 0.5
+        for b in range(16):
+            v = value_at(t, q[b], ts)
+            bit = (expect >> b) & 1
+            if (bit and v < 0.8 * vcore) or (not bit and v > 0.2 * vcore):
+                errors += 1
+    if errors:
+        ok = 0
+    print(f"bit_errors = {errors}")
+    print(f"ready_ok = {ok}")
+    if rise:
+        print(f"t_ready_us = {rise[0] / 1000:.4f}")
+    vmid, vstk = w["v(vmid)"], w["v(vstack)"]
+    print(f"v_half_max_v = {max(np.max(vmid), np.max(vstk - vmid)):.4f}")
+
+
+def reads_check(seq, t, q, edge, vcore, half, k_wake, upto=None):
+    """Bit errors over the reads (up to cycle `upto`), the worst access from wake + 1 us, and the
+    time the first read after wake is valid at Q."""
+    errors = 0
+    worst = (0.0, None)
+    prev = None
+    t_window = edge(k_wake) + 1000.0          # reads from 1 us after wake
+    first_valid = None
+    for k, word, expect in seq.reads:
+        if upto is not None and k >= upto:
+            break
+        te = edge(k)
+        ts = te + seq.cycles[k][1] - 0.5
+        for b in range(16):
+            v = value_at(t, q[b], ts)
+            bit = (expect >> b) & 1
+            if (bit and v < 0.8 * vcore) or (not bit and v > 0.2 * vcore):
+                errors += 1
+        # access: the last crossing, after the edge, of each bit that this read changes
+        changed = [b for b in range(16) if prev is None or ((prev ^ expect) >> b) & 1]
+        if k == k_wake:
+            changed = [b for b in range(16) if (expect >> b) & 1]   # Q starts at 0 after FORCE
+        done = []
+        for b in changed:
+            c = [x for x in crossings(t, q[b], half) if te < x < ts]
+            if c:
+                done.append((c[-1] - te, b))
+        if k == k_wake and done:
+            first_valid = te + max(done)[0]
+        if te >= t_window:
+            for d in done:
+                if d[0] > worst[0]:
+                    worst = d
+        prev = expect
+    return errors, worst, first_valid
+
+
+class Run:
+    """One transient's waveforms against the sequence."""
+
+    def __init__(self, path, seq, t_stop=None):
+        w = load(path)
+        self.w, self.seq = w, seq
+        self.t = t = w["time"] * 1e9                       # ns
+        self.vcore = float(np.median(w["v(vcore)"]))
+        self.half = self.vcore / 2
+        t_end = t_stop if t_stop is not None else seq.cycles[-1][0] + seq.cycles[-1][1]
+        if t[-1] < t_end - 1.0:
+            fail(f"{path} ends at {t[-1]:.1f} ns, before the sequence's {t_end:.1f} ns")
+        r = crossings(t, w["v(clk)"], self.half)
+        self.clk_rise = r[np.interp(r + 0.05, t, w["v(clk)"]) > self.half]
+        self.q = [w[f"v(q{b})"] for b in range(16)]
+
+    def edge(self, k):
+        """Measured CLK rise at the pin for cycle k (nearest to the planned one)."""
+        t0 = self.seq.cycles[k][0]
+        j = np.argmin(abs(self.clk_rise - t0))
+        if abs(self.clk_rise[j] - t0) > 0.5:
+            fail(f"no CLK rise near {t0:.2f} ns")
+        return self.clk_rise[j]
+
+    def sleep_fall(self):
+        k = self.seq.marks["sleep_fall_cycle"]
+        f = [x for x in crossings(self.t, self.w["v(sleep)"], self.half) if x > self.seq.cycles[k][0]]
+        if not f:
+            fail("SLEEP never fell")
+        return f[0]
+
+    def v_half_max(self, t_from):
+        vmid, vstk = self.w["v(vmid)"], self.w["v(vstack)"]
+        sel = self.t >= t_from
+        return max(np.max(vmid[sel]), np.max((vstk - vmid)[sel]))
+
+
+def main():
+    bench = sys.argv[1]
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    seq = stim.SEQUENCES[bench]()
+    if bench == "powerup":
+        r = Run(os.path.join(run_dir, "powerup.dat"), seq)
+        powerup(seq, r.t, r.w, r.q, r.edge, r.vcore, r.half)
+        cost(run_dir, r.t)
+        return
+
+    k_wake = seq.marks["wake_first_read"]
+    runs = []
+    if bench == "pattern":
+        # run A: top half low, up to the end of the first read of every word
+        t_stop_a = seq.cycles[k_wake + 16][0]
+        ra = Run(os.path.join(run_dir, "pattern_a.dat"), seq, t_stop_a)
+        runs.append(("a", ra, k_wake + 16))
+    rb = Run(os.path.join(run_dir, f"{bench}.dat"), seq)
+    runs.append(("b", rb, None))
+
+    errors, wake, v_max = 0, [], 0.0
+    for name, r, upto in runs:
+        e, worst, first_valid = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, k_wake, upto)
+        errors += e
+        print(f"bit_errors_{name} = {e}")
+        if first_valid is not None:
+            wake.append(first_valid - r.sleep_fall())
+        elif bench == "pattern":
+            fail(f"run {name}: the first read after wake changed no bit at Q")
+        v_max = max(v_max, r.v_half_max(r.edge(k_wake)))
+    print(f"bit_errors = {errors}")
+    if bench == "pattern":
+        if worst[1] is None:
+            fail("no read after wake + 1 us changed a bit: no access time measured")
+        print(f"t_access_ns = {worst[0]:.3f}")
+        print(f"t_access_worst_bit = {worst[1]}")
+        print(f"wake_a_ns = {wake[0]:.2f}")
+        print(f"wake_b_ns = {wake[1]:.2f}")
+        print(f"wake_ns = {max(wake):.2f}")
+    print(f"v_half_max_v = {v_max:.4f}")
+
+    if bench == "midrail":
+        r = rb
+        t, w = r.t, r.w
+        vmid, vstk = w["v(vmid)"], w["v(vstack)"]
+        t_from = r.edge(k_wake) + 1000.0
+        sel = t >= t_from
+        dev = np.max(np.abs(vmid[sel] - vstk[sel] / 2) / (vstk[sel] / 2)) * 100
+        print(f"vmid_dev_pct = {dev:.3f}")
+        # mean stack current over whole R/W pairs from wake + 1 us to the sequence's end
+        k0 = next(k for k, c in enumerate(seq.cycles) if c[0] >= t_from - 1e-6)
+        if (k0 - seq.marks["flip_low"]) % 2:
+            k0 += 1
+        k1 = seq.marks["end"]
+        ta, tb = seq.cycles[k0][0], seq.cycles[k1][0]
+        sel = (t >= ta) & (t <= tb)
+        i = -w["i(vstk)"]
+        i_mean = np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        print(f"i_stack_ua = {i_mean * 1e6:.3f}")
+        for name, a, b in (("low", seq.marks["flip_low"], seq.marks["flip_high"]),
+                           ("high", seq.marks["flip_high"], seq.marks["end"])):
+            s2 = (t >= max(seq.cycles[a][0], t_from)) & (t <= seq.cycles[b][0])
+            if np.any(s2):
+                d2 = np.max(np.abs(vmid[s2] - vstk[s2] / 2) / (vstk[s2] / 2)) * 100
+                print(f"vmid_dev_{name}_flip_pct = {d2:.3f}")
+    cost(run_dir, rb.t)
+
+
+def cost(run_dir, t):
+    """ngspice minutes per simulated microsecond, from the run's log where it is there."""
+    log = os.path.join(run_dir, "run.log")
+    if not os.path.exists(log):
+        return
+    total = 0.0
+    for line in open(log):
+        if "Total analysis time" in line:
+            try:
+                total += float(line.split("=")[1].split()[0])
+            except (IndexError, ValueError):
+                continue
+    if total:
+        print(f"sim_seconds = {total:.0f}")
+
+
+if __name__ == "__main__":
+    main()

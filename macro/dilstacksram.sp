@@ -1,0 +1,24 @@
+* dilstacksram: 256-bit (16 x 16) voltage-stacked SRAM macro on SKY130. The IP: dss_core with its
+* wake controller (rtl/dss_wake.sv, run in ngspice through d_cosim by dss_wake_x). A bench includes
+* this one file.
+*
+* Pins on the core rail VCORE: CLK, CEN, WEN, A0-A3, D0-D15 (in), Q0-Q15 (out), SLEEP, RST_N (in),
+* READY (out). Supplies: VSTACK (3.3 V stack rail), VCORE (1.8 V), VSS. VMID: the mid-rail, a
+* monitor only; nothing drives it.
+.include dss_array.sp
+.include dss_half.sp
+.include dss_slice.sp
+.include dss_decap.sp
+.include dss_core.sp
+.include dss_wake.sp
+
+.subckt dilstacksram CLK CEN WEN A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ SLEEP RST_N READY VSTACK VMID VCORE VSS
+xwake CLK RST_N SLEEP CEN WEN READY cen_g wr_d run frc rst_dn VCORE VSS dss_wake_x
+xcore CLK cen_g WEN wr_d A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
++ run frc rst_dn VSTACK VMID VCORE VSS dss_core
+.ends dilstacksram

@@ -1,0 +1,205 @@
+* dss_core: the macro without its controller. Two halves in series across VSTACK (top half,
+* bits 8-15, on VSTACK/VMID; bottom half, bits 0-7, on VMID/VSS), the stack-boundary slice, the
+* core-rail pin registers and gates, every shifter, the output latches, the split decoupling and
+* the well junctions. VMID is a port only to be probed: nothing here drives it.
+*
+* Core-rail ports (VCORE/VSS): clk, the pins (a0-a3, wen, d0-d15), from the controller cen_g (CEN
+* gated by READY), wr_d (a write is accepted), run (half-facing enable), frc (the FORCE pulse),
+* rst_dn (down-shifters and output latches to rest); q0-q15 to the pins.
+.subckt dss_core clk cen_g wen wr_d a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ run frc rst_dn vstack vmid vcore vss
+
+* ---- pin registers on the core rail (no latch in a half: design review R3)
+xra0  a0 aq0 clk vcore vss dss_dff
+xra1  a1 aq1 clk vcore vss dss_dff
+xra2  a2 aq2 clk vcore vss dss_dff
+xra3  a3 aq3 clk vcore vss dss_dff
+xrcen cen_g cenq clk vcore vss dss_dff
+xrwen wen wenq clk vcore vss dss_dff
+xrwr  wr_d wrq clk vcore vss dss_dff
+xrd0 d0 dq0 clk vcore vss dss_dff
+xrd1 d1 dq1 clk vcore vss dss_dff
+xrd2 d2 dq2 clk vcore vss dss_dff
+xrd3 d3 dq3 clk vcore vss dss_dff
+xrd4 d4 dq4 clk vcore vss dss_dff
+xrd5 d5 dq5 clk vcore vss dss_dff
+xrd6 d6 dq6 clk vcore vss dss_dff
+xrd7 d7 dq7 clk vcore vss dss_dff
+xrd8 d8 dq8 clk vcore vss dss_dff
+xrd9 d9 dq9 clk vcore vss dss_dff
+xrd10 d10 dq10 clk vcore vss dss_dff
+xrd11 d11 dq11 clk vcore vss dss_dff
+xrd12 d12 dq12 clk vcore vss dss_dff
+xrd13 d13 dq13 clk vcore vss dss_dff
+xrd14 d14 dq14 clk vcore vss dss_dff
+xrd15 d15 dq15 clk vcore vss dss_dff
+
+* ---- half-facing gates: y = d.run + frc (rest low in STANDBY, high then low in FORCE). Address
+* and controls are the same in both halves: one gate drives both halves' up-shifters.
+xgck  clk  run frc ckc  vcore vss dss_fgate
+xga0  aq0  run frc ac0  vcore vss dss_fgate
+xga1  aq1  run frc ac1  vcore vss dss_fgate
+xga2  aq2  run frc ac2  vcore vss dss_fgate
+xga3  aq3  run frc ac3  vcore vss dss_fgate
+xgcen cenq run frc cenc vcore vss dss_fgate
+xgwen wenq run frc wenc vcore vss dss_fgate
+
+* ---- dual-rail return-to-zero write data: exactly one of dt/df pulses per bit per write
+xws0 dq0 wrq clk frc dtc0 dfc0 vcore vss dss_wsplit
+xws1 dq1 wrq clk frc dtc1 dfc1 vcore vss dss_wsplit
+xws2 dq2 wrq clk frc dtc2 dfc2 vcore vss dss_wsplit
+xws3 dq3 wrq clk frc dtc3 dfc3 vcore vss dss_wsplit
+xws4 dq4 wrq clk frc dtc4 dfc4 vcore vss dss_wsplit
+xws5 dq5 wrq clk frc dtc5 dfc5 vcore vss dss_wsplit
+xws6 dq6 wrq clk frc dtc6 dfc6 vcore vss dss_wsplit
+xws7 dq7 wrq clk frc dtc7 dfc7 vcore vss dss_wsplit
+xws8 dq8 wrq clk frc dtc8 dfc8 vcore vss dss_wsplit
+xws9 dq9 wrq clk frc dtc9 dfc9 vcore vss dss_wsplit
+xws10 dq10 wrq clk frc dtc10 dfc10 vcore vss dss_wsplit
+xws11 dq11 wrq clk frc dtc11 dfc11 vcore vss dss_wsplit
+xws12 dq12 wrq clk frc dtc12 dfc12 vcore vss dss_wsplit
+xws13 dq13 wrq clk frc dtc13 dfc13 vcore vss dss_wsplit
+xws14 dq14 wrq clk frc dtc14 dfc14 vcore vss dss_wsplit
+xws15 dq15 wrq clk frc dtc15 dfc15 vcore vss dss_wsplit
+
+* ---- up-shifters (ports: in out rst sh sl dh dl; rst tied to dl where the destination is a half)
+* bottom half: core rail up to VMID/VSS (the mirror: the same cell, so its charge matches the top's)
+xub_ckb ckc ckb vss vcore vss vmid vss dss_lsh
+xub_ab0 ac0 ab0 vss vcore vss vmid vss dss_lsh
+xub_ab1 ac1 ab1 vss vcore vss vmid vss dss_lsh
+xub_ab2 ac2 ab2 vss vcore vss vmid vss dss_lsh
+xub_ab3 ac3 ab3 vss vcore vss vmid vss dss_lsh
+xub_cenbb cenc cenbb vss vcore vss vmid vss dss_lsh
+xub_webb wenc webb vss vcore vss vmid vss dss_lsh
+xubt0 dtc0 dtb0 vss vcore vss vmid vss dss_lsh
+xubf0 dfc0 dfb0 vss vcore vss vmid vss dss_lsh
+xubt1 dtc1 dtb1 vss vcore vss vmid vss dss_lsh
+xubf1 dfc1 dfb1 vss vcore vss vmid vss dss_lsh
+xubt2 dtc2 dtb2 vss vcore vss vmid vss dss_lsh
+xubf2 dfc2 dfb2 vss vcore vss vmid vss dss_lsh
+xubt3 dtc3 dtb3 vss vcore vss vmid vss dss_lsh
+xubf3 dfc3 dfb3 vss vcore vss vmid vss dss_lsh
+xubt4 dtc4 dtb4 vss vcore vss vmid vss dss_lsh
+xubf4 dfc4 dfb4 vss vcore vss vmid vss dss_lsh
+xubt5 dtc5 dtb5 vss vcore vss vmid vss dss_lsh
+xubf5 dfc5 dfb5 vss vcore vss vmid vss dss_lsh
+xubt6 dtc6 dtb6 vss vcore vss vmid vss dss_lsh
+xubf6 dfc6 dfb6 vss vcore vss vmid vss dss_lsh
+* top half: core rail up to VSTACK/VMID; inner column i holds bit 9+i
+xut_ckt ckc ckt vmid vcore vss vstack vmid dss_lsh
+xut_at0 ac0 at0 vmid vcore vss vstack vmid dss_lsh
+xut_at1 ac1 at1 vmid vcore vss vstack vmid dss_lsh
+xut_at2 ac2 at2 vmid vcore vss vstack vmid dss_lsh
+xut_at3 ac3 at3 vmid vcore vss vstack vmid dss_lsh
+xut_cenbt cenc cenbt vmid vcore vss vstack vmid dss_lsh
+xut_webt wenc webt vmid vcore vss vstack vmid dss_lsh
+xutt0 dtc9 dtt0 vmid vcore vss vstack vmid dss_lsh
+xutf0 dfc9 dft0 vmid vcore vss vstack vmid dss_lsh
+xutt1 dtc10 dtt1 vmid vcore vss vstack vmid dss_lsh
+xutf1 dfc10 dft1 vmid vcore vss vstack vmid dss_lsh
+xutt2 dtc11 dtt2 vmid vcore vss vstack vmid dss_lsh
+xutf2 dfc11 dft2 vmid vcore vss vstack vmid dss_lsh
+xutt3 dtc12 dtt3 vmid vcore vss vstack vmid dss_lsh
+xutf3 dfc12 dft3 vmid vcore vss vstack vmid dss_lsh
+xutt4 dtc13 dtt4 vmid vcore vss vstack vmid dss_lsh
+xutf4 dfc13 dft4 vmid vcore vss vstack vmid dss_lsh
+xutt5 dtc14 dtt5 vmid vcore vss vstack vmid dss_lsh
+xutf5 dfc14 dft5 vmid vcore vss vstack vmid dss_lsh
+xutt6 dtc15 dtt6 vmid vcore vss vstack vmid dss_lsh
+xutf6 dfc15 dft6 vmid vcore vss vstack vmid dss_lsh
+
+* Wire estimates of the shifted lines across a half (about 40 um of metal 2 each): 8 fF.
+cw_ckb ckb vss 8f
+cw_ab0 ab0 vss 8f
+cw_ab1 ab1 vss 8f
+cw_ab2 ab2 vss 8f
+cw_ab3 ab3 vss 8f
+cw_cenbb cenbb vss 8f
+cw_webb webb vss 8f
+cw_ckt ckt vmid 8f
+cw_at0 at0 vmid 8f
+cw_at1 at1 vmid 8f
+cw_at2 at2 vmid 8f
+cw_at3 at3 vmid 8f
+cw_cenbt cenbt vmid 8f
+cw_webt webt vmid 8f
+
+* ---- the two halves (one subcircuit: the mirror)
+xhb vmid vss ckb cenbb webb ab0 ab1 ab2 ab3
++ dtb0 dfb0 dtb1 dfb1 dtb2 dfb2 dtb3 dfb3 dtb4 dfb4 dtb5 dfb5 dtb6 dfb6
++ otnb0 ofnb0 otnb1 ofnb1 otnb2 ofnb2 otnb3 ofnb3 otnb4 ofnb4 otnb5 ofnb5 otnb6 ofnb6
++ ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dss_half
+xht vstack vmid ckt cenbt webt at0 at1 at2 at3
++ dtt0 dft0 dtt1 dft1 dtt2 dft2 dtt3 dft3 dtt4 dft4 dtt5 dft5 dtt6 dft6
++ otnt0 ofnt0 otnt1 ofnt1 otnt2 ofnt2 otnt3 ofnt3 otnt4 ofnt4 otnt5 ofnt5 otnt6 ofnt6
++ ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dss_half
+
+* ---- the stack-boundary slice: bit 7 (bottom edge column) and bit 8 (top edge column)
+xslice vstack vmid vss vcore rst_dn
++ ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dtc7 dfc7 s7n r7n
++ ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dtc8 dfc8 s8n r8n dss_slice
+
+* ---- down-shifters of the inner columns, to the core rail (rst = rst_dn: keepers to rest)
+xdbt0 otnb0 s0n rst_dn vmid vss vcore vss dss_lsh
+xdbf0 ofnb0 r0n rst_dn vmid vss vcore vss dss_lsh
+xdbt1 otnb1 s1n rst_dn vmid vss vcore vss dss_lsh
+xdbf1 ofnb1 r1n rst_dn vmid vss vcore vss dss_lsh
+xdbt2 otnb2 s2n rst_dn vmid vss vcore vss dss_lsh
+xdbf2 ofnb2 r2n rst_dn vmid vss vcore vss dss_lsh
+xdbt3 otnb3 s3n rst_dn vmid vss vcore vss dss_lsh
+xdbf3 ofnb3 r3n rst_dn vmid vss vcore vss dss_lsh
+xdbt4 otnb4 s4n rst_dn vmid vss vcore vss dss_lsh
+xdbf4 ofnb4 r4n rst_dn vmid vss vcore vss dss_lsh
+xdbt5 otnb5 s5n rst_dn vmid vss vcore vss dss_lsh
+xdbf5 ofnb5 r5n rst_dn vmid vss vcore vss dss_lsh
+xdbt6 otnb6 s6n rst_dn vmid vss vcore vss dss_lsh
+xdbf6 ofnb6 r6n rst_dn vmid vss vcore vss dss_lsh
+xdtt0 otnt0 s9n rst_dn vstack vmid vcore vss dss_lsh
+xdtf0 ofnt0 r9n rst_dn vstack vmid vcore vss dss_lsh
+xdtt1 otnt1 s10n rst_dn vstack vmid vcore vss dss_lsh
+xdtf1 ofnt1 r10n rst_dn vstack vmid vcore vss dss_lsh
+xdtt2 otnt2 s11n rst_dn vstack vmid vcore vss dss_lsh
+xdtf2 ofnt2 r11n rst_dn vstack vmid vcore vss dss_lsh
+xdtt3 otnt3 s12n rst_dn vstack vmid vcore vss dss_lsh
+xdtf3 ofnt3 r12n rst_dn vstack vmid vcore vss dss_lsh
+xdtt4 otnt4 s13n rst_dn vstack vmid vcore vss dss_lsh
+xdtf4 ofnt4 r13n rst_dn vstack vmid vcore vss dss_lsh
+xdtt5 otnt5 s14n rst_dn vstack vmid vcore vss dss_lsh
+xdtf5 ofnt5 r14n rst_dn vstack vmid vcore vss dss_lsh
+xdtt6 otnt6 s15n rst_dn vstack vmid vcore vss dss_lsh
+xdtf6 ofnt6 r15n rst_dn vstack vmid vcore vss dss_lsh
+
+* ---- output latches on the core rail: Q holds until the next read
+xol0 s0n r0n rst_dn q0 vcore vss dss_outlat
+xol1 s1n r1n rst_dn q1 vcore vss dss_outlat
+xol2 s2n r2n rst_dn q2 vcore vss dss_outlat
+xol3 s3n r3n rst_dn q3 vcore vss dss_outlat
+xol4 s4n r4n rst_dn q4 vcore vss dss_outlat
+xol5 s5n r5n rst_dn q5 vcore vss dss_outlat
+xol6 s6n r6n rst_dn q6 vcore vss dss_outlat
+xol7 s7n r7n rst_dn q7 vcore vss dss_outlat
+xol8 s8n r8n rst_dn q8 vcore vss dss_outlat
+xol9 s9n r9n rst_dn q9 vcore vss dss_outlat
+xol10 s10n r10n rst_dn q10 vcore vss dss_outlat
+xol11 s11n r11n rst_dn q11 vcore vss dss_outlat
+xol12 s12n r12n rst_dn q12 vcore vss dss_outlat
+xol13 s13n r13n rst_dn q13 vcore vss dss_outlat
+xol14 s14n r14n rst_dn q14 vcore vss dss_outlat
+xol15 s15n r15n rst_dn q15 vcore vss dss_outlat
+
+* ---- split decoupling: one block across each half
+xdct vstack vmid dss_decap
+xdcb vmid vss dss_decap
+
+* ---- well junctions (drawn-area estimates; areas in um2, perimeters in um)
+* Top half: its p-well (VMID) sits in deep n-well (VSTACK) over the substrate (VSS). The deep
+* n-well holds the top half, its share of the slice and its decap: about 60 x 85 um.
+xjpw vmid vstack sky130_fd_pr__model__parasitic__diode_pw2dn area=5100 perim=290
+xjdn vss vstack sky130_fd_pr__model__parasitic__diode_ps2dn area=5100 perim=290
+* Bottom half: its PMOS n-wells (VMID) on the substrate, about 40 % of the half's 2,600 um2 in
+* strips. The combined models hold no n-well-to-substrate diode; the deep-n-well-to-substrate
+* junction, of like doping on the substrate side, stands in for it.
+xjnw vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=1050 perim=420
+.ends dss_core

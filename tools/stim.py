@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Pin sequences of dilstacksram's macro benches, in one place for the stimulus and the check.
+
+`python3 tools/stim.py` writes tests/cases/NAME.vec, the digital vectors that each bench's
+d_source plays into the macro's pins (through dac bridges and kit-device pin drivers). The bench's
+post script imports this module to know what each read must return and when it was launched.
+
+Timing: CLK rises at every cycle's start and falls half-way; every other pin changes at CLK's fall
+before the edge that registers it. A preamble at a fast clock brings the controller from reset
+through power-up (SETTLE counts 60 cycles) to READY and then STANDBY, so that the measured wake
+starts from the controller's STANDBY state; the halves see nothing of it but the FORCE pulse.
+"""
+import os
+
+PINS = ["CLK", "RST_N", "SLEEP", "CEN", "WEN", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]
+T = 20.0            # ns, 50 MHz
+T_PRE = 2.5         # ns, preamble clock (the controller only; the halves are gated off)
+N_PRE = 72          # preamble cycles: 2 in reset, SETTLE 60, FORCE, READY, margin
+T_START = 2.0       # ns, first rising edge (every pin low before it)
+SLEEP_LAG = 0.5     # ns after a rising edge that SLEEP falls: the worst case for wake (R10)
+
+
+def checker(word):
+    return sum(((word + b) % 2) << b for b in range(16))
+
+
+class Seq:
+    """A list of cycles; each cycle registers the pin values given for it at its rising edge."""
+
+    def __init__(self):
+        self.cycles = []      # (t_edge, period, pins dict)
+        self.t = T_START
+        self.marks = {}
+
+    def cycle(self, period=T, **pins):
+        self.cycles.append((self.t, period, pins))
+        self.t += period
+
+    def mark(self, name):
+        self.marks[name] = len(self.cycles)
+
+
+def idle(**kw):
+    p = dict(RST_N=1, SLEEP=0, CEN=1, WEN=1, A=0, D=0)
+    p.update(kw)
+    return p
+
+
+def preamble(s, sleep_after=True):
+    """Reset, power-up to READY at T_PRE, then SLEEP registered: the controller in STANDBY."""
+    for k in range(N_PRE):
+        s.cycle(T_PRE, **idle(RST_N=0 if k < 2 else 1))
+    s.cycle(T_PRE, **idle(SLEEP=1))          # SLEEP registered: READY -> STANDBY
+    s.cycle(T_PRE, **idle(SLEEP=1))
+
+
+def standby_activity(s, n=3):
+    """STANDBY at 50 MHz with pin activity that must reach no half: writes of 0x5A5A."""
+    for k in range(n):
+        s.cycle(**idle(SLEEP=1, CEN=0, WEN=0, A=k, D=0x5A5A))
+
+
+def wake(s):
+    """SLEEP falls SLEEP_LAG after edge E-1; E0 registers it (-> FORCE); E1 ends FORCE with a
+    write of all ones to word 0 that READY low must refuse (-> SETTLE); E2 accepts the first read."""
+    s.mark("sleep_fall_cycle")                # SLEEP falls in this cycle, SLEEP_LAG after its edge
+    s.cycle(**idle(SLEEP=1))                  # E-1
+    s.cycle(**idle())                         # E0: SLEEP=0 registered
+    s.mark("ignored_write")
+    s.cycle(**idle(CEN=0, WEN=0, A=0, D=0xFFFF))  # E1: READY is low: ignored
+    s.mark("wake_first_read")
+
+
+def read(s, word, expect):
+    s.cycle(**idle(CEN=0, WEN=1, A=word))
+    s.reads.append((len(s.cycles) - 1, word, expect))
+
+
+def write(s, word, data):
+    s.cycle(**idle(CEN=0, WEN=0, A=word, D=data))
+
+
+def pattern():
+    s = Seq()
+    s.reads = []
+    preamble(s)
+    standby_activity(s)
+    wake(s)
+    mem = {w: checker(w) for w in range(16)}
+    for phase in ("read", "inverse", "read", "checker", "read"):
+        for w in range(16):
+            if phase == "read":
+                read(s, w, mem[w])
+            else:
+                mem[w] = checker(w) ^ 0xFFFF if phase == "inverse" else checker(w)
+                write(s, w, mem[w])
+    s.cycle(**idle())
+    s.cycle(**idle())
+    return s
+
+
+def midrail(flip_low_us=1.6, flip_high_us=1.0):
+    """Reads and writes alternating. Each write to a word inverts one byte of what it holds, so
+    cells flip on every write (the second design review, case 1): first the low byte (bits 0-7,
+    the bottom half), then the high byte (the top half). D[7:0] also toggles on every cycle,
+    reads included, while the high byte is static; then the other way round."""
+    s = Seq()
+    s.reads = []
+    preamble(s)
+    standby_activity(s, 1)
+    wake(s)
+    mem = {w: checker(w) for w in range(16)}
+    s.mark("flip_low")
+    for mask, dur in ((0x00FF, flip_low_us), (0xFF00, flip_high_us)):
+        n_pairs = int(round(dur * 1000 / (2 * T)))
+        for k in range(n_pairs):
+            w = k % 16
+            mem[w] ^= mask
+            write(s, w, mem[w])
+            # the read's D pins carry the toggling byte inverted (no effect on the memory)
+            s.cycle(**idle(CEN=0, WEN=1, A=w, D=mem[w] ^ mask))
+            s.reads.append((len(s.cycles) - 1, w, mem[w]))
+        s.mark("flip_high" if mask == 0x00FF else "end")
+    s.cycle(**idle())
+    return s
+
+
+def vectors(s):
+    """d_source lines: time (s) and one value a pin, CLK included; SLEEP falls SLEEP_LAG after
+    the edge of the marked cycle."""
+    lines = ["* GENERATED by tools/stim.py -- do not edit; change the script and rerun it.",
+             "* time " + " ".join(PINS)]
+    prev = None
+    sleep_fall = s.marks.get("sleep_fall_cycle")
+
+    def emit(t, vals):
+        lines.append("%.4gn " % t + " ".join(f"{v}s" for v in vals))
+
+    for k, (t0, per, p) in enumerate(s.cycles):
+        nxt = s.cycles[k + 1][2] if k + 1 < len(s.cycles) else p
+        # the pins this edge registers were set at the previous fall; CLK rises now
+        a, d = p["A"], p["D"]
+        base = [p["RST_N"], p["SLEEP"], p["CEN"], p["WEN"]] + [(a >> i) & 1 for i in range(4)] \
+            + [(d >> i) & 1 for i in range(16)]
+        if k == 0:
+            emit(0.0, [0] + base)   # nothing moves before the first edge
+        emit(t0, [1] + base)
+        if sleep_fall is not None and k == sleep_fall:
+            base2 = list(base)
+            base2[1] = 0
+            emit(t0 + SLEEP_LAG, [1] + base2)
+        # at the fall, the next cycle's pins
+        a, d = nxt["A"], nxt["D"]
+        nb = [nxt["RST_N"], nxt["SLEEP"], nxt["CEN"], nxt["WEN"]] + [(a >> i) & 1 for i in range(4)] \
+            + [(d >> i) & 1 for i in range(16)]
+        if sleep_fall is not None and k == sleep_fall:
+            nb[1] = 0
+        emit(t0 + per / 2, [0] + nb)
+    return "\n".join(lines) + "\n"
+
+
+def standby(n=10):
+    """Retention standby for the stack-rail current: the controller held in reset, which puts
+    every half-facing signal at the same rest as STANDBY (half clock low, up-shifter inputs low);
+    CLK runs and the pins write 0x5A5A and its inverse, which must reach no half."""
+    s = Seq()
+    s.reads = []
+    for k in range(n):
+        s.cycle(**idle(RST_N=0, SLEEP=1, CEN=0, WEN=0, A=k % 16, D=0x5A5A if k % 2 else 0xA5A5))
+    return s
+
+
+PU_W0, PU_W15 = 0xA5C3, 0x5A3C     # complementary words, at addresses differing in every bit
+
+
+def powerup(n_ready=64):
+    """Cold power-up (design review R6): VSTACK ramps over 1 us from the bench's start, RST_N is
+    released at the ramp's start, CLK runs at 50 MHz throughout. SETTLE counts 60 cycles, then
+    FORCE; READY rises a cycle before the first accepted edge. From cycle n_ready on: write words
+    0 and 15 with complementary data, read both."""
+    s = Seq()
+    s.reads = []
+    s.cycle(**idle(RST_N=0))
+    for k in range(1, n_ready):
+        s.cycle(**idle())
+    s.mark("first_access")
+    write(s, 0, PU_W0)
+    write(s, 15, PU_W15)
+    read(s, 0, PU_W0)
+    read(s, 15, PU_W15)
+    s.cycle(**idle())
+    return s
+
+
+SEQUENCES = {"pattern": pattern, "midrail": midrail, "standby": standby, "powerup": powerup}
+
+if __name__ == "__main__":
+    os.makedirs("tests/cases", exist_ok=True)
+    for name, fn in SEQUENCES.items():
+        s = fn()
+        open(f"tests/cases/{name}.vec", "w").write(vectors(s))
+        print(f"tests/cases/{name}.vec: {len(s.cycles)} cycles, {s.t / 1000:.3f} us")
