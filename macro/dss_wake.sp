@@ -1,11 +1,12 @@
-* dss_wake_x: the wake controller (rtl/dss_wake.sv) in ngspice's d_cosim with Icarus, on the core
+* dss_wake_x: the wake controller (rtl/dss_wake.sv) in ngspice's d_cosim with Verilator, on the core
 * rail. Inputs cross through adc_bridge at half of vcore (above vss); outputs leave through
 * dac_bridge onto two kit-device inverters on vcore, sized for about 100 fF each.
-* The compiled model is build/dss_wake.vvp (make rtl), top dss_wake_cosim: one input vector
+* The compiled model is build/dss_wake_cosim.so (make rtl), top dss_wake_cosim: one input vector
 * {clk rst_n sleep cen wen} and one output vector {ready cen_g wr_d run frc rst_dn}, MSB first.
 * signoff inlines this file into the deck and then turns $ROOT into the project's root (also
-* here), so a deck needs only `.include` of this file and one instance; one dss_wake_x a deck
-* (Icarus runs one simulation a process).
+* here), so a deck needs only `.include` of this file and one instance. Verilator, not Icarus:
+* an Icarus model cannot run a second analysis in the same process ("This VVP simulation has
+* already run"), and the benches step operating points before their transients.
 
 * Output driver: two inverters; the first (1 um / 2 um) loads the bridge node lightly, the
 * second (3 um / 6 um, PMOS twice for equal edges) gives about 0.1 ns into 100 fF at 1.6 V, ss.
@@ -21,8 +22,8 @@ xmp2 y m vcore vcore sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 as=1.74 ad=1.74 ps=
 aadc [%vd(clk vss) %vd(rst_n vss) %vd(sleep vss) %vd(cen vss) %vd(wen vss)]
 + [d_clk d_rst_n d_sleep d_cen d_wen] dss_wake_adc
 .model dss_wake_adc adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=20p fall_delay=20p
-* the controller: Icarus model, outputs 50 ps after their events
-.model dss_wake_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/dss_wake.vvp"] delay=50p
+* the controller: Verilator model, outputs 50 ps after their events
+.model dss_wake_vlog d_cosim simulation="$ROOT/build/dss_wake_cosim.so" delay=50p
 avlog [d_clk d_rst_n d_sleep d_cen d_wen] [d_ready d_cen_g d_wr_d d_run d_frc d_rst_dn]
 + dss_wake_vlog
 * outputs: 50 ps edges between vss and vcore

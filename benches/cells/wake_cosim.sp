@@ -1,4 +1,4 @@
-* wake_cosim: dss_wake_x (d_cosim with Icarus) at a corner: clock, rst_n released at 25 ns,
+* wake_cosim: dss_wake_x (d_cosim with the Verilator model) at a corner: clock, rst_n released at 25 ns,
 * sleep set and cleared, then a write with rst_n asserted 3 ns into its high phase (R9).
 * Prints ready_ns (READY's first rise), wake_frc_ns (the wake's FORCE pulse), wake_ready_ns
 * (READY's rise after the wake), reset_cen_g_ns (rst_n fall to cen_g high: at once) and
