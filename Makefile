@@ -30,9 +30,14 @@ sim: all
 	signoff sim signoff/dilstacksram.toml pattern --corner tt --out build/signoff/sim
 
 # The project's test: signoff, whole, on every configuration; the last line of each is its verdict.
+# A whole-macro ngspice run holds about 4-5 GB, so the parallel runs are set by memory as well as
+# cores: one run per 5 GB of the machine's memory, at most one per core (SIGNOFF_JOBS overrides).
+MEM_JOBS    := $(shell awk '/MemTotal/ {n = int($$2 / 5242880); print (n < 1 ? 1 : n)}' /proc/meminfo)
+CPU_JOBS    := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(MEM_JOBS) < $(CPU_JOBS) ? $(MEM_JOBS) : $(CPU_JOBS) )))
 test: all
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; \
-	  signoff run -j $${SIGNOFF_JOBS:-$$(nproc)} $$c || rc=1; done; exit $$rc
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

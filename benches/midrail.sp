@@ -11,10 +11,11 @@
 * over whole read/write pairs in that window, bit_errors, v_half_max_v. Schematic netlists.
 .include ../macro/dilstacksram.sp
 .include inc/harness.sp
-.include inc/nodeset_checker.sp
+.include inc/ic_checker.sp
 .model stim d_source(input_file="$ROOT/tests/cases/midrail.vec")
 vstk VSTACK_S 0 {vdd}
-* The standby point: VMID held by .ic through the operating point only, then free.
+* The standby point: VMID and every cell held by .ic through the transient's operating point
+* only (inc/ic_checker.sp, cells at their half's rails), then free.
 .param vmid0 = {min(vdd - 1.3, 1.95)}
 .ic v(VMID)={vmid0}
 .save v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
@@ -22,29 +23,26 @@ vstk VSTACK_S 0 {vdd}
 + v(Q14) v(Q15) v(xdut.xcore.xhb.xarr.xc0_1.q) v(xdut.xcore.xhb.xarr.xc0_1.qb)
 + v(xdut.xcore.xht.xarr.xc1_0.q) v(xdut.xcore.xht.xarr.xc1_0.qb)
 .control
-op
-let vm0 = v(VMID)
-echo "op_vmid_v = $&vm0"
-* the start state is checked: two cells of each half on the right side (word 0 bit 1 holds a 1,
-* word 1 bit 9 a 0), else the run fails
-let c_b = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
-let c_t = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
-echo "op_cell_b_v = $&c_b"
-echo "op_cell_t_v = $&c_t"
-if c_b < 0.5
-  echo "start state: bottom cell wrong"
-  quit 1
-end
-if c_t > -0.5
-  echo "start state: top cell wrong"
-  quit 1
-end
 set wr_singlescale
 set wr_vecnames
 tran 1n 2.89u
-rusage totaltime
+* The start state is checked inside the transient: at 205 ns, in STANDBY before SLEEP falls, two
+* cells of each half must still hold what they were started with, else the run fails.
+meas tran vm0 find v(VMID) at=0
+meas tran c_b find v(xdut.xcore.xhb.xarr.xc0_1.q,xdut.xcore.xhb.xarr.xc0_1.qb) at=205n
+meas tran c_t find v(xdut.xcore.xht.xarr.xc1_0.q,xdut.xcore.xht.xarr.xc1_0.qb) at=205n
+echo "start_vmid_v = $&vm0"
+if c_b < 0.5
+  echo "start state: bottom cell lost its value"
+  quit 1
+end
+if c_t > -0.5
+  echo "start state: top cell lost its value"
+  quit 1
+end
 wrdata midrail.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15)
+rusage totaltime
 .endc
 .end

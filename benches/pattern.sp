@@ -12,10 +12,11 @@
 * first read valid at Q (the longer of the two runs), v_half_max_v. Schematic netlists.
 .include ../macro/dilstacksram.sp
 .include inc/harness.sp
-.include inc/nodeset_checker.sp
+.include inc/ic_checker.sp
 .model stim d_source(input_file="$ROOT/tests/cases/pattern.vec")
 vstk VSTACK_S 0 {vdd}
-* The standby point: VMID held by .ic through the operating point only, then free.
+* The standby point: VMID and every cell held by .ic through the transient's operating point
+* only (inc/ic_checker.sp, cells at their half's rails), then free.
 .param edge_b = 0
 .param vmid0 = {edge_b > 0.5 ? max(1.3, vdd - 1.95) : min(vdd - 1.3, 1.95)}
 .ic v(VMID)={vmid0}
@@ -26,53 +27,47 @@ vstk VSTACK_S 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+* The start state is checked inside the transient: at 245 ns, in STANDBY after the pin activity
+* and before SLEEP falls, two cells of each half must still hold what they were started with
+* (word 0 bit 1 a 1, word 1 bit 9 a 0: q - qb above 0.5 V, below -0.5 V), else the run fails.
 * ---- run A: top half low, wake and the first read of every word
-op
-let vma = v(VMID)
-echo "op_a_vmid_v = $&vma"
-* the start state is checked: two cells of each half on the right side (word 0 bit 1 holds a 1,
-* word 1 bit 9 a 0), else the run fails
-let c_b = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
-let c_t = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
-echo "op_cell_b_v = $&c_b"
-echo "op_cell_t_v = $&c_t"
-if c_b < 0.5
-  echo "start state: bottom cell wrong"
-  quit 1
-end
-if c_t > -0.5
-  echo "start state: top cell wrong"
-  quit 1
-end
 tran 1n 650n
+meas tran vm_a find v(VMID) at=0
+meas tran cb_a find v(xdut.xcore.xhb.xarr.xc0_1.q,xdut.xcore.xhb.xarr.xc0_1.qb) at=245n
+meas tran ct_a find v(xdut.xcore.xht.xarr.xc1_0.q,xdut.xcore.xht.xarr.xc1_0.qb) at=245n
+echo "start_a_vmid_v = $&vm_a"
+if cb_a < 0.5
+  echo "start state, run A: bottom cell lost its value"
+  quit 1
+end
+if ct_a > -0.5
+  echo "start state, run A: top cell lost its value"
+  quit 1
+end
 wrdata pattern_a.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15)
+rusage totaltime
 destroy all
 * ---- run B: bottom half low, the whole sequence
 alterparam edge_b = 1
 reset
-op
-let vm0 = v(VMID)
-echo "op_vmid_v = $&vm0"
-* the start state is checked: two cells of each half on the right side (word 0 bit 1 holds a 1,
-* word 1 bit 9 a 0), else the run fails
-let c_b = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
-let c_t = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
-echo "op_cell_b_v = $&c_b"
-echo "op_cell_t_v = $&c_t"
-if c_b < 0.5
-  echo "start state: bottom cell wrong"
-  quit 1
-end
-if c_t > -0.5
-  echo "start state: top cell wrong"
-  quit 1
-end
 tran 1n 1.95u
-rusage totaltime
+meas tran vm_b find v(VMID) at=0
+meas tran cb_b find v(xdut.xcore.xhb.xarr.xc0_1.q,xdut.xcore.xhb.xarr.xc0_1.qb) at=245n
+meas tran ct_b find v(xdut.xcore.xht.xarr.xc1_0.q,xdut.xcore.xht.xarr.xc1_0.qb) at=245n
+echo "start_b_vmid_v = $&vm_b"
+if cb_b < 0.5
+  echo "start state, run B: bottom cell lost its value"
+  quit 1
+end
+if ct_b > -0.5
+  echo "start state, run B: top cell lost its value"
+  quit 1
+end
 wrdata pattern.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15)
+rusage totaltime
 .endc
 .end

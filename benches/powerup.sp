@@ -2,13 +2,13 @@
 * Cold power-up of the self-biased mid-rail (design review R6): VSTACK ramps from 0 to {vdd} in
 * 1 us, VMID starts at 0 and finds its own level (nothing drives it), VCORE is up, CLK runs at
 * 50 MHz from the start and RST_N is released at the ramp's start. The core-rail keepers of the
-* down-shifters and the output latches start opposite their rest (inc/nodeset_powerup.sp). After
+* down-shifters and the output latches start opposite their rest (inc/ic_powerup.sp). After
 * READY: write words 0 and 15 with complementary data, read both (tools/stim.py, powerup).
 * Figures (benches/post/macro.py): ready_ok (1 when READY rose and both reads returned what was
 * written), t_ready_us (READY's rise after the ramp's start), v_half_max_v. Schematic netlists.
 .include ../macro/dilstacksram.sp
 .include inc/harness.sp
-.include inc/nodeset_powerup.sp
+.include inc/ic_powerup.sp
 .model stim d_source(input_file="$ROOT/tests/cases/powerup.vec")
 vstk VSTACK_S 0 pwl(0 0 1u {vdd})
 .save v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)

@@ -64,6 +64,82 @@ def nodeset(pattern, name):
     return "".join(out)
 
 
+def ic_state(pattern, name):
+    """The start state of the pattern and midrail benches: every cell holds `pattern` at its
+    half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. .ic holds these nodes
+    through the transient's operating point only (nodesets alone let the operating point's gmin
+    stepping settle every cell at its balance point, q = qb; docs/failures.md); the bench then
+    checks in the transient that the cells hold on their own."""
+    out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
+    for half, xh in (("b", "xhb"), ("t", "xht")):
+        lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
+        for r in range(ROWS):
+            for c in range(COLS):
+                v = pattern(r, bit_of(half, c))
+                if c == EDGE and r == ROWS - 1:
+                    cell = f"xdut.xcore.xslice.xc{'b' if half == 'b' else 't'}"
+                else:
+                    cell = f"xdut.xcore.{xh}.xarr.xc{r}_{c}"
+                q, qb = (hi, lo) if v else (lo, hi)
+                out.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n")
+    return "".join(out)
+
+
+def ic_standby(pattern, name):
+    """The standby bench's operating point (design review R8): VMID free, with no nodeset and no
+    .ic. Each bistable node is held only where its rail is known whatever VMID does: a
+    bottom-half cell's low node at VSS (0), a top-half cell's high node at VSTACK ({vdd}), and
+    likewise each up-shifter keeper at its rest (out low: x low, xb high), bottom x at 0 and top xb
+    at {vdd}. A held node sits where the cell's own on-transistor would hold it, so the current
+    that VMID sees is the cell's; the other node is free. .ic holds them through the transient's
+    operating point only; the transient then leaves them free."""
+    out = [HEAD, f"* Standby point: every cell holds the {name} pattern; nodes held at VSS or VSTACK only.\n"]
+    for half, xh in (("b", "xhb"), ("t", "xht")):
+        for r in range(ROWS):
+            for c in range(COLS):
+                v = pattern(r, bit_of(half, c))
+                if c == EDGE and r == ROWS - 1:
+                    cell = f"xdut.xcore.xslice.xc{'b' if half == 'b' else 't'}"
+                else:
+                    cell = f"xdut.xcore.{xh}.xarr.xc{r}_{c}"
+                if half == "b":
+                    node = "qb" if v else "q"          # the low node, at VSS
+                    out.append(f".ic v({cell}.{node})=0\n")
+                else:
+                    node = "q" if v else "qb"          # the high node, at VSTACK
+                    out.append(f".ic v({cell}.{node})={{vdd}}\n")
+    ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
+    ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
+    ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
+    ups_b += ["xdut.xcore.xslice.xut7", "xdut.xcore.xslice.xuf7"]
+    ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt"]
+    ups_t = [f"xdut.xcore.xut_{n}" for n in ups_t]
+    ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
+    ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8"]
+    for u in ups_b:
+        out.append(f".ic v({u}.x)=0\n")
+    for u in ups_t:
+        out.append(f".ic v({u}.xb)={{vdd}}\n")
+    return "".join(out)
+
+
+def ic_powerup():
+    """Initial conditions of the powerup bench (design review R4, R6): every down-shifter keeper
+    and every output latch on the core rail starts opposite its rest, as it may power up. Rest is
+    x high, xb low (out high) for a shifter, and qs low, qb high (Q low) for a latch; the
+    controller's rst_dn must put them back before the first read. .ic holds these nodes through
+    the operating point only; the transient then leaves them free."""
+    out = [HEAD, "* Keepers and latches of the core rail start opposite their rest (vcore: the core rail).\n"]
+    shifters = [f"xdut.xcore.xd{h}{k}{i}" for h in "bt" for i in range(7) for k in "tf"]
+    shifters += [f"xdut.xcore.xslice.xd{k}{b}" for b in (7, 8) for k in "tf"]
+    for sh in shifters:
+        out.append(f".ic v({sh}.x)=0 v({sh}.xb)={{vcore}}\n")
+    for b in range(16):
+        ol = f"xdut.xcore.xol{b}"
+        out.append(f".ic v({ol}.qs)={{vcore}} v({ol}.qb)=0\n")
+    return "".join(out)
+
+
 def checker(word, bit):
     return (word + bit) % 2
 
@@ -73,5 +149,8 @@ if __name__ == "__main__":
     os.makedirs("benches/inc", exist_ok=True)
     open("macro/dss_array.sp", "w").write(array())
     open("benches/inc/nodeset_checker.sp", "w").write(nodeset(checker, "checkerboard"))
+    open("benches/inc/ic_powerup.sp", "w").write(ic_powerup())
+    open("benches/inc/ic_checker.sp", "w").write(ic_state(checker, "checkerboard"))
+    open("benches/inc/ic_standby.sp", "w").write(ic_standby(checker, "checkerboard"))
     open("benches/inc/nodeset_inverse.sp", "w").write(
         nodeset(lambda w, b: 1 - checker(w, b), "inverse checkerboard"))

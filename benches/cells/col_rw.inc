@@ -166,163 +166,209 @@ Xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl1
 Xtim clk cenb web pre_n wlen saen sadone wen vh vl dss_timer
 
 * start: cells of words A and B opposite to their first writes, the other rows a checkerboard
-.nodeset v(xc0r0.q)={vhalf*0} v(xc0r0.qb)={vhalf*1} v(xc0r1.q)={vhalf*1} v(xc0r1.qb)={vhalf*0} v(xc0r2.q)={vhalf*0} v(xc0r2.qb)={vhalf*1} v(xc0r3.q)={vhalf*1} v(xc0r3.qb)={vhalf*0}
-.nodeset v(xc0r4.q)={vhalf*0} v(xc0r4.qb)={vhalf*1} v(xc0r5.q)={vhalf*1} v(xc0r5.qb)={vhalf*0} v(xc0r6.q)={vhalf*0} v(xc0r6.qb)={vhalf*1} v(xc0r7.q)={vhalf*1} v(xc0r7.qb)={vhalf*0}
-.nodeset v(xc0r8.q)={vhalf*0} v(xc0r8.qb)={vhalf*1} v(xc0r9.q)={vhalf*1} v(xc0r9.qb)={vhalf*0} v(xc0r10.q)={vhalf*0} v(xc0r10.qb)={vhalf*1} v(xc0r11.q)={vhalf*1} v(xc0r11.qb)={vhalf*0}
-.nodeset v(xc0r12.q)={vhalf*0} v(xc0r12.qb)={vhalf*1} v(xc0r13.q)={vhalf*1} v(xc0r13.qb)={vhalf*0} v(xc0r14.q)={vhalf*0} v(xc0r14.qb)={vhalf*1} v(xc0r15.q)={vhalf*1} v(xc0r15.qb)={vhalf*0}
-.nodeset v(xc1r0.q)={vhalf*1} v(xc1r0.qb)={vhalf*0} v(xc1r1.q)={vhalf*0} v(xc1r1.qb)={vhalf*1} v(xc1r2.q)={vhalf*1} v(xc1r2.qb)={vhalf*0} v(xc1r3.q)={vhalf*0} v(xc1r3.qb)={vhalf*1}
-.nodeset v(xc1r4.q)={vhalf*1} v(xc1r4.qb)={vhalf*0} v(xc1r5.q)={vhalf*0} v(xc1r5.qb)={vhalf*1} v(xc1r6.q)={vhalf*1} v(xc1r6.qb)={vhalf*0} v(xc1r7.q)={vhalf*0} v(xc1r7.qb)={vhalf*1}
-.nodeset v(xc1r8.q)={vhalf*1} v(xc1r8.qb)={vhalf*0} v(xc1r9.q)={vhalf*0} v(xc1r9.qb)={vhalf*1} v(xc1r10.q)={vhalf*1} v(xc1r10.qb)={vhalf*0} v(xc1r11.q)={vhalf*0} v(xc1r11.qb)={vhalf*1}
-.nodeset v(xc1r12.q)={vhalf*1} v(xc1r12.qb)={vhalf*0} v(xc1r13.q)={vhalf*0} v(xc1r13.qb)={vhalf*1} v(xc1r14.q)={vhalf*1} v(xc1r14.qb)={vhalf*0} v(xc1r15.q)={vhalf*0} v(xc1r15.qb)={vhalf*1}
-.nodeset v(xc2r0.q)={vhalf*0} v(xc2r0.qb)={vhalf*1} v(xc2r9.q)={vhalf*1} v(xc2r9.qb)={vhalf*0} v(xc3r0.q)={vhalf*1} v(xc3r0.qb)={vhalf*0} v(xc3r9.q)={vhalf*0} v(xc3r9.qb)={vhalf*1}
-.nodeset v(xc4r0.q)={vhalf*0} v(xc4r0.qb)={vhalf*1} v(xc4r9.q)={vhalf*1} v(xc4r9.qb)={vhalf*0} v(xc5r0.q)={vhalf*1} v(xc5r0.qb)={vhalf*0} v(xc5r9.q)={vhalf*0} v(xc5r9.qb)={vhalf*1}
-.nodeset v(xc6r0.q)={vhalf*0} v(xc6r0.qb)={vhalf*1} v(xc6r9.q)={vhalf*1} v(xc6r9.qb)={vhalf*0} v(xc7r0.q)={vhalf*1} v(xc7r0.qb)={vhalf*0} v(xc7r9.q)={vhalf*0} v(xc7r9.qb)={vhalf*1}
+.ic v(xc0r0.q)={vhalf*0} v(xc0r0.qb)={vhalf*1} v(xc0r1.q)={vhalf*1} v(xc0r1.qb)={vhalf*0} v(xc0r2.q)={vhalf*0} v(xc0r2.qb)={vhalf*1} v(xc0r3.q)={vhalf*1} v(xc0r3.qb)={vhalf*0}
+.ic v(xc0r4.q)={vhalf*0} v(xc0r4.qb)={vhalf*1} v(xc0r5.q)={vhalf*1} v(xc0r5.qb)={vhalf*0} v(xc0r6.q)={vhalf*0} v(xc0r6.qb)={vhalf*1} v(xc0r7.q)={vhalf*1} v(xc0r7.qb)={vhalf*0}
+.ic v(xc0r8.q)={vhalf*0} v(xc0r8.qb)={vhalf*1} v(xc0r9.q)={vhalf*1} v(xc0r9.qb)={vhalf*0} v(xc0r10.q)={vhalf*0} v(xc0r10.qb)={vhalf*1} v(xc0r11.q)={vhalf*1} v(xc0r11.qb)={vhalf*0}
+.ic v(xc0r12.q)={vhalf*0} v(xc0r12.qb)={vhalf*1} v(xc0r13.q)={vhalf*1} v(xc0r13.qb)={vhalf*0} v(xc0r14.q)={vhalf*0} v(xc0r14.qb)={vhalf*1} v(xc0r15.q)={vhalf*1} v(xc0r15.qb)={vhalf*0}
+.ic v(xc1r0.q)={vhalf*1} v(xc1r0.qb)={vhalf*0} v(xc1r1.q)={vhalf*0} v(xc1r1.qb)={vhalf*1} v(xc1r2.q)={vhalf*1} v(xc1r2.qb)={vhalf*0} v(xc1r3.q)={vhalf*0} v(xc1r3.qb)={vhalf*1}
+.ic v(xc1r4.q)={vhalf*1} v(xc1r4.qb)={vhalf*0} v(xc1r5.q)={vhalf*0} v(xc1r5.qb)={vhalf*1} v(xc1r6.q)={vhalf*1} v(xc1r6.qb)={vhalf*0} v(xc1r7.q)={vhalf*0} v(xc1r7.qb)={vhalf*1}
+.ic v(xc1r8.q)={vhalf*1} v(xc1r8.qb)={vhalf*0} v(xc1r9.q)={vhalf*0} v(xc1r9.qb)={vhalf*1} v(xc1r10.q)={vhalf*1} v(xc1r10.qb)={vhalf*0} v(xc1r11.q)={vhalf*0} v(xc1r11.qb)={vhalf*1}
+.ic v(xc1r12.q)={vhalf*1} v(xc1r12.qb)={vhalf*0} v(xc1r13.q)={vhalf*0} v(xc1r13.qb)={vhalf*1} v(xc1r14.q)={vhalf*1} v(xc1r14.qb)={vhalf*0} v(xc1r15.q)={vhalf*0} v(xc1r15.qb)={vhalf*1}
+.ic v(xc2r0.q)={vhalf*0} v(xc2r0.qb)={vhalf*1} v(xc2r9.q)={vhalf*1} v(xc2r9.qb)={vhalf*0} v(xc3r0.q)={vhalf*1} v(xc3r0.qb)={vhalf*0} v(xc3r9.q)={vhalf*0} v(xc3r9.qb)={vhalf*1}
+.ic v(xc4r0.q)={vhalf*0} v(xc4r0.qb)={vhalf*1} v(xc4r9.q)={vhalf*1} v(xc4r9.qb)={vhalf*0} v(xc5r0.q)={vhalf*1} v(xc5r0.qb)={vhalf*0} v(xc5r9.q)={vhalf*0} v(xc5r9.qb)={vhalf*1}
+.ic v(xc6r0.q)={vhalf*0} v(xc6r0.qb)={vhalf*1} v(xc6r9.q)={vhalf*1} v(xc6r9.qb)={vhalf*0} v(xc7r0.q)={vhalf*1} v(xc7r0.qb)={vhalf*0} v(xc7r9.q)={vhalf*0} v(xc7r9.qb)={vhalf*1}
 
 .save i(VH) v(vh) v(clk) v(pre_n) v(wlen) v(saen) v(sadone) v(wen) v(wl0) v(wl9) v(xtim.rbl) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(ot_n0) v(ot_n1) v(ot_n2) v(ot_n3) v(ot_n4) v(ot_n5) v(ot_n6) v(ot_n7) v(of_n0) v(of_n1) v(of_n2) v(of_n3) v(of_n4) v(of_n5) v(of_n6) v(of_n7) v(xc0r0.q) v(xc0r1.q) v(xc0r2.q) v(xc0r3.q) v(xc0r4.q) v(xc0r5.q) v(xc0r6.q) v(xc0r7.q) v(xc0r8.q) v(xc0r9.q) v(xc0r10.q) v(xc0r11.q) v(xc0r12.q) v(xc0r13.q) v(xc0r14.q) v(xc0r15.q) v(xc1r0.q) v(xc1r1.q) v(xc1r2.q) v(xc1r3.q) v(xc1r4.q) v(xc1r5.q) v(xc1r6.q) v(xc1r7.q) v(xc1r8.q) v(xc1r9.q) v(xc1r10.q) v(xc1r11.q) v(xc1r12.q) v(xc1r13.q) v(xc1r14.q) v(xc1r15.q) v(xc2r0.q) v(xc2r9.q) v(xc3r0.q) v(xc3r9.q) v(xc4r0.q) v(xc4r9.q) v(xc5r0.q) v(xc5r9.q) v(xc6r0.q) v(xc6r9.q) v(xc7r0.q) v(xc7r9.q)
 
 .control
 set num_threads=1
-* the operating point: rails and every cell at its nodeset, else the bench fails
-op
-let vhv = v(vh)
+* The start state: every cell held by .ic at the half's rails through the transient's operating
+* point only (nodesets alone let gmin stepping settle cells at q = qb at ff and fs); at 1.9 ns,
+* before the first clock edge, every listed cell must still hold it, else the bench fails.
+tran 50p 182n
+meas tran vh0 find v(vh) at=1n
+let vhv = vh0
 let opbad = 0
-if abs(v(xc0r0.q) - vhv*0) > 0.1*vhv
+meas tran cs1 find v(xc0r0.q) at=1.9n
+if abs(cs1 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r1.q) - vhv*1) > 0.1*vhv
+meas tran cs2 find v(xc0r1.q) at=1.9n
+if abs(cs2 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r2.q) - vhv*0) > 0.1*vhv
+meas tran cs3 find v(xc0r2.q) at=1.9n
+if abs(cs3 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r3.q) - vhv*1) > 0.1*vhv
+meas tran cs4 find v(xc0r3.q) at=1.9n
+if abs(cs4 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r4.q) - vhv*0) > 0.1*vhv
+meas tran cs5 find v(xc0r4.q) at=1.9n
+if abs(cs5 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r5.q) - vhv*1) > 0.1*vhv
+meas tran cs6 find v(xc0r5.q) at=1.9n
+if abs(cs6 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r6.q) - vhv*0) > 0.1*vhv
+meas tran cs7 find v(xc0r6.q) at=1.9n
+if abs(cs7 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r7.q) - vhv*1) > 0.1*vhv
+meas tran cs8 find v(xc0r7.q) at=1.9n
+if abs(cs8 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r8.q) - vhv*0) > 0.1*vhv
+meas tran cs9 find v(xc0r8.q) at=1.9n
+if abs(cs9 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r9.q) - vhv*1) > 0.1*vhv
+meas tran cs10 find v(xc0r9.q) at=1.9n
+if abs(cs10 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r10.q) - vhv*0) > 0.1*vhv
+meas tran cs11 find v(xc0r10.q) at=1.9n
+if abs(cs11 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r11.q) - vhv*1) > 0.1*vhv
+meas tran cs12 find v(xc0r11.q) at=1.9n
+if abs(cs12 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r12.q) - vhv*0) > 0.1*vhv
+meas tran cs13 find v(xc0r12.q) at=1.9n
+if abs(cs13 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r13.q) - vhv*1) > 0.1*vhv
+meas tran cs14 find v(xc0r13.q) at=1.9n
+if abs(cs14 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r14.q) - vhv*0) > 0.1*vhv
+meas tran cs15 find v(xc0r14.q) at=1.9n
+if abs(cs15 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc0r15.q) - vhv*1) > 0.1*vhv
+meas tran cs16 find v(xc0r15.q) at=1.9n
+if abs(cs16 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r0.q) - vhv*1) > 0.1*vhv
+meas tran cs17 find v(xc1r0.q) at=1.9n
+if abs(cs17 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r1.q) - vhv*0) > 0.1*vhv
+meas tran cs18 find v(xc1r1.q) at=1.9n
+if abs(cs18 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r2.q) - vhv*1) > 0.1*vhv
+meas tran cs19 find v(xc1r2.q) at=1.9n
+if abs(cs19 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r3.q) - vhv*0) > 0.1*vhv
+meas tran cs20 find v(xc1r3.q) at=1.9n
+if abs(cs20 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r4.q) - vhv*1) > 0.1*vhv
+meas tran cs21 find v(xc1r4.q) at=1.9n
+if abs(cs21 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r5.q) - vhv*0) > 0.1*vhv
+meas tran cs22 find v(xc1r5.q) at=1.9n
+if abs(cs22 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r6.q) - vhv*1) > 0.1*vhv
+meas tran cs23 find v(xc1r6.q) at=1.9n
+if abs(cs23 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r7.q) - vhv*0) > 0.1*vhv
+meas tran cs24 find v(xc1r7.q) at=1.9n
+if abs(cs24 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r8.q) - vhv*1) > 0.1*vhv
+meas tran cs25 find v(xc1r8.q) at=1.9n
+if abs(cs25 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r9.q) - vhv*0) > 0.1*vhv
+meas tran cs26 find v(xc1r9.q) at=1.9n
+if abs(cs26 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r10.q) - vhv*1) > 0.1*vhv
+meas tran cs27 find v(xc1r10.q) at=1.9n
+if abs(cs27 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r11.q) - vhv*0) > 0.1*vhv
+meas tran cs28 find v(xc1r11.q) at=1.9n
+if abs(cs28 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r12.q) - vhv*1) > 0.1*vhv
+meas tran cs29 find v(xc1r12.q) at=1.9n
+if abs(cs29 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r13.q) - vhv*0) > 0.1*vhv
+meas tran cs30 find v(xc1r13.q) at=1.9n
+if abs(cs30 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r14.q) - vhv*1) > 0.1*vhv
+meas tran cs31 find v(xc1r14.q) at=1.9n
+if abs(cs31 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc1r15.q) - vhv*0) > 0.1*vhv
+meas tran cs32 find v(xc1r15.q) at=1.9n
+if abs(cs32 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc2r0.q) - vhv*0) > 0.1*vhv
+meas tran cs33 find v(xc2r0.q) at=1.9n
+if abs(cs33 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc2r9.q) - vhv*1) > 0.1*vhv
+meas tran cs34 find v(xc2r9.q) at=1.9n
+if abs(cs34 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc3r0.q) - vhv*1) > 0.1*vhv
+meas tran cs35 find v(xc3r0.q) at=1.9n
+if abs(cs35 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc3r9.q) - vhv*0) > 0.1*vhv
+meas tran cs36 find v(xc3r9.q) at=1.9n
+if abs(cs36 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc4r0.q) - vhv*0) > 0.1*vhv
+meas tran cs37 find v(xc4r0.q) at=1.9n
+if abs(cs37 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc4r9.q) - vhv*1) > 0.1*vhv
+meas tran cs38 find v(xc4r9.q) at=1.9n
+if abs(cs38 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc5r0.q) - vhv*1) > 0.1*vhv
+meas tran cs39 find v(xc5r0.q) at=1.9n
+if abs(cs39 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc5r9.q) - vhv*0) > 0.1*vhv
+meas tran cs40 find v(xc5r9.q) at=1.9n
+if abs(cs40 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc6r0.q) - vhv*0) > 0.1*vhv
+meas tran cs41 find v(xc6r0.q) at=1.9n
+if abs(cs41 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc6r9.q) - vhv*1) > 0.1*vhv
+meas tran cs42 find v(xc6r9.q) at=1.9n
+if abs(cs42 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc7r0.q) - vhv*1) > 0.1*vhv
+meas tran cs43 find v(xc7r0.q) at=1.9n
+if abs(cs43 - vhv*1) > 0.1*vhv
 let opbad = opbad + 1
 end
-if abs(v(xc7r9.q) - vhv*0) > 0.1*vhv
+meas tran cs44 find v(xc7r9.q) at=1.9n
+if abs(cs44 - vhv*0) > 0.1*vhv
 let opbad = opbad + 1
 end
 if opbad > 0
-echo ERROR: operating point not at the nodeset, $&opbad cells off
+echo ERROR: start state lost before the first access, $&opbad cells off
 quit 1
 end
-tran 50p 182n
 meas tran vhm find v(vh) at=1n
 let vhv = vhm
 let th = vhv/2

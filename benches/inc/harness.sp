@@ -1,6 +1,9 @@
 * Bench harness shared by the macro benches: the macro (xdut), its supplies, its pins played
 * from the deck's `stim` d_source through bridges and pin drivers (inc/pins.sp), and its Q loads.
 * The deck defines .model stim (the vector file), and VSTACK's source `vstk` (its ramp or level).
+* KLU: on the whole macro an operating point takes about 30 s with KLU and several minutes with
+* Sparse 1.3 (standby bench at tt).
+.options klu
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.
 vcor vcore_s 0 {vcore}

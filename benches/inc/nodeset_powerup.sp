@@ -1,1 +1,0 @@
-* nodesets for the powerup bench: filled in when the shifter's keeper nodes are known

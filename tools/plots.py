@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""The datasheet's curves, from the waveforms that the macro benches wrote.
+
+    python3 tools/plots.py RUN_ROOT      (make plots; RUN_ROOT defaults to build/signoff/plots)
+
+RUN_ROOT holds the runs of `signoff sim ... --corner tt --out RUN_ROOT/BENCH` for pattern, midrail
+and powerup (each run's folder spec/BENCH/tt/ with the .dat files the deck wrote). Writes
+docs/img/{wake,midrail,powerup}.png; each plot's title names the bench and corner and says that
+the figures come from the schematic. Needs matplotlib.
+"""
+import os
+import sys
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(__file__))
+import stim  # noqa: E402
+
+ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/plots"
+OUT = "docs/img"
+
+
+def load(bench, name):
+    path = os.path.join(ROOT, bench, "spec", bench, "tt", name)
+    if not os.path.exists(path):
+        sys.exit(f"plots: {path} is missing: run the {bench} bench at tt first")
+    with open(path) as f:
+        names = f.readline().split()
+    d = np.loadtxt(path, skiprows=1)
+    return {n.lower(): d[:, i] for i, n in enumerate(names)}
+
+
+def wake():
+    w = load("pattern", "pattern.dat")
+    seq = stim.pattern()
+    k = seq.marks["sleep_fall_cycle"]
+    t0 = seq.cycles[k][0]
+    t = w["time"] * 1e9
+    sel = (t > t0 - 10) & (t < t0 + 110)
+    fig, ax = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
+    ax[0].plot(t[sel] - t0, w["v(clk)"][sel], lw=0.8, label="CLK")
+    ax[0].plot(t[sel] - t0, w["v(sleep)"][sel], lw=1.2, label="SLEEP")
+    ax[0].plot(t[sel] - t0, w["v(ready)"][sel], lw=1.2, label="READY")
+    ax[0].legend(loc="right", fontsize=7)
+    ax[0].set_ylabel("V")
+    for b in (0, 7, 8, 15):
+        ax[1].plot(t[sel] - t0, w[f"v(q{b})"][sel], lw=1, label=f"Q{b}")
+    ax[1].legend(loc="right", fontsize=7)
+    ax[1].set_ylabel("V")
+    ax[2].plot(t[sel] - t0, w["v(vmid)"][sel], label="VMID")
+    ax[2].plot(t[sel] - t0, (w["v(vstack)"] / 2)[sel], "--", lw=0.8, label="VSTACK/2")
+    ax[2].legend(loc="right", fontsize=7)
+    ax[2].set_ylabel("V")
+    ax[2].set_xlabel("ns after the edge before SLEEP falls")
+    fig.suptitle("Wake from standby and first reads (pattern bench, tt, schematic)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "wake.png"), dpi=90)
+
+
+def midrail():
+    w = load("midrail", "midrail.dat")
+    t = w["time"] * 1e6
+    fig, ax = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
+    dev = (w["v(vmid)"] - w["v(vstack)"] / 2) / (w["v(vstack)"] / 2) * 100
+    ax[0].plot(t, dev, lw=0.8)
+    for y in (-10, 10):
+        ax[0].axhline(y, color="r", lw=0.8, ls="--")
+    ax[0].set_ylabel("VMID off VSTACK/2, %")
+    i = -w["i(vstk)"] * 1e6
+    n = max(1, int(len(t) / 400))
+    ax[1].plot(t, i, lw=0.3, color="0.6")
+    # mean over each 40 ns read-write pair
+    edges = np.arange(t[0], t[-1], 0.04)
+    mids, means = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        s = (t >= a) & (t < b)
+        if np.count_nonzero(s) > 2:
+            mids.append((a + b) / 2)
+            means.append(np.trapezoid(i[s], t[s]) / (t[s][-1] - t[s][0]))
+    ax[1].plot(mids, means, color="k", lw=1, label="mean per 40 ns")
+    ax[1].axhline(120, color="r", lw=0.8, ls="--")
+    ax[1].set_ylim(-50, 400)
+    ax[1].set_ylabel("stack current, uA")
+    ax[1].set_xlabel("us")
+    ax[1].legend(fontsize=7)
+    fig.suptitle("Mid-rail and stack current, reads and writes alternating (midrail bench, tt, "
+                 "schematic)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "midrail.png"), dpi=90)
+    del n
+
+
+def powerup():
+    w = load("powerup", "powerup.dat")
+    t = w["time"] * 1e6
+    fig, ax = plt.subplots(figsize=(7, 3.2))
+    ax.plot(t, w["v(vstack)"], label="VSTACK")
+    ax.plot(t, w["v(vmid)"], label="VMID")
+    ax.plot(t, w["v(ready)"], label="READY")
+    ax.plot(t, w["v(q0)"], lw=0.8, label="Q0")
+    ax.set_xlabel("us")
+    ax.set_ylabel("V")
+    ax.legend(fontsize=7)
+    ax.set_title("Cold power-up, 1 us stack ramp (powerup bench, tt, schematic)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "powerup.png"), dpi=90)
+
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    for fn in (wake, midrail, powerup):
+        fn()
+    print(f"plots written to {OUT}/")

@@ -19,3 +19,22 @@
   stop path from the replica trip to the wordline low (trip, stop gates, wlen driver, decoder) takes
   about 0.9 ns. Reads still pass and the charge is 1.2 pC a cycle; the fix (a shorter stop path, e.g.
   the stop acting at the final decoder gate, or a smaller read current) is not made yet.
+
+## Macro integration (first whole-macro runs, typical corner)
+
+- **The controller ran once a process.** In the standby bench's gmin loop the second operating
+  point printed "This VVP simulation has already run and can not be reused" and the controller's
+  d_cosim instance came up with no ports. Cause: an Icarus model in d_cosim runs one simulation a
+  process, and the macro benches run several analyses in one deck. Fix: the same RTL compiled with
+  Verilator through ngspice's vlnggen script (`make rtl`, build/dss_wake_cosim.so), which starts
+  afresh on every analysis; wake_cosim gives the same times as with Icarus (t_ready = 1250.3 ns).
+- **Operating points took minutes.** Each operating point of the whole macro took 3-5 minutes with
+  Sparse 1.3 and about 30 s with KLU (standby deck, tt). Fix: `.options klu` in the benches'
+  harness.
+- **Every cell started at its balance point.** midrail and pattern stopped at their start check
+  with q - qb = 3e-15 V in both halves: the operating point, which needed dynamic gmin stepping,
+  dropped the cells' nodesets and settled each symmetric cell at q = qb; the standalone `op` also
+  ignores `.ic`, so VMID came out at the free point (1.560 V) and not at the window's edge. Fix:
+  no standalone `op`; the transient's own operating point holds VMID and every cell by `.ic` at
+  the half's rails (tools/gen_array.py writes benches/inc/ic_checker.sp), and the bench checks in
+  the transient, in standby before wake, that the cells hold on their own.
