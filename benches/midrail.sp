@@ -23,14 +23,20 @@ vstk VSTACK_S 0 {vdd}
 + v(Q14) v(Q15) v(xdut.xcore.xhb.xarr.xc0_1.q) v(xdut.xcore.xhb.xarr.xc0_1.qb)
 + v(xdut.xcore.xht.xarr.xc1_0.q) v(xdut.xcore.xht.xarr.xc1_0.qb)
 .control
+* XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
+* the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
+* the analog default stands (about 3x fewer time points; docs/failures.md).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 1n 2.89u
 * The start state is checked inside the transient: at 205 ns, in STANDBY before SLEEP falls, two
 * cells of each half must still hold what they were started with, else the run fails.
 meas tran vm0 find v(VMID) at=0
-meas tran c_b find v(xdut.xcore.xhb.xarr.xc0_1.q,xdut.xcore.xhb.xarr.xc0_1.qb) at=205n
-meas tran c_t find v(xdut.xcore.xht.xarr.xc1_0.q,xdut.xcore.xht.xarr.xc1_0.qb) at=205n
+let dcb = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
+let dct = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
+meas tran c_b find dcb at=205n
+meas tran c_t find dct at=205n
 echo "start_vmid_v = $&vm0"
 if c_b < 0.5
   echo "start state: bottom cell lost its value"

@@ -25,6 +25,10 @@ vstk VSTACK_S 0 {vdd}
 + v(Q14) v(Q15) v(xdut.xcore.xhb.xarr.xc0_1.q) v(xdut.xcore.xhb.xarr.xc0_1.qb)
 + v(xdut.xcore.xht.xarr.xc1_0.q) v(xdut.xcore.xht.xarr.xc1_0.qb)
 .control
+* XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
+* the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
+* the analog default stands (about 3x fewer time points; docs/failures.md).
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * The start state is checked inside the transient: at 245 ns, in STANDBY after the pin activity
@@ -33,8 +37,10 @@ set wr_vecnames
 * ---- run A: top half low, wake and the first read of every word
 tran 1n 650n
 meas tran vm_a find v(VMID) at=0
-meas tran cb_a find v(xdut.xcore.xhb.xarr.xc0_1.q,xdut.xcore.xhb.xarr.xc0_1.qb) at=245n
-meas tran ct_a find v(xdut.xcore.xht.xarr.xc1_0.q,xdut.xcore.xht.xarr.xc1_0.qb) at=245n
+let dcb_a = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
+let dct_a = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
+meas tran cb_a find dcb_a at=245n
+meas tran ct_a find dct_a at=245n
 echo "start_a_vmid_v = $&vm_a"
 if cb_a < 0.5
   echo "start state, run A: bottom cell lost its value"
@@ -54,8 +60,10 @@ alterparam edge_b = 1
 reset
 tran 1n 1.95u
 meas tran vm_b find v(VMID) at=0
-meas tran cb_b find v(xdut.xcore.xhb.xarr.xc0_1.q,xdut.xcore.xhb.xarr.xc0_1.qb) at=245n
-meas tran ct_b find v(xdut.xcore.xht.xarr.xc1_0.q,xdut.xcore.xht.xarr.xc1_0.qb) at=245n
+let dcb_b = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
+let dct_b = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)
+meas tran cb_b find dcb_b at=245n
+meas tran ct_b find dct_b at=245n
 echo "start_b_vmid_v = $&vm_b"
 if cb_b < 0.5
   echo "start state, run B: bottom cell lost its value"

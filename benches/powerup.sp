@@ -15,6 +15,10 @@ vstk VSTACK_S 0 pwl(0 0 1u {vdd})
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15)
 .control
+* XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
+* the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
+* the analog default stands (about 3x fewer time points; docs/failures.md).
+set xtrtol=7
 op
 let vm0 = v(VMID)
 echo "op_vmid_v = $&vm0"

@@ -20,6 +20,10 @@
 vstk VSTACK_S 0 {vdd}
 .save v(VMID) v(VSTACK) i(vstk)
 .control
+* XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
+* the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
+* the analog default stands (about 3x fewer time points; docs/failures.md).
+set xtrtol=7
 set prev = 100
 set conv = 0
 foreach g 1e-12 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """The datasheet's curves, from the waveforms that the macro benches wrote.
 
-    python3 tools/plots.py RUN_ROOT      (make plots; RUN_ROOT defaults to build/signoff/plots)
+    python3 tools/plots.py RUN_ROOT [wake] [midrail] [powerup]    (default: all three)
 
-RUN_ROOT holds the runs of `signoff sim ... --corner tt --out RUN_ROOT/BENCH` for pattern, midrail
+RUN_ROOT holds the runs of `signoff sim ... --corner tt --out RUN_ROOT/s_BENCH` for pattern, midrail
 and powerup (each run's folder spec/BENCH/tt/ with the .dat files the deck wrote). Writes
 docs/img/{wake,midrail,powerup}.png; each plot's title names the bench and corner and says that
 the figures come from the schematic. Needs matplotlib.
@@ -20,12 +20,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(__file__))
 import stim  # noqa: E402
 
-ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/plots"
+ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
 OUT = "docs/img"
 
 
 def load(bench, name):
-    path = os.path.join(ROOT, bench, "spec", bench, "tt", name)
+    path = os.path.join(ROOT, "s_" + bench, "spec", bench, "tt", name)
     if not os.path.exists(path):
         sys.exit(f"plots: {path} is missing: run the {bench} bench at tt first")
     with open(path) as f:
@@ -35,13 +35,16 @@ def load(bench, name):
 
 
 def wake():
-    w = load("pattern", "pattern.dat")
+    # run A: the wake with the top half low (the pattern bench writes it first)
+    w = load("pattern", "pattern_a.dat")
     seq = stim.pattern()
     k = seq.marks["sleep_fall_cycle"]
     t0 = seq.cycles[k][0]
     t = w["time"] * 1e9
     sel = (t > t0 - 10) & (t < t0 + 110)
     fig, ax = plt.subplots(3, 1, figsize=(7, 5), sharex=True)
+    t0 = t0 - 70          # from before STANDBY is entered
+    sel = (t > t0) & (t < t0 + 190)
     ax[0].plot(t[sel] - t0, w["v(clk)"][sel], lw=0.8, label="CLK")
     ax[0].plot(t[sel] - t0, w["v(sleep)"][sel], lw=1.2, label="SLEEP")
     ax[0].plot(t[sel] - t0, w["v(ready)"][sel], lw=1.2, label="READY")
@@ -55,8 +58,9 @@ def wake():
     ax[2].plot(t[sel] - t0, (w["v(vstack)"] / 2)[sel], "--", lw=0.8, label="VSTACK/2")
     ax[2].legend(loc="right", fontsize=7)
     ax[2].set_ylabel("V")
-    ax[2].set_xlabel("ns after the edge before SLEEP falls")
-    fig.suptitle("Wake from standby and first reads (pattern bench, tt, schematic)", fontsize=9)
+    ax[2].set_xlabel("ns (0: 70 ns before the edge before SLEEP falls)")
+    fig.suptitle("Standby entry, wake and first reads, run A (pattern bench, tt, schematic)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "wake.png"), dpi=90)
 
@@ -112,6 +116,7 @@ def powerup():
 
 if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
-    for fn in (wake, midrail, powerup):
-        fn()
+    chosen = sys.argv[2:] or ["wake", "midrail", "powerup"]
+    for name in chosen:
+        {"wake": wake, "midrail": midrail, "powerup": powerup}[name]()
     print(f"plots written to {OUT}/")

@@ -4,6 +4,7 @@
 * disturb (other cells flipped), t_sa_ns (clk rise to the SA output's fall), restore_ns
 * (pre_n fall to a written bitline within 50 mV of vh), q_vh_pc (charge from vh per cycle)
 * the floor of the standby window at this corner (design review R8): max(1.3 V, vdd - 1.95 V)
-.param vhalf={max(1.3, vdd - 1.95)}
+.param vstack = {vdd}
+.param vhalf = {max(1.3, vstack - 1.95)}
 .include col_rw.inc
 .end

@@ -43,7 +43,35 @@ Design review table: `docs/review.md`. Design failures met and their fixes: `doc
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the **schematic** (xschem leaf netlists, the SPICE levels of `macro/`,
+estimated wire loads, junction areas) at the **typical corner** (tt, VSTACK 3.3 V, VCORE 1.8 V,
+27 C), from `signoff sim signoff/dilstacksram.toml BENCH --corner tt` runs of this landing; none
+comes from a layout or from the model. No other corner of a macro bench has been run yet.
+**pattern_tt is not met**: the main open failure is that VMID collapses in standby (below).
+
+| figure | value at tt | run | row, limit |
+|---|---|---|---|
+| bit errors, pattern run A (wake with the top half low, first read of all words) | 16 (words 0-3, bits 0-7 read 0) | pattern, run A (run B did not complete) | pattern_tt, 0: **not met** |
+| wake, SLEEP falling to the first read valid at Q (run A) | 62.1 ns (first reads wrong) | pattern, run A | wake, 100 ns: not a met row (reads wrong) |
+| VMID after entering STANDBY | falls from 1.87 V to 1.05 V within 30 ns | pattern, run A | (cause of the above; open) |
+| read access, all 16 bits, worst bit | not measured (run B did not complete) | - | access, 6 ns |
+| mid-rail deviation from wake + 1 us | not measured (run did not complete) | - | midrail, 10 % |
+| mean stack current, reads and writes alternating | not measured (run did not complete) | - | stack_current, 120 uA |
+| standby point: VMID / stack current | 3.9 mV / not valid (collapsed point) | standby | standby_half 1.3 V: **not met**; standby_current 2 uA (ff) |
+| power-up: ready_ok, time to READY | 1, 1.243 us (1 us ramp, RST_N released at its start) | powerup | startup: met at tt; powerup_time 5 us (stretch) |
+| power-up: highest half voltage during the ramp | 2.32 V | powerup | (design review R7) |
+| one half's column periphery at the standby floor (1.35 V at tt) | errors 0, SA 2.94 ns from clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 | (block run) |
+| controller bench (Icarus) | failures 0, unknown outputs 0 | ctrl_sim | ctrl_bench, ctrl_reset: met |
+| controller on sky130hd (ORFS), slow and fast corners, 5 % derate | setup slack 2.141 ns, hold slack 0.096 ns, 0 route violations | ctrl_flow | ctrl_setup, ctrl_hold, ctrl_route: met |
+
+**Cost** (design review R12; one ngspice thread a run, KLU; several runs shared the machine, so
+these are upper figures): the whole macro holds about 4 GB of memory in ngspice; the powerup bench
+took about 34 minutes per simulated microsecond and pattern run A about 57 with XSPICE's reduced
+truncation tolerance (trtol = 1); with the analog default (`set xtrtol=7`, now in every macro bench)
+the same 300 ns ran about 2.9 times faster. A whole `signoff run` holds 23 whole-macro runs
+(4 macro benches at 5 corners and 3 mismatch samples, about 43 simulated microseconds): at these
+rates many hours on a machine that runs 4-5 of them at once, far over the 30-minute aim. The wall
+time of `.ci/run` on a clean clone has **not** been measured: it was not run in this landing.
 
 ## Set-up
 

@@ -37,7 +37,23 @@ from a layout or from the model yet. Limits are the specification's.
 
 ## Characteristics
 
-CHARACTERISTICS
+First-cut figures, typical corner only (tt, VSTACK 3.3 V, VCORE 1.8 V, 27 C), schematic, from
+this landing's `signoff sim ... --corner tt` runs. The macro does **not** yet meet its pattern row:
+VMID collapses in standby (docs/failures.md); until that is fixed the macro figures below are
+those of a failing design.
+
+| parameter | condition | limit | value (tt, schematic) | run |
+|---|---|---|---|---|
+| bit errors, pattern | from wake, 50 MHz | 0 | 16 in run A (top half low at the start) | pattern, run A |
+| wake, SLEEP to first read at Q | | <= 100 ns | 62.1 ns, first reads wrong | pattern, run A |
+| read access, CLK to bit 15 | mid-rail settled | <= 6 ns | not measured yet | - |
+| mid-rail deviation | from wake + 1 us | <= 10 % | not measured yet | - |
+| stack current, R/W alternating | 3.3 V | <= 120 uA | not measured yet | - |
+| standby stack current | ff, 3.465 V, 85 C | <= 2 uA | not measured yet | - |
+| half supply in standby | worst pattern | >= 1.3 V | 3.9 mV (collapsed standby point) | standby |
+| power-up to READY | 1 us ramp | <= 5 us (stretch) | 1.243 us, words 0 and 15 right | powerup |
+| column periphery at the window's floor | 1.35 V half | - | SA 2.94 ns after clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 |
+| column periphery at the floor, slow corner | ss, 1.3 V half, -40 C | - | SA 4.10 ns, restore 0.71 ns, errors 0 | col_rw13 at ss |
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 
@@ -53,4 +69,15 @@ CHARACTERISTICS
 
 ## Curves
 
-PLOTS
+Made by `tools/plots.py` (generated files, committed with their generator) from this landing's
+typical-corner runs, schematic:
+
+- `img/wake.png`: run A of the pattern bench: standby entry, wake and the first reads; VMID falls
+  to about 1.05 V after STANDBY is entered, and the first reads of bits 0-7 fail.
+- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, VMID, READY at 1.243 us, Q0.
+
+The mid-rail and stack-current curve (`tools/plots.py ... midrail`) waits for a completed
+midrail run.
+
+![wake](img/wake.png)
+![powerup](img/powerup.png)

@@ -1,3 +1,6 @@
+# dilstacksram: design failures
+
+Each failure met on the way: what was seen, its cause, and the fix (or that it is still open).
 
 ## Column periphery, decoder and timer (first cut)
 
@@ -38,3 +41,26 @@
   no standalone `op`; the transient's own operating point holds VMID and every cell by `.ic` at
   the half's rails (tools/gen_array.py writes benches/inc/ic_checker.sp), and the bench checks in
   the transient, in standby before wake, that the cells hold on their own.
+- **VMID collapses in standby (open).** Seen three ways at tt, schematic: (1) pattern run A woke
+  with the top half low: VMID held 1.87 V through the preamble, then fell to 1.05 V within 30 ns of
+  entering STANDBY (about 15 pC off the mid-rail's 20 pF) and stayed there; the first four reads
+  after wake returned 0x00 in bits 0-7 (16 bit errors), the rest of the first read-all was right;
+  (2) the standby bench's operating point, with the cells and up-shifter keepers held at rail-exact
+  nodes and VMID free, settles at VMID = 3.9 mV, a second DC solution, with or without a nodeset of
+  1.6 V on VMID; (3) the powerup bench sits at VMID of about 1.1 V with VSTACK at 3.3 V while the
+  halves are at rest (it still passes: READY at 1.243 us, words 0 and 15 read back). Read so far:
+  the half at rest alone (`dss_half`, every input low, cells holding) draws 0.21 uA at 1.65 V; with
+  VMID held at 1.65 V in the standby state no MOS channel carries more than 0.3 uA; the well
+  diodes leak pA. The collapse comes when the half-side inputs fall to their STANDBY rest
+  (CEN and WEN low, i.e. enabled, write, with the half clock low). Cause not found yet; next: a
+  per-block current meter on VMID with the mid-rail's start held by .ic (the first attempt with
+  KLU lost the .ic on VMID), and the junction currents of the shifters' keeper nodes, which the
+  MIM plates can push past a rail.
+- **The macro benches are slow.** About 4 GB of memory and 34-57 minutes per simulated
+  microsecond per run at tt (several runs sharing the machine); the fast-clocked preamble that takes
+  the controller to STANDBY costs as much per nanosecond as the accesses. ngspice lowers trtol to 1
+  for the whole circuit when an XSPICE device is present; `set xtrtol=7` (the analog default) ran
+  the same 300 ns of pattern about 2.9 times faster and is now in every macro bench.
+- **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
+  ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
+  failed measure. Fix: the differences are `let` vectors, measured by name.
