@@ -42,14 +42,10 @@ def bit_of(half, col):
     return 8 if col == EDGE else 9 + col  # edge -> bit 8, columns 0..6 -> bits 9..15
 
 
-def nodeset(pattern, name):
-    """pattern(word, bit) -> 0/1. Cells are reached from the bench's `xdut` instance."""
-    out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
-    nodes = []
+def cells(pattern):
+    """(half, cell path from the bench's `xdut` instance, stored bit) for every cell of the macro,
+    the edge column's row-15 cells being in the slice."""
     for half, xh in (("b", "xhb"), ("t", "xht")):
-        # A nodeset only picks the latch's side: values inside each half's range at every corner
-        # (VMID starts between 1.3 V and 1.84 V), the operating point then settles the levels.
-        lo, hi = ("0", "1.3") if half == "b" else ("1.9", "3.1")
         for r in range(ROWS):
             for c in range(COLS):
                 v = pattern(r, bit_of(half, c))
@@ -57,11 +53,7 @@ def nodeset(pattern, name):
                     cell = f"xdut.xcore.xslice.xc{'b' if half == 'b' else 't'}"
                 else:
                     cell = f"xdut.xcore.{xh}.xarr.xc{r}_{c}"
-                q, qb = (hi, lo) if v else (lo, hi)
-                nodes.append(f"v({cell}.q)={q} v({cell}.qb)={qb}")
-    for i in range(0, len(nodes), 4):
-        out.append(".nodeset " + " ".join(nodes[i:i + 4]) + "\n")
-    return "".join(out)
+                yield half, cell, v
 
 
 def ic_state(pattern, name):
@@ -71,17 +63,10 @@ def ic_state(pattern, name):
     stepping settle every cell at its balance point, q = qb; docs/failures.md); the bench then
     checks in the transient that the cells hold on their own."""
     out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
-    for half, xh in (("b", "xhb"), ("t", "xht")):
+    for half, cell, v in cells(pattern):
         lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
-        for r in range(ROWS):
-            for c in range(COLS):
-                v = pattern(r, bit_of(half, c))
-                if c == EDGE and r == ROWS - 1:
-                    cell = f"xdut.xcore.xslice.xc{'b' if half == 'b' else 't'}"
-                else:
-                    cell = f"xdut.xcore.{xh}.xarr.xc{r}_{c}"
-                q, qb = (hi, lo) if v else (lo, hi)
-                out.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n")
+        q, qb = (hi, lo) if v else (lo, hi)
+        out.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n")
     return "".join(out)
 
 
@@ -94,20 +79,13 @@ def ic_standby(pattern, name):
     that VMID sees is the cell's; the other node is free. .ic holds them through the transient's
     operating point only; the transient then leaves them free."""
     out = [HEAD, f"* Standby point: every cell holds the {name} pattern; nodes held at VSS or VSTACK only.\n"]
-    for half, xh in (("b", "xhb"), ("t", "xht")):
-        for r in range(ROWS):
-            for c in range(COLS):
-                v = pattern(r, bit_of(half, c))
-                if c == EDGE and r == ROWS - 1:
-                    cell = f"xdut.xcore.xslice.xc{'b' if half == 'b' else 't'}"
-                else:
-                    cell = f"xdut.xcore.{xh}.xarr.xc{r}_{c}"
-                if half == "b":
-                    node = "qb" if v else "q"          # the low node, at VSS
-                    out.append(f".ic v({cell}.{node})=0\n")
-                else:
-                    node = "q" if v else "qb"          # the high node, at VSTACK
-                    out.append(f".ic v({cell}.{node})={{vdd}}\n")
+    for half, cell, v in cells(pattern):
+        if half == "b":
+            node = "qb" if v else "q"          # the low node, at VSS
+            out.append(f".ic v({cell}.{node})=0\n")
+        else:
+            node = "q" if v else "qb"          # the high node, at VSTACK
+            out.append(f".ic v({cell}.{node})={{vdd}}\n")
     ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
     ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
     ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
@@ -148,9 +126,6 @@ if __name__ == "__main__":
     import os
     os.makedirs("benches/inc", exist_ok=True)
     open("macro/dss_array.sp", "w").write(array())
-    open("benches/inc/nodeset_checker.sp", "w").write(nodeset(checker, "checkerboard"))
     open("benches/inc/ic_powerup.sp", "w").write(ic_powerup())
     open("benches/inc/ic_checker.sp", "w").write(ic_state(checker, "checkerboard"))
     open("benches/inc/ic_standby.sp", "w").write(ic_standby(checker, "checkerboard"))
-    open("benches/inc/nodeset_inverse.sp", "w").write(
-        nodeset(lambda w, b: 1 - checker(w, b), "inverse checkerboard"))
