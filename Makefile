@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim plots test clean
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -27,7 +27,14 @@ build/xhome/.xschem:
 
 # The pattern bench at typical, through signoff (which supplies models, corner and cells).
 sim: all
-	signoff sim signoff/dilstacksram.toml pattern --corner tt --out build/signoff/sim
+	signoff sim signoff/dilstacksram.toml pattern --corner tt --samples 0 --out build/signoff/s_pattern
+
+# The datasheet's curves (docs/img/*.png) from typical-corner runs in build/signoff/s_BENCH
+# (make sim, and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH).
+# Needs matplotlib. PLOTS picks some: make plots PLOTS="wake powerup".
+PLOTS ?= wake midrail powerup
+plots:
+	python3 tools/plots.py build/signoff $(PLOTS)
 
 # The project's test: signoff, whole, on every configuration; the last line of each is its verdict.
 # A whole-macro ngspice run holds about 4-5 GB, so the parallel runs are set by memory as well as

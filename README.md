@@ -80,7 +80,8 @@ make            # xschem netlists of the leaf cells, the controller's d_cosim mo
 make test       # signoff run on every configuration in signoff/ (the project's test; CI runs it)
 ```
 
-`make sim` runs the pattern bench at typical and prints its figures; `make ctrl-sim` runs the
+`make sim` runs the pattern bench at typical and prints its figures; `make plots` draws the
+datasheet's curves from those runs; `make ctrl-sim` runs the
 controller's bench in Icarus; `make ctrl-flow` runs the kit's OpenROAD flow on the controller.
 
 Tools the project needs, on PATH: ngspice (with d_cosim and its vlnggen script), xschem,

@@ -69,7 +69,7 @@ those of a failing design.
 
 ## Curves
 
-Made by `tools/plots.py` (generated files, committed with their generator) from this landing's
+Made by `tools/plots.py` (`make plots PLOTS="wake powerup"`; generated files, committed with their generator) from this landing's
 typical-corner runs, schematic:
 
 - `img/wake.png`: run A of the pattern bench: standby entry, wake and the first reads; VMID falls
