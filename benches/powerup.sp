@@ -19,12 +19,13 @@ vstk VSTACK_S 0 pwl(0 0 1u {vdd})
 * the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
 * the analog default stands (about 3x fewer time points; docs/failures.md).
 set xtrtol=7
-op
-let vm0 = v(VMID)
-echo "op_vmid_v = $&vm0"
 set wr_singlescale
 set wr_vecnames
-tran 1n 1.38u
+* the whole sequence, 1.382 us (tools/stim.py, powerup), from the transient's own operating point
+* (.ic holds the keepers and latches opposite their rest there; a standalone op would ignore it)
+tran 1n 1.39u
+meas tran vm0 find v(VMID) at=0
+echo "start_vmid_v = $&vm0"
 rusage totaltime
 wrdata powerup.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)

@@ -118,8 +118,7 @@ class Run:
         self.t = t = w["time"] * 1e9                       # ns
         self.vcore = float(np.median(w["v(vcore)"]))
         self.half = self.vcore / 2
-        # every sequence ends with an idle cycle: the waveforms must reach its start
-        t_end = t_stop if t_stop is not None else seq.cycles[-1][0]
+        t_end = t_stop if t_stop is not None else seq.cycles[-1][0] + seq.cycles[-1][1]
         if t[-1] < t_end - 1.0:
             fail(f"{path} ends at {t[-1]:.1f} ns, before the sequence's {t_end:.1f} ns")
         r = crossings(t, w["v(clk)"], self.half)

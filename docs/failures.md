@@ -64,3 +64,10 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
+- **powerup stopped 2 ns short of its sequence.** The deck ran to 1.380 us, the sequence (with its
+  closing idle cycle) ends at 1.382 us, and the post script's end check failed the run. Its first
+  mend eased the check to the start of the last cycle, which was the wrong depth; the check is back
+  to the sequence's end and the deck now runs to 1.39 us. The typical-corner figures of the README
+  come from the 1.380 us waveforms, which hold every read (the last is sampled at 1.3615 us).
+  The deck's standalone `op`, which ignored the .ic start state and printed a VMID that was not
+  the transient's, is gone: VMID is now read at the transient's first point.
