@@ -55,7 +55,9 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   (CEN and WEN low, i.e. enabled, write, with the half clock low). Cause not found yet; next: a
   per-block current meter on VMID with the mid-rail's start held by .ic (the first attempt with
   KLU lost the .ic on VMID), and the junction currents of the shifters' keeper nodes, which the
-  MIM plates can push past a rail.
+  MIM plates can push past a rail. The clean-clone CI run (with `xtrtol=7`) shows the mid-rail
+  unstable in standby at every corner it reached, in both directions: at wake, run A had VMID at
+  1.10 V at tt (20 bit errors), 2.71 V at ss (128) and 2.46 V at ff (64).
 - **The macro benches are slow.** About 4 GB of memory and 34-57 minutes per simulated
   microsecond per run at tt (several runs sharing the machine); the fast-clocked preamble that takes
   the controller to STANDBY costs as much per nanosecond as the accesses. ngspice lowers trtol to 1
