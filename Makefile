@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim plots test clean
+.PHONY: all netlists sim plots test clean diode-drift
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -37,14 +37,26 @@ plots:
 	python3 tools/plots.py build/signoff $(PLOTS)
 
 # The project's test: signoff, whole, on every configuration; the last line of each is its verdict.
-# A whole-macro ngspice run holds about 4-5 GB, so the parallel runs are set by memory as well as
-# cores: one run per 5 GB of the machine's memory, at most one per core (SIGNOFF_JOBS overrides).
-MEM_JOBS    := $(shell awk '/MemTotal/ {n = int($$2 / 5242880); print (n < 1 ? 1 : n)}' /proc/meminfo)
+# A whole-macro ngspice run holds about 3.95 GB, so the parallel runs are set by memory as well as
+# cores: one run per 4.5 GiB of the machine's memory, at most one per core (SIGNOFF_JOBS overrides).
+MEM_JOBS    := $(shell awk '/MemTotal/ {n = int($$2 / 4718592); print (n < 1 ? 1 : n)}' /proc/meminfo)
 CPU_JOBS    := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEM_JOBS) < $(CPU_JOBS) ? $(MEM_JOBS) : $(CPU_JOBS) )))
 test: all
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
+
+# The kit's parasitic diode model alone on a floating 20 pF node (tests/cases/kit_diode_drift.sp):
+# why the macro's well junctions are capacitors (docs/failures.md). Typical-corner models in front.
+KIT_COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+diode-drift: | build/xhome/.xschem
+	@{ echo "* kit_diode_drift, typical models (written by make diode-drift)"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for f in continuous/parameters_fet_tt continuous/parameters_res_nom continuous/parameters_cap_nom \
+	    continuous/models_global continuous/models_diodes corners/tt; do \
+	    echo ".include $(KIT_COMBINED)/$$f.spice"; done; \
+	  sed 1d tests/cases/kit_diode_drift.sp; } >build/kit_diode_drift.sp
+	cd build && ngspice -b kit_diode_drift.sp 2>&1 | grep -E '^v_end_(trap|gear) *='
 
 clean:
 	rm -rf build

@@ -3,82 +3,140 @@
 * half-facing signal to the same rest as STANDBY (half clocks low, every up-shifter input low; only
 * the core-side reset of the down-shifters differs, which the stack rail does not feed); CLK runs
 * and the pins write, which must reach no half. Tests/cases/standby.vec (tools/stim.py, standby).
-* The operating point has no nodeset or .ic on VMID: gmin is lowered a decade at a time until VMID
-* moves less than 1 mV (design review R8); each step is printed, and a point that does not settle
-* by gmin = 1e-18 fails the bench. Each step is the operating point of a 10 ps transient, because
-* a standalone `op` ignores .ic: the cells and up-shifter keepers are held there only at nodes
-* whose rail does not depend on VMID (inc/ic_standby.sp; nodesets alone let gmin stepping settle
-* every cell at q = qb). Then 200 ns of transient from the last point, everything free.
-* Figures: i_stack_ua (mean over the last 100 ns), v_half_min_v and v_half_max_v (the operating
-* point and the transient). Schematic netlists. Only the checkerboard is run: the 6T cell is
-* symmetric, so the data pattern moves the leakage of a half little (a later candidate list
-* belongs to the pending rows).
+*
+* The standby point (design review R8). VMID's balance is set by the two halves' leakage, about
+* 0.2 uA each, through a conductance of a fraction of a microsiemens: its time constant on the
+* 20 pF of the mid-rail is tens of microseconds, so the balance is found by operating points, not
+* by a transient. An operating point with VMID free needed gmin stepping and more than 25 minutes
+* for one step at tt (design failures, "The standby bench's free operating point"), so VMID is
+* held by a bench source through a switch (closed until 50 ps), and each held point gives the
+* current that the macro draws from VMID there:
+*   1. held at vdd/2 and vdd/2 + 0.2 V (gmin = 1e-12): the balance, where the line through the
+*      two currents crosses zero, and its slope, which must be positive (more drawn as VMID
+*      rises: the balance is stable); the mirror halves put the balance within a few millivolts
+*      of vdd/2 (10 uV at tt, 1.4 mV at ss, 20 uV at ff), and a third point, 0.2 V below, gave
+*      nearly the same line at those corners in this landing's runs;
+*   2. gmin lowered a decade at a time, held at the last balance, which moves by current/slope,
+*      until it moves less than 1 mV; each step is printed; none by gmin = 1e-18 fails the bench;
+*   3. 200 ns of transient from the balance with the switch open: everything free.
+* Each cell and up-shifter keeper is held by .ic through each operating point only, at its node
+* whose rail does not depend on VMID, and its other node has a .nodeset at its rail for the held
+* VMID (inc/ic_standby.sp, {vmid0}; holding both nodes forced 90 uA into VMID at the held point).
+* Each held point re-reads the deck (alterparam vmid0, reset). The transient leaves them free.
+* Figures: i_stack_ua (mean over the last 100 ns), v_half_min_v and v_half_max_v (the balance and
+* the transient), vmid_bal_v, g_bal_us (the slope). Schematic netlists. Only the checkerboard is
+* run: the 6T cell is symmetric, so the data pattern moves the leakage of a half little.
 .include ../macro/dilstacksram.sp
 .include inc/harness.sp
 .include inc/ic_standby.sp
 .model stim d_source(input_file="$ROOT/tests/cases/standby.vec")
 vstk VSTACK_S 0 {vdd}
-.save v(VMID) v(VSTACK) i(vstk)
+* the holding source: 10 ohm closed, 1e14 ohm open (under 20 fA across the open switch)
+.param vmid0 = {vdd/2}
+vhold vh 0 {vmid0}
+shold VMID vh hctl 0 swhold
+.model swhold sw vt=0.5 vh=0 ron=10 roff=1e14
+vhctl hctl 0 pwl(0 1 50p 1 51p 0)
+.save v(VMID) v(VSTACK) i(vstk) i(vhold)
 .control
 * XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
 * the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
 * the analog default stands (about 3x fewer time points; docs/failures.md).
 set xtrtol=7
-set prev = 100
+* Values that outlive a plot are kept in variables (set), not vectors.
+* ---- 1. two held points: vdd/2 (the deck's vmid0), then 0.2 V above
+option gmin=1e-12
+tran 1p 10p
+let vs0 = v(VSTACK)[0]
+let vh1 = v(VMID)[0]
+let ih1 = -i(vhold)[0] * 1e6
+echo "standby_held vmid=$&vh1 i_draw_ua=$&ih1"
+set vs = "$&vs0"
+set v1 = "$&vh1"
+set i1 = "$&ih1"
+let vhi = $vs / 2 + 0.2
+set vhi = "$&vhi"
+alterparam vmid0 = $vhi
+reset
+option gmin=1e-12
+tran 1p 10p
+let vh2 = v(VMID)[0]
+let ih2 = -i(vhold)[0] * 1e6
+echo "standby_held vmid=$&vh2 i_draw_ua=$&ih2"
+* the zero crossing of the line through the two held points, and its slope
+let va = $v1
+let ia = $i1
+let g_bal = (ih2 - ia) / (vh2 - va)
+if g_bal <= 0
+  echo "g_bal_us = $&g_bal"
+  echo "standby: the drawn current falls as VMID rises: no stable balance; failing the run"
+  quit 1
+end
+let vbal = va - ia / g_bal
+set vbal = "$&vbal"
+set gbal = "$&g_bal"
+echo "standby_balance gmin=1e-12 vmid=$vbal"
+* ---- 2. gmin a decade at a time, held at the balance, until it moves less than 1 mV
 set conv = 0
-foreach g 1e-12 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
+foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
+  alterparam vmid0 = $vbal
+  reset
   option gmin=$g
   tran 1p 10p
-  let vnow = v(VMID)[0]
-  let dv = abs(vnow - $prev)
-  echo "standby_op gmin=$g vmid=$&vnow moved=$&dv"
-  set prev = "$&vnow"
-  if dv < 1e-3
+  let ihere = -i(vhold)[0] * 1e6
+  let vnew = $vbal - ihere / $gbal
+  let moved = abs(vnew - $vbal)
+  echo "standby_op gmin=$g vmid=$&vnew moved=$&moved"
+  set vbal = "$&vnew"
+  set glast = $g
+  if moved < 1e-3
     set conv = 1
     break
   end
-  destroy all
 end
 echo "op_gmin_settled = $conv"
 if $conv = 0
   echo "the standby point did not settle: failing the run"
   quit 1
 end
-let vop = v(VMID)[0]
-let vop_top = v(VSTACK)[0] - v(VMID)[0]
-set vop = "$&vop"
-set vop_top = "$&vop_top"
+* ---- 3. free from the balance (at the last gmin)
+alterparam vmid0 = $vbal
+reset
+option gmin=$glast
 tran 1n 200n
 meas tran sb_istk avg i(vstk) from=100n to=200n
-meas tran sb_vbot_min min v(VMID) from=0 to=200n
-meas tran sb_vbot_max max v(VMID) from=0 to=200n
+meas tran sb_vbot_min min v(VMID) from=1n to=200n
+meas tran sb_vbot_max max v(VMID) from=1n to=200n
 let vtop = v(VSTACK) - v(VMID)
-meas tran sb_vtop_min min vtop from=0 to=200n
-meas tran sb_vtop_max max vtop from=0 to=200n
+meas tran sb_vtop_min min vtop from=1n to=200n
+meas tran sb_vtop_max max vtop from=1n to=200n
+let vb_bot = $vbal
+let vb_top = $vs - $vbal
 let i_ua = -sb_istk * 1e6
 let vmin = sb_vbot_min
 if sb_vtop_min < vmin
   let vmin = sb_vtop_min
 end
-if $vop < vmin
-  let vmin = $vop
+if vb_bot < vmin
+  let vmin = vb_bot
 end
-if $vop_top < vmin
-  let vmin = $vop_top
+if vb_top < vmin
+  let vmin = vb_top
 end
 let vmax = sb_vbot_max
 if sb_vtop_max > vmax
   let vmax = sb_vtop_max
 end
-if $vop > vmax
-  let vmax = $vop
+if vb_bot > vmax
+  let vmax = vb_bot
 end
-if $vop_top > vmax
-  let vmax = $vop_top
+if vb_top > vmax
+  let vmax = vb_top
 end
+echo "vmid_bal_v = $vbal"
+echo "g_bal_us = $gbal"
 echo "i_stack_ua = $&i_ua"
 echo "v_half_min_v = $&vmin"
 echo "v_half_max_v = $&vmax"
-echo "op_vmid_v = $vop"
 .endc
 .end

@@ -193,13 +193,23 @@ xol15 s15n r15n rst_dn q15 vcore vss dss_outlat
 xdct vstack vmid dss_decap
 xdcb vmid vss dss_decap
 
-* ---- well junctions (drawn-area estimates; areas in um2, perimeters in um)
+* ---- well junctions (drawn-area estimates: areas in um2, perimeters in um)
+* The junctions are linear capacitors of the kit's own junction capacitance, read from its
+* parasitic diode models at typical (an op of each model at the bias given). The kit's diode models
+* themselves are not used in the transient: their series resistance (under 1 ohm at these areas)
+* leaves a node of sub-picosecond time constant that ngspice integrates wrongly at nanosecond
+* steps, and the model alone on 20 pF pumped 40 uA into a reverse junction (design failures,
+* "VMID collapses in standby"; the deck tests/cases/kit_diode_drift.sp). Their DC
+* leakage is a few pA at these biases, against 0.2 uA for a half at rest: left out.
 * Top half: its p-well (VMID) sits in deep n-well (VSTACK) over the substrate (VSS). The deep
 * n-well holds the top half, its share of the slice and its decap: about 60 x 85 um.
-xjpw vmid vstack sky130_fd_pr__model__parasitic__diode_pw2dn area=5100 perim=290
-xjdn vss vstack sky130_fd_pr__model__parasitic__diode_ps2dn area=5100 perim=290
+*   pw2dn, area 5100, perim 290: 1.32 pF at 1.65 V reverse (1.38 pF at 1.35 V, 1.26 pF at 1.95 V)
+cjpw vmid vstack 1.32p
+*   ps2dn (deep n-well to substrate), area 5100, perim 290: 0.31 pF at 3.3 V
+cjdn vstack vss 0.31p
 * Bottom half: its PMOS n-wells (VMID) on the substrate, about 40 % of the half's 2,600 um2 in
 * strips. The combined models hold no n-well-to-substrate diode; the deep-n-well-to-substrate
 * junction, of like doping on the substrate side, stands in for it.
-xjnw vss vmid sky130_fd_pr__model__parasitic__diode_ps2dn area=1050 perim=420
+*   ps2dn, area 1050, perim 420: 0.30 pF at 1.65 V
+cjnw vmid vss 0.30p
 .ends dss_core

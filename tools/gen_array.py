@@ -71,21 +71,23 @@ def ic_state(pattern, name):
 
 
 def ic_standby(pattern, name):
-    """The standby bench's operating point (design review R8): VMID free, with no nodeset and no
-    .ic. Each bistable node is held only where its rail is known whatever VMID does: a
+    """The standby bench's held points (design review R8). VMID is held by the bench's source at
+    {vmid0}. Each bistable node is held by .ic only where its rail does not depend on VMID: a
     bottom-half cell's low node at VSS (0), a top-half cell's high node at VSTACK ({vdd}), and
     likewise each up-shifter keeper at its rest (out low: x low, xb high), bottom x at 0 and top xb
     at {vdd}. A held node sits where the cell's own on-transistor would hold it, so the current
-    that VMID sees is the cell's; the other node is free. .ic holds them through the transient's
-    operating point only; the transient then leaves them free."""
-    out = [HEAD, f"* Standby point: every cell holds the {name} pattern; nodes held at VSS or VSTACK only.\n"]
+    that VMID sees is the cell's. The other node of each is only a .nodeset at its rail for
+    {vmid0} (a first guess, no forcing current), which lets the operating point converge without
+    gmin stepping. .ic holds through the transient's operating point only."""
+    out = [HEAD, f"* Standby point: every cell holds the {name} pattern; .ic at VSS or VSTACK only,\n"
+           "* .nodeset on the other node at its rail for VMID = {vmid0}.\n"]
     for half, cell, v in cells(pattern):
         if half == "b":
-            node = "qb" if v else "q"          # the low node, at VSS
-            out.append(f".ic v({cell}.{node})=0\n")
+            held, free = ("qb", "q") if v else ("q", "qb")     # held: the low node, at VSS
+            out.append(f".ic v({cell}.{held})=0\n.nodeset v({cell}.{free})={{vmid0}}\n")
         else:
-            node = "q" if v else "qb"          # the high node, at VSTACK
-            out.append(f".ic v({cell}.{node})={{vdd}}\n")
+            held, free = ("q", "qb") if v else ("qb", "q")     # held: the high node, at VSTACK
+            out.append(f".ic v({cell}.{held})={{vdd}}\n.nodeset v({cell}.{free})={{vmid0}}\n")
     ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
     ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
     ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
@@ -95,9 +97,9 @@ def ic_standby(pattern, name):
     ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
     ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8"]
     for u in ups_b:
-        out.append(f".ic v({u}.x)=0\n")
+        out.append(f".ic v({u}.x)=0\n.nodeset v({u}.xb)={{vmid0}}\n")
     for u in ups_t:
-        out.append(f".ic v({u}.xb)={{vdd}}\n")
+        out.append(f".ic v({u}.xb)={{vdd}}\n.nodeset v({u}.x)={{vmid0}}\n")
     return "".join(out)
 
 

@@ -35,10 +35,10 @@ def load(bench, name):
 
 
 def wake():
-    # run A: the wake with the top half low (the pattern bench writes it first)
-    w = load("pattern", "pattern_a.dat")
+    # the pattern bench's second wake: the top half low (the bench's switch set VMID before it)
+    w = load("pattern", "pattern.dat")
     seq = stim.pattern()
-    k = seq.marks["sleep_fall_cycle"]
+    k = seq.marks["sleep_fall_cycle_2"]
     t0 = seq.cycles[k][0]
     t = w["time"] * 1e9
     sel = (t > t0 - 10) & (t < t0 + 110)
@@ -59,8 +59,8 @@ def wake():
     ax[2].legend(loc="right", fontsize=7)
     ax[2].set_ylabel("V")
     ax[2].set_xlabel("ns (0: 70 ns before the edge before SLEEP falls)")
-    fig.suptitle("Standby entry, wake and first reads, run A (pattern bench, tt, schematic)",
-                 fontsize=9)
+    fig.suptitle("Wake with the top half low and the first reads (pattern bench, second wake, tt, "
+                 "schematic)", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "wake.png"), dpi=90)
 

@@ -4,6 +4,10 @@
 * KLU: on the whole macro an operating point takes about 30 s with KLU and several minutes with
 * Sparse 1.3 (standby bench at tt).
 .options klu
+* bypass: a device whose terminal voltages moved less than the tolerances since the last
+* iteration keeps its last evaluation (SPICE's own option, off by default in ngspice); about 18 %
+* less time a point on the preamble (design review R12).
+.options bypass=1
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.
 vcor vcore_s 0 {vcore}

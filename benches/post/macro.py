@@ -72,16 +72,16 @@ def powerup(seq, t, w, q, edge, vcore, half):
     print(f"v_half_max_v = {max(np.max(vmid), np.max(vstk - vmid)):.4f}")
 
 
-def reads_check(seq, t, q, edge, vcore, half, k_wake, upto=None):
-    """Bit errors over the reads (up to cycle `upto`), the worst access from wake + 1 us, and the
-    time the first read after wake is valid at Q."""
+def reads_check(seq, t, q, edge, vcore, half, k_wakes, window=None, before=None):
+    """Bit errors over the reads (those launched before cycle `before`, if given), the worst access
+    over the reads that start inside `window` (t_from, t_to) in ns, and for each wake (the cycle of
+    its first read) the time that read is valid at Q."""
     errors = 0
     worst = (0.0, None)
     prev = None
-    t_window = edge(k_wake) + 1000.0          # reads from 1 us after wake
-    first_valid = None
+    first_valid = {}
     for k, word, expect in seq.reads:
-        if upto is not None and k >= upto:
+        if before is not None and k >= before:
             break
         te = edge(k)
         ts = te + seq.cycles[k][1] - 0.5
@@ -92,16 +92,16 @@ def reads_check(seq, t, q, edge, vcore, half, k_wake, upto=None):
                 errors += 1
         # access: the last crossing, after the edge, of each bit that this read changes
         changed = [b for b in range(16) if prev is None or ((prev ^ expect) >> b) & 1]
-        if k == k_wake:
+        if k in k_wakes:
             changed = [b for b in range(16) if (expect >> b) & 1]   # Q starts at 0 after FORCE
         done = []
         for b in changed:
             c = [x for x in crossings(t, q[b], half) if te < x < ts]
             if c:
                 done.append((c[-1] - te, b))
-        if k == k_wake and done:
-            first_valid = te + max(done)[0]
-        if te >= t_window:
+        if k in k_wakes and done:
+            first_valid[k] = te + max(done)[0]
+        if window is not None and window[0] <= te < window[1]:
             for d in done:
                 if d[0] > worst[0]:
                     worst = d
@@ -133,16 +133,16 @@ class Run:
             fail(f"no CLK rise near {t0:.2f} ns")
         return self.clk_rise[j]
 
-    def sleep_fall(self):
-        k = self.seq.marks["sleep_fall_cycle"]
+    def sleep_fall(self, tag=""):
+        k = self.seq.marks["sleep_fall_cycle" + tag]
         f = [x for x in crossings(self.t, self.w["v(sleep)"], self.half) if x > self.seq.cycles[k][0]]
         if not f:
             fail("SLEEP never fell")
         return f[0]
 
-    def v_half_max(self, t_from):
+    def v_half_max(self, t_from, t_to=None):
         vmid, vstk = self.w["v(vmid)"], self.w["v(vstack)"]
-        sel = self.t >= t_from
+        sel = (self.t >= t_from) & (self.t <= (t_to if t_to is not None else self.t[-1]))
         return max(np.max(vmid[sel]), np.max((vstk - vmid)[sel]))
 
 
@@ -157,38 +157,56 @@ def main():
         return
 
     k_wake = seq.marks["wake_first_read"]
-    runs = []
+    r = Run(os.path.join(run_dir, f"{bench}.dat"), seq)
     if bench == "pattern":
-        # run A: top half low, up to the end of the first read of every word
-        t_stop_a = seq.cycles[k_wake + 16][0]
-        ra = Run(os.path.join(run_dir, "pattern_a.dat"), seq, t_stop_a)
-        runs.append(("a", ra, k_wake + 16))
-    rb = Run(os.path.join(run_dir, f"{bench}.dat"), seq)
-    runs.append(("b", rb, None))
-
-    errors, wake, v_max = 0, [], 0.0
-    for name, r, upto in runs:
-        e, worst, first_valid = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, k_wake, upto)
-        errors += e
-        print(f"bit_errors_{name} = {e}")
-        if first_valid is not None:
-            wake.append(first_valid - r.sleep_fall())
-        elif bench == "pattern":
-            fail(f"run {name}: the first read after wake changed no bit at Q")
-        v_max = max(v_max, r.v_half_max(r.edge(k_wake)))
-    print(f"bit_errors = {errors}")
-    if bench == "pattern":
+        k_wake2 = seq.marks["wake_first_read_2"]
+        # the bench's switch must have taken VMID to the top-low edge by the second wake
+        t_f = r.edge(seq.marks["force_end"]) - 2.0
+        v_f = value_at(r.t, r.w["v(vmid)"], t_f)
+        v_top_low = min(float(np.median(r.w["v(vstack)"])) - 1.3, 1.95)
+        print(f"vmid_second_standby_v = {v_f:.4f}")
+        if abs(v_f - v_top_low) > 0.02:
+            fail(f"VMID is {v_f:.3f} V at the end of the second standby, not {v_top_low:.3f} V")
+        # access: the read of every word after the inverse is written, 0.64 us after the first
+        # read (the architecture's 1 us, shortened with the sequence for the CI budget); how far
+        # VMID still is from its settled value there is printed beside it
+        t_acc = r.edge(seq.marks["access_reads"])
+        window = (t_acc, r.edge(seq.marks["second_sleep"]))
+        vm, vs = r.w["v(vmid)"], r.w["v(vstack)"]
+        sel = (r.t >= t_acc) & (r.t < window[1])
+        print(f"vmid_at_access_reads_pct = "
+              f"{(value_at(r.t, vm, t_acc) - value_at(r.t, vs, t_acc) / 2) / value_at(r.t, vs, t_acc) * 200:.3f}")
+        print(f"vmid_over_access_reads_pct = "
+              f"{np.max(np.abs(vm[sel] - vs[sel] / 2) / (vs[sel] / 2)) * 100:.3f}")
+        errors, worst, first = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half,
+                                           {k_wake, k_wake2}, window)
+        e_b, _, _ = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, {k_wake},
+                                before=k_wake2)
+        print(f"bit_errors_bottom_low = {e_b}")
+        print(f"bit_errors_top_low = {errors - e_b}")
+        print(f"bit_errors = {errors}")
+        for k, tag in ((k_wake, ""), (k_wake2, "_2")):
+            if k not in first:
+                fail(f"the first read after wake{tag or ' 1'} changed no bit at Q")
+        w1 = first[k_wake] - r.sleep_fall()
+        w2 = first[k_wake2] - r.sleep_fall("_2")
         if worst[1] is None:
-            fail("no read after wake + 1 us changed a bit: no access time measured")
+            fail("no read in the access window changed a bit: no access time measured")
         print(f"t_access_ns = {worst[0]:.3f}")
         print(f"t_access_worst_bit = {worst[1]}")
-        print(f"wake_a_ns = {wake[0]:.2f}")
-        print(f"wake_b_ns = {wake[1]:.2f}")
-        print(f"wake_ns = {max(wake):.2f}")
-    print(f"v_half_max_v = {v_max:.4f}")
+        print(f"wake_bottom_low_ns = {w1:.2f}")
+        print(f"wake_top_low_ns = {w2:.2f}")
+        print(f"wake_ns = {max(w1, w2):.2f}")
+        # the macro's own: from the first wake to the second standby (the bench sets the rest)
+        print(f"v_half_max_v = {r.v_half_max(r.edge(k_wake), window[1]):.4f}")
+        cost(run_dir, r.t)
+        return
+
+    errors, _, _ = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, {k_wake})
+    print(f"bit_errors = {errors}")
+    print(f"v_half_max_v = {r.v_half_max(r.edge(k_wake)):.4f}")
 
     if bench == "midrail":
-        r = rb
         t, w = r.t, r.w
         vmid, vstk = w["v(vmid)"], w["v(vstack)"]
         t_from = r.edge(k_wake) + 1000.0
@@ -211,7 +229,7 @@ def main():
             if np.any(s2):
                 d2 = np.max(np.abs(vmid[s2] - vstk[s2] / 2) / (vstk[s2] / 2)) * 100
                 print(f"vmid_dev_{name}_flip_pct = {d2:.3f}")
-    cost(run_dir, rb.t)
+    cost(run_dir, r.t)
 
 
 def cost(run_dir, t):

@@ -10,8 +10,9 @@ capacitor-coupled level shifters on MIM and MIM-over-MOS decoupling on the mid-r
 
 This landing is the first cut: the whole circuit on transistors (leaf cells as xschem schematics,
 the macro above them as hand-written SPICE, the wake controller as synthesisable SystemVerilog run
-inside ngspice), judged at the typical corner. Corners, mismatch, the drawn slice, the model and
-the planted faults come later; what is not met or not built yet is listed in `signoff/pending`.
+inside ngspice), judged at the typical corner, with every other corner run by CI. The drawn slice,
+the model and the planted faults come later; what is not met or not built yet is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -44,34 +45,39 @@ Design review table: `docs/review.md`. Design failures met and their fixes: `doc
 ## Results
 
 All figures below come from the **schematic** (xschem leaf netlists, the SPICE levels of `macro/`,
-estimated wire loads, junction areas) at the **typical corner** (tt, VSTACK 3.3 V, VCORE 1.8 V,
-27 C), from `signoff sim signoff/dilstacksram.toml BENCH --corner tt` runs of this landing; none
-comes from a layout or from the model. No other corner of a macro bench has been run yet.
-**pattern_tt is not met**: the main open failure is that VMID collapses in standby (below).
+estimated wire loads, junction capacitances) and name their run: `signoff sim
+signoff/dilstacksram.toml BENCH --corner C` runs of this landing (one ngspice thread each, up to
+five sharing an 8-core machine). None comes from a layout or from the model. The benches changed
+during the landing (design failures: the well junctions, the standby point, the CI budget); a
+figure marked *earlier form* comes from a run of the bench before its last change, which the CI
+run repeats.
 
-| figure | value at tt | run | row, limit |
+| figure | value | run | row, limit |
 |---|---|---|---|
-| bit errors, pattern run A (wake with the top half low, first read of all words) | 16 (words 0-3, bits 0-7 read 0) | pattern, run A (run B did not complete) | pattern_tt, 0: **not met** |
-| wake, SLEEP falling to the first read valid at Q (run A) | 62.1 ns (first reads wrong) | pattern, run A | wake, 100 ns: not a met row (reads wrong) |
-| VMID after entering STANDBY | falls from 1.87 V to 1.05 V within 30 ns | pattern, run A | (cause of the above; open) |
-| read access, all 16 bits, worst bit | not measured (run B did not complete) | - | access, 6 ns |
-| mid-rail deviation from wake + 1 us | not measured (run did not complete) | - | midrail, 10 % |
-| mean stack current, reads and writes alternating | not measured (run did not complete) | - | stack_current, 120 uA |
-| standby point: VMID / stack current | 3.9 mV / not valid (collapsed point) | standby | standby_half 1.3 V: **not met**; standby_current 2 uA (ff) |
-| power-up: ready_ok, time to READY | 1, 1.243 us (1 us ramp, RST_N released at its start) | powerup | startup: met at tt; powerup_time 5 us (stretch) |
-| power-up: highest half voltage during the ramp | 2.32 V | powerup | (design review R7) |
-| one half's column periphery at the standby floor (1.35 V at tt) | errors 0, SA 2.94 ns from clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 | (block run) |
-| controller bench (Icarus) | failures 0, unknown outputs 0 | ctrl_sim | ctrl_bench, ctrl_reset: met |
-| controller on sky130hd (ORFS), slow and fast corners, 5 % derate | setup slack 2.141 ns, hold slack 0.096 ns, 0 route violations | ctrl_flow | ctrl_setup, ctrl_hold, ctrl_route: met |
+| bit errors, both wakes (bottom half low, then top half low) | 0 (0 + 0) at tt (*earlier form*: all words read after the inverse write); 0 at ss and sf (*earlier form*: with the closing write and read) | pattern tt, ss, sf | pattern_tt, pattern: 0 |
+| read access, CLK to the last bit at Q, worst bit | 3.220 ns at tt (bit 1; *earlier form*, as above); 4.208 ns at ss, 3.380 ns at sf (*earlier form*, reads from wake + 1.28 us) | pattern tt, ss, sf | access, 6 ns |
+| wake, SLEEP falling to the first read valid at Q, longer wake | 63.68 ns at tt (63.19 ns top half low); 64.70 ns at ss, 63.72 ns at sf (*earlier forms*) | pattern tt, ss, sf | wake, 100 ns |
+| mid-rail deviation from wake + 1 us (low byte flipping / high byte flipping) | 0.871 % (0.871 / 0.838) at tt (*earlier form*: VMID free before the wake) | midrail tt | midrail, 10 % |
+| mean stack current, reads and writes alternating, cells flipping | 72.26 uA at tt (*earlier form*, as above) | midrail tt | stack_current, 120 uA |
+| standby: balance of VMID, its slope, stack current | 1.64999 V, 0.41 uS, 0.380 uA at tt; 1.7325 V, 39.1 uS, **40.7 uA at ff** | standby tt, ff | standby_current, 2 uA at ff: **not met** |
+| standby: lower half supply | 1.650 V at tt, 1.732 V at ff | standby tt, ff | standby_half, 1.3 V |
+| power-up: ready_ok, time to READY (1 us ramp, RST_N released at its start) | 1 and 1.2425 us at tt; 1 at ss, ff and fs (1.2426, 1.2424, 1.2425 us) | powerup tt, ss, ff, fs | startup, 1; powerup_time 5 us (stretch) |
+| power-up: highest half voltage | 1.737 V at tt, 1.807 V at fs | powerup tt, fs | (design review R7) |
+| one half's column periphery at the standby floor (1.35 V at tt) | errors 0, SA 2.94 ns from clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 tt | (block run) |
+| controller bench (Icarus) | failures 0, unknown outputs 0 | ctrl_sim | ctrl_bench, ctrl_reset |
+| controller on sky130hd (ORFS), slow and fast corners, 5 % derate | setup slack 2.141 ns, hold slack 0.096 ns, 0 route violations | ctrl_flow | ctrl_setup, ctrl_hold, ctrl_route |
 
-**Cost** (design review R12; one ngspice thread a run, KLU; several runs shared the machine, so
-these are upper figures): the whole macro holds about 4 GB of memory in ngspice; the powerup bench
-took about 34 minutes per simulated microsecond and pattern run A about 57 with XSPICE's reduced
-truncation tolerance (trtol = 1); with the analog default (`set xtrtol=7`, now in every macro bench)
-the same 300 ns ran about 2.9 times faster. A whole `signoff run` holds 23 whole-macro runs
-(4 macro benches at 5 corners and 3 mismatch samples, about 43 simulated microseconds): at these
-rates many hours on a machine that runs 4-5 of them at once, far over the 30-minute aim. The wall
-time of `.ci/run` on a clean clone has **not** been measured: it was not run in this landing.
+The one row known to be unmet is **standby_current**: at ff (3.465 V, 85 C) the macro draws
+40.7 uA in retention standby, twenty times the 2 uA limit; at tt it draws 0.38 uA. The leakage is
+not broken down by block yet (pending). The clean-clone CI run of this landing, every corner and
+the mismatch samples: see "CI" below.
+
+**Cost** (design review R12). A whole-macro ngspice run holds about 3.95 GB (the kit's continuous
+models keep a copy of every size bin for each device). With five runs sharing an 8-core machine,
+about 15 minutes per simulated microsecond a run; the machine gives about 0.34 simulated
+microseconds a minute in all whether four or five run, so the macro runs cost CI about
+(simulated microseconds) / 0.34 minutes, and sf about twice that: pattern 1.49 us, midrail
+1.89 us, powerup 1.39 us, standby three to seven operating points and 0.2 us, 23 runs in all.
 
 ## Set-up
 
@@ -92,5 +98,6 @@ command. `signoff` is the project's sign-off: its last line is its verdict, and 
 list). `.ci/run` installs what is missing, builds everything from source, prints
 `signoff/pending` and runs `make test`.
 
-A whole-macro ngspice run holds about 4-5 GB of memory, so `make test` runs one simulation per
-5 GB of memory, at most one per core (`SIGNOFF_JOBS=N` overrides).
+A whole-macro ngspice run holds about 3.95 GB of memory, so `make test` runs one simulation per
+4.5 GiB of memory, at most one per core (`SIGNOFF_JOBS=N` overrides). `make diode-drift` runs
+the deck that shows why the well junctions are capacitors (design failures).

@@ -37,23 +37,23 @@ from a layout or from the model yet. Limits are the specification's.
 
 ## Characteristics
 
-First-cut figures, typical corner only (tt, VSTACK 3.3 V, VCORE 1.8 V, 27 C), schematic, from
-this landing's `signoff sim ... --corner tt` runs. The macro does **not** yet meet its pattern row:
-VMID collapses in standby (docs/failures.md); until that is fixed the macro figures below are
-those of a failing design.
+First-cut figures, schematic, from this landing's `signoff sim ... --corner C` runs (README,
+results, names each run and marks those of a bench's earlier form). tt: VSTACK 3.3 V, VCORE 1.8 V,
+27 C; ss: 3.135 V, 1.6 V, -40 C; ff: 3.465 V, 1.95 V, 85 C. Every corner of every bench is run by
+CI (README, CI).
 
-| parameter | condition | limit | value (tt, schematic) | run |
+| parameter | condition | limit | value (schematic) | run |
 |---|---|---|---|---|
-| bit errors, pattern | from wake, 50 MHz | 0 | 16 in run A (top half low at the start) | pattern, run A |
-| wake, SLEEP to first read at Q | | <= 100 ns | 62.1 ns, first reads wrong | pattern, run A |
-| read access, CLK to bit 15 | mid-rail settled | <= 6 ns | not measured yet | - |
-| mid-rail deviation | from wake + 1 us | <= 10 % | not measured yet | - |
-| stack current, R/W alternating | 3.3 V | <= 120 uA | not measured yet | - |
-| standby stack current | ff, 3.465 V, 85 C | <= 2 uA | not measured yet | - |
-| half supply in standby | worst pattern | >= 1.3 V | 3.9 mV (collapsed standby point) | standby |
-| power-up to READY | 1 us ramp | <= 5 us (stretch) | 1.243 us, words 0 and 15 right | powerup |
-| column periphery at the window's floor | 1.35 V half | - | SA 2.94 ns after clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 |
-| column periphery at the floor, slow corner | ss, 1.3 V half, -40 C | - | SA 4.10 ns, restore 0.71 ns, errors 0 | col_rw13 at ss |
+| bit errors, pattern | checkerboard and inverse, both wakes, 50 MHz | 0 | 0 at tt; 0 at ss (earlier form) | pattern tt, ss |
+| wake, SLEEP to first read at Q | longer of the two wakes | <= 100 ns | 63.6 ns at tt; 64.7 ns at ss (earlier form) | pattern tt, ss |
+| read access, CLK to the last bit at Q | mid-rail settled | <= 6 ns | 3.21 ns at tt; 4.21 ns at ss (earlier form) | pattern tt, ss |
+| mid-rail deviation | from wake + 1 us, cells flipping | <= 10 % | 0.871 % at tt (earlier form) | midrail tt |
+| stack current, R/W alternating | tt, 3.3 V | <= 120 uA | 72.3 uA (earlier form) | midrail tt |
+| standby stack current | ff, 3.465 V, 85 C | <= 2 uA | **40.7 uA: not met** (0.38 uA at tt) | standby ff, tt |
+| half supply in standby | checkerboard | >= 1.3 V | 1.650 V at tt, 1.732 V at ff | standby tt, ff |
+| power-up to READY | 1 us ramp | <= 5 us (stretch) | 1.2425 us at tt; ready and words 0 and 15 right at all five corners | powerup |
+| column periphery at the window's floor | 1.35 V half | - | SA 2.94 ns after clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 tt |
+| column periphery at the floor, slow corner | ss, 1.3 V half, -40 C | - | SA 4.10 ns, restore 0.71 ns, errors 0 | col_rw13 ss |
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 
@@ -69,15 +69,15 @@ those of a failing design.
 
 ## Curves
 
-Made by `tools/plots.py` (`make plots PLOTS="wake powerup"`; generated files, committed with their generator) from this landing's
-typical-corner runs, schematic:
+Made by `tools/plots.py` (`make plots`; generated files, committed with their generator) from this
+landing's typical-corner runs, schematic:
 
-- `img/wake.png`: run A of the pattern bench: standby entry, wake and the first reads; VMID falls
-  to about 1.05 V after STANDBY is entered, and the first reads of bits 0-7 fail.
-- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, VMID, READY at 1.243 us, Q0.
-
-The mid-rail and stack-current curve (`tools/plots.py ... midrail`) waits for a completed
-midrail run.
+- `img/wake.png`: the pattern bench's second wake, with the top half low: standby, SLEEP falling,
+  READY, the first reads at Q, and VMID from the top-low edge toward VSTACK/2.
+- `img/midrail.png`: the midrail bench: VMID's deviation from VSTACK/2 and the stack current,
+  reads and writes alternating with the cells flipping, from the standby point to the end.
+- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, VMID, READY, Q0.
 
 ![wake](img/wake.png)
+![midrail](img/midrail.png)
 ![powerup](img/powerup.png)

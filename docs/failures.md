@@ -41,28 +41,61 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   no standalone `op`; the transient's own operating point holds VMID and every cell by `.ic` at
   the half's rails (tools/gen_array.py writes benches/inc/ic_checker.sp), and the bench checks in
   the transient, in standby before wake, that the cells hold on their own.
-- **VMID collapses in standby (open).** Seen three ways at tt, schematic: (1) pattern run A woke
-  with the top half low: VMID held 1.87 V through the preamble, then fell to 1.05 V within 30 ns of
-  entering STANDBY (about 15 pC off the mid-rail's 20 pF) and stayed there; the first four reads
-  after wake returned 0x00 in bits 0-7 (16 bit errors), the rest of the first read-all was right;
-  (2) the standby bench's operating point, with the cells and up-shifter keepers held at rail-exact
-  nodes and VMID free, settles at VMID = 3.9 mV, a second DC solution, with or without a nodeset of
-  1.6 V on VMID; (3) the powerup bench sits at VMID of about 1.1 V with VSTACK at 3.3 V while the
-  halves are at rest (it still passes: READY at 1.243 us, words 0 and 15 read back). Read so far:
-  the half at rest alone (`dss_half`, every input low, cells holding) draws 0.21 uA at 1.65 V; with
-  VMID held at 1.65 V in the standby state no MOS channel carries more than 0.3 uA; the well
-  diodes leak pA. The collapse comes when the half-side inputs fall to their STANDBY rest
-  (CEN and WEN low, i.e. enabled, write, with the half clock low). Cause not found yet; next: a
-  per-block current meter on VMID with the mid-rail's start held by .ic (the first attempt with
-  KLU lost the .ic on VMID), and the junction currents of the shifters' keeper nodes, which the
-  MIM plates can push past a rail. The clean-clone CI run (with `xtrtol=7`) shows the mid-rail
-  unstable in standby at every corner it reached, in both directions: at wake, run A had VMID at
-  1.10 V at tt (20 bit errors), 2.71 V at ss (128) and 2.46 V at ff (64).
-- **The macro benches are slow.** About 4 GB of memory and 34-57 minutes per simulated
-  microsecond per run at tt (several runs sharing the machine); the fast-clocked preamble that takes
-  the controller to STANDBY costs as much per nanosecond as the accesses. ngspice lowers trtol to 1
-  for the whole circuit when an XSPICE device is present; `set xtrtol=7` (the analog default) ran
-  the same 300 ns of pattern about 2.9 times faster and is now in every macro bench.
+- **VMID collapses in standby: the mid-rail pumped by the well-junction models.** Seen three ways
+  at tt, schematic: (1) pattern run A woke with the top half low: VMID held 1.87 V through the
+  preamble, then fell to 1.05 V within 30 ns of entering STANDBY (about 15 pC off the mid-rail's
+  20 pF) and stayed there; the first four reads after wake returned 0x00 in bits 0-7 (16 bit
+  errors); (2) the standby bench's operating point settled at VMID = 3.9 mV; (3) the clean-clone
+  CI run had VMID at 1.10 V at tt, 2.71 V at ss and 2.46 V at ff at wake (20, 128 and 64 bit
+  errors). Cause, found with a copy of the pattern deck whose VMID net was split by a 0 V meter
+  at every block that touches it (230 ns, tt): of the 15 pC that left VMID between 188 and 230 ns,
+  14.9 pC went into the top half's p-well-to-deep-n-well junction, `xjpw` (the kit's
+  `parasitic__diode_pw2dn`, 5,100 um2), a reverse-biased junction that should carry pA; the decaps
+  supplied it. The same deck with Gear integration had the junction push 11.5 pC the other way
+  (VMID rising to 2.38 V). The model alone on a floating 20 pF node (tests/cases/kit_diode_drift.sp,
+  `make diode-drift`) goes from 1.65 V to 1.08 V in 300 ns with the trapezoidal rule and to 2.63 V
+  with Gear; a copy of the model with rs = 0 held 1.650 V. The kit's diode models carry a series
+  resistance that, scaled by area, is under 1 ohm: the internal node it makes has a time constant
+  under a picosecond, which ngspice integrates wrongly at the nanosecond steps of a macro run
+  (with 100 ohm in series the run stopped with "timestep too small"). Every diode model of the
+  combined kit has such an rs. Fix: the three well junctions of `dss_core` are linear capacitors
+  of the kit model's own junction capacitance at the standby bias (an op of each model at tt:
+  1.32 pF p-well to deep n-well, 0.31 pF deep n-well to substrate, 0.30 pF n-well to substrate);
+  their leakage, a few pA, is left out. The MOSFETs' own junctions (BSIM4) are not affected.
+- **The macro benches are slow; CI did not finish.** About 4 GB of memory a run (the kit's
+  continuous models hold a copy of every size bin for each device instance). The clean-clone CI
+  run of the last landing was stopped at CI's 7,200 s limit. ngspice lowers trtol to 1 for the
+  whole circuit when an XSPICE device is present; `set xtrtol=7` (the analog default) ran the same
+  300 ns of pattern about 2.9 times faster and is in every macro bench. The well-junction models
+  (above) also cost time: the preamble's first 100 ns took 223 s at 8.6 Newton iterations a time
+  point with them, and its whole 190 ns took 263 s at 5.5 without them (tt, one thread, with other
+  runs sharing the machine). Typical-corner runs after that fix, four sharing the machine: powerup
+  (1.39 us) 9 min; midrail (2.3 us) 30 min; pattern with its two wakes as two transients 30 min, of
+  which each transient's operating point and preamble took about 6. A whole `signoff run` holds
+  23 such runs (4 benches at 5 corners, 3 mismatch samples of pattern). With five runs sharing
+  the 8-core machine a run took about 15 minutes per simulated microsecond at tt (four: about
+  11.5): the machine gives about 0.34 simulated microseconds a minute in all, and sf ran about
+  twice as slow as tt (pattern, 2.45 us: 37 minutes at tt, 64 at sf). Budget made from these
+  (design review R12): the standby activity before a wake is one write, not three; midrail runs
+  1.6 us after wake (the architecture plans 2 us or more); pattern's two wakes share one transient
+  and one preamble (the bench's switch takes VMID to the other edge in a second standby of three
+  cycles), read four words after the inverse write in place of every word (the second wake's
+  read covers every word), and leave out the architecture's closing write of the checkerboard and
+  its read, so that t_access_ns comes from reads 0.64 us after the first read (VMID there was
+  0.25 % off VSTACK/2 at tt); the standby bench's operating point was replaced
+  (below) and uses two held points; SPICE's bypass option is on in the macro benches (about 7 %
+  less time on pattern at tt); and
+  `make test` runs one simulation per 4.5 GiB of memory (five on a 24 GB machine).
+- **The standby bench's free operating point.** With VMID free and the cells held at VSS or
+  VSTACK only, the operating point needed dynamic gmin stepping each time: after the well-junction
+  fix its first step (gmin = 1e-12) gave VMID = 1.64999 V, the second (1e-13) moved it by 1 uV, and
+  the two took about 28 minutes at tt (four runs sharing the machine); the run reached signoff's
+  30-minute limit before its transient. With VMID held by a source instead, an operating point
+  with only those holds still needed gmin stepping (7 minutes). Fix: VMID held by a bench source
+  through a switch, every cell held at its half's rails for that VMID (as in pattern, whose
+  operating point converges without stepping), the held current read at three VMIDs, the balance
+  where it crosses zero and its slope (stability) from them, gmin lowered a decade at a time at
+  the balance until it moves less than 1 mV (design review R8), then 200 ns free from there.
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
