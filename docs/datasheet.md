@@ -70,7 +70,9 @@ CI (README, CI).
 ## Curves
 
 Made by `tools/plots.py` (`make plots`; generated files, committed with their generator) from this
-landing's typical-corner runs, schematic:
+landing's typical-corner runs, schematic; the wake and midrail curves come from the benches'
+earlier forms (pattern with every word read after the inverse write, 1.81 us; midrail 2.0 us after
+wake, VMID free before the wake), as the README's results mark them:
 
 - `img/wake.png`: the pattern bench's second wake, with the top half low: standby, SLEEP falling,
   READY, the first reads at Q, and VMID from the top-low edge toward VSTACK/2.
