@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim plots test clean diode-drift
+.PHONY: all netlists sim plots test clean diode-drift half-leak
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -57,6 +57,21 @@ diode-drift: | build/xhome/.xschem
 	    echo ".include $(KIT_COMBINED)/$$f.spice"; done; \
 	  sed 1d tests/cases/kit_diode_drift.sp; } >build/kit_diode_drift.sp
 	cd build && ngspice -b kit_diode_drift.sp 2>&1 | grep -E '^v_end_(trap|gear) *='
+
+# One half at rest at ff, its current by block (tests/cases/half_leak.sp, tools/half_leak.py): where
+# the standby current at ff goes (docs/failures.md). The kit's ff models, 85 C, in front.
+FF_INCS := continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
+  continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+  continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \
+  rescap/res_low__cap_low rescap/res_low__cap_low__lin
+half-leak: netlists
+	@{ echo "* half_leak at ff (written by make half-leak)"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for f in $(FF_INCS); do echo ".include $(KIT_COMBINED)/$$f.spice"; done; \
+	  echo ".temp 85"; cat $(NETLISTS) macro/dss_array.sp macro/dss_half.sp; \
+	  python3 tools/half_leak.py --ic 1.7325; sed 1d tests/cases/half_leak.sp; } >build/half_leak.sp
+	cd build && ngspice -b half_leak.sp 2>&1 | grep -E '^i_half *='
+	python3 tools/half_leak.py
 
 clean:
 	rm -rf build

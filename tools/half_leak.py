@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Sum the currents of `make half-leak` by block: reads build/half_leak_devices.txt (ngspice's
+`show m : id vgs vds` of one half at rest at ff) and prints, for each block of dss_half, the sum
+of |id| over its devices with |vds| above 0.5 V (the devices off across the rail), and the ten
+largest devices. Also writes the .ic lines of the half's cells when called with --ic."""
+import collections
+import re
+import sys
+
+if len(sys.argv) > 1 and sys.argv[1] == "--ic":
+    v = sys.argv[2]
+    for r in range(16):
+        for c in range(8):
+            if c == 7 and r == 15:
+                continue                      # the edge column's row-15 cell is in dss_slice
+            q, qb = (v, "0") if (r + c) % 2 else ("0", v)
+            print(f".ic v(xh.xarr.xc{r}_{c}.q)={q} v(xh.xarr.xc{r}_{c}.qb)={qb}")
+    sys.exit(0)
+
+txt = open("build/half_leak_devices.txt").read()
+devs = []
+for b in txt.split("BSIM4")[1:]:
+    names = re.search(r"device\s+(.*)\n", b).group(1).split()
+    cols = {k: re.search(rf"\n\s+{k}\s+(.*)\n", b).group(1).split() for k in ("id", "vgs", "vds")}
+    for k, n in enumerate(names):
+        devs.append((n, float(cols["id"][k]), float(cols["vgs"][k]), float(cols["vds"][k])))
+if not devs:
+    sys.exit("half_leak: no devices read")
+blocks = collections.defaultdict(float)
+count = collections.Counter()
+for n, i, g, d in devs:
+    blk = re.sub(r"\d+$", "", n.split(".")[2])
+    if abs(d) > 0.5:
+        blocks[blk] += abs(i)
+        count[blk] += 1
+for blk, i in sorted(blocks.items(), key=lambda x: -x[1]):
+    print(f"leak_{blk.lstrip('x')}_ua = {i * 1e6:.3f}   ({count[blk]} devices off across the rail)")
+print("largest:")
+for n, i, g, d in sorted(devs, key=lambda x: -abs(x[1]))[:10]:
+    print(f"  {n}: id {i * 1e6:.3f} uA, vgs {g:.3f} V, vds {d:.3f} V")

@@ -45,39 +45,59 @@ Design review table: `docs/review.md`. Design failures met and their fixes: `doc
 ## Results
 
 All figures below come from the **schematic** (xschem leaf netlists, the SPICE levels of `macro/`,
-estimated wire loads, junction capacitances) and name their run: `signoff sim
-signoff/dilstacksram.toml BENCH --corner C` runs of this landing (one ngspice thread each, up to
-five sharing an 8-core machine). None comes from a layout or from the model. The benches changed
-during the landing (design failures: the well junctions, the standby point, the CI budget); a
-figure marked *earlier form* comes from a run of the bench before its last change, which the CI
-run repeats.
+estimated wire loads, junction capacitances); none comes from a layout or from the model. They
+are from the clean-clone CI run of this landing's commit 0cd8b2d (`.ci/run`, which runs `signoff
+run` on `signoff/dilstacksram.toml`: every bench at tt, ss, ff, sf and fs, and pattern's three
+mismatch samples at tt), one ngspice thread a run, five at a time on an 8-core machine. Corners:
+tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V, 1.95 V, 85 C; sf 3.135 V,
+1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C.
 
-| figure | value | run | row, limit |
-|---|---|---|---|
-| bit errors, both wakes (bottom half low, then top half low) | 0 (0 + 0) at tt (*earlier form*: all words read after the inverse write); 0 at ss and sf (*earlier form*: with the closing write and read) | pattern tt, ss, sf | pattern_tt, pattern: 0 |
-| read access, CLK to the last bit at Q, worst bit | 3.220 ns at tt (bit 1; *earlier form*, as above); 4.208 ns at ss, 3.380 ns at sf (*earlier form*, reads from wake + 1.28 us) | pattern tt, ss, sf | access, 6 ns |
-| wake, SLEEP falling to the first read valid at Q, longer wake | 63.68 ns at tt (63.19 ns top half low); 64.70 ns at ss, 63.72 ns at sf (*earlier forms*) | pattern tt, ss, sf | wake, 100 ns |
-| mid-rail deviation from wake + 1 us (low byte flipping / high byte flipping) | 0.871 % (0.871 / 0.838) at tt (*earlier form*: VMID free before the wake) | midrail tt | midrail, 10 % |
-| mean stack current, reads and writes alternating, cells flipping | 72.26 uA at tt (*earlier form*, as above) | midrail tt | stack_current, 120 uA |
-| standby: balance of VMID, its slope, stack current | 1.64999 V, 0.41 uS, 0.380 uA at tt; 1.7325 V, 39.1 uS, **40.7 uA at ff** | standby tt, ff | standby_current, 2 uA at ff: **not met** |
-| standby: lower half supply | 1.650 V at tt, 1.732 V at ff | standby tt, ff | standby_half, 1.3 V |
-| power-up: ready_ok, time to READY (1 us ramp, RST_N released at its start) | 1 and 1.2425 us at tt; 1 at ss, ff and fs (1.2426, 1.2424, 1.2425 us) | powerup tt, ss, ff, fs | startup, 1; powerup_time 5 us (stretch) |
-| power-up: highest half voltage | 1.737 V at tt, 1.807 V at fs | powerup tt, fs | (design review R7) |
-| one half's column periphery at the standby floor (1.35 V at tt) | errors 0, SA 2.94 ns from clk, restore 0.57 ns, 0.95 pC a cycle | col_rw13 tt | (block run) |
-| controller bench (Icarus) | failures 0, unknown outputs 0 | ctrl_sim | ctrl_bench, ctrl_reset |
-| controller on sky130hd (ORFS), slow and fast corners, 5 % derate | setup slack 2.141 ns, hold slack 0.096 ns, 0 route violations | ctrl_flow | ctrl_setup, ctrl_hold, ctrl_route |
+| figure | tt | ss | ff | sf | fs | row, limit |
+|---|---|---|---|---|---|---|
+| pattern: bit errors, both wakes | **0** | 0 | 0 | no result: time limit | 0 | pattern_tt (**met**), pattern: 0 |
+| pattern, mismatch samples 1-3 at tt: bit errors | **6, 4, 0** | | | | | pattern_mc: 0, **not met** |
+| read access, CLK to the last bit at Q (worst bit) | 3.193 ns (7) | 4.172 ns (7) | 2.677 ns (1) | no result: time limit | 3.494 ns (0) | access, 6 ns |
+| wake, SLEEP falling to the first read at Q, longer wake | 63.68 ns | 65.09 ns | 62.66 ns | no result: time limit | 63.70 ns | wake, 100 ns |
+| mid-rail deviation from wake + 1 us (low byte / high byte flipping) | 0.819 % (0.819 / 0.768) | 0.672 % | 0.686 % | no result: time limit | 0.638 % | midrail, 10 % |
+| mean stack current, reads and writes alternating | **72.3 uA** | 66.0 uA | 122.8 uA | no result: time limit | 175.9 uA | stack_current, 120 uA at tt |
+| standby: VMID balance, its slope | 1.64999 V, 0.41 uS | 1.56917 V, 0.0043 uS | 1.73248 V, 39.1 uS | 1.56908 V (then the time limit) | 1.73246 V, 71.9 uS | (design review R8) |
+| standby: stack current | 0.377 uA | -0.007 uA (below resolution: pin activity) | **40.7 uA** | no result: time limit | 80.7 uA | standby_current, 2 uA at ff: **not met** |
+| standby: lower half supply | 1.623 V | 1.544 V | 1.732 V | no result: time limit | 1.703 V | standby_half, 1.3 V |
+| power-up: ready_ok, time to READY (1 us ramp) | 1, 1.2424 us | 1, 1.2426 us | 1, 1.2424 us | 1, 1.2425 us | 1, 1.2425 us | startup, 1 (**met**); powerup_time, 5 us (stretch) |
+| power-up: highest half voltage | 1.737 V | 1.669 V | 1.780 V | 1.655 V | 1.806 V | (design review R7) |
 
-The one row known to be unmet is **standby_current**: at ff (3.465 V, 85 C) the macro draws
-40.7 uA in retention standby, twenty times the 2 uA limit; at tt it draws 0.38 uA. The leakage is
-not broken down by block yet (pending). The clean-clone CI run of this landing, every corner and
-the mismatch samples: see "CI" below.
+What is not met: **standby_current** (40.7 uA at ff against 2 uA: the row decoder's and the
+timer's lvt pfets; design failures, "Standby current at ff"), and **pattern_mc** (two of three
+mismatch samples read one word wrong after wake: design failures, "Mismatch: rows 8 and 9 read
+wrong after wake"). At sf the pattern, midrail and standby runs did not finish within their time
+limits (sf runs about twice as slow as tt; the limits are set by the CI budget), so the rows
+pattern, access, wake, midrail and standby_half are not shown at sf. All of these stand on
+`signoff/pending` with their figures, with the parts not built yet (the drawn slice, the model,
+the planted faults, one transistor run of R9).
+
+Block runs (`signoff sim ... --corner tt`, schematic): one half's column periphery at the standby
+floor (col_rw13, 1.35 V at tt): errors 0, SA 2.94 ns from clk, restore 0.57 ns, 0.95 pC a cycle.
+The controller: ctrl_sim failures 0 and unknown outputs 0 (Icarus); ctrl_flow on sky130hd (ORFS),
+slow and fast corners, 5 % derate: setup slack 2.141 ns, hold slack 0.096 ns, 0 route violations.
 
 **Cost** (design review R12). A whole-macro ngspice run holds about 3.95 GB (the kit's continuous
-models keep a copy of every size bin for each device). With five runs sharing an 8-core machine,
-about 15 minutes per simulated microsecond a run; the machine gives about 0.34 simulated
-microseconds a minute in all whether four or five run, so the macro runs cost CI about
-(simulated microseconds) / 0.34 minutes, and sf about twice that: pattern 1.49 us, midrail
-1.89 us, powerup 1.39 us, standby three to seven operating points and 0.2 us, 23 runs in all.
+models keep a copy of every size bin for each device). In the clean-clone CI run, five at a time
+on the 8-core machine, one thread each: pattern (1.49 us simulated) 18-20 minutes at tt, ss, ff
+and fs and 20-27 for the mismatch samples, over 45 at sf; midrail (1.89 us) 20-24 minutes, over 45
+at sf; standby (two held operating points, one to four gmin steps, 200 ns) 4-9 minutes, over 25 at
+sf; powerup (1.39 us) about 10 minutes. That is about 11-14 minutes per simulated microsecond at
+tt and about twice that at sf. The cell benches are not run by `signoff run` (no row uses them);
+`signoff sim ... --corner C` runs them (about 3.5 minutes of CPU for all five at one corner).
+
+## CI
+
+`.ci/run` on a clean clone of commit 0cd8b2d, with an empty HOME, on this 8-core, 24 GB machine:
+**5,364 s** (89 minutes), within CI's 7,200 s. Its `signoff run` ended **SIGNOFF FAIL**: the rows
+listed above as not shown at sf and pattern_mc failed while `signoff/pending` (as committed then)
+did not list them, because the list had been written before the run from the typical and a few
+other corners. The list now holds them, with the figures of that run; nothing else changed after
+it, so the same run judged against this list is SIGNOFF OPEN (every failure pending), which no
+second clean-clone run has confirmed yet.
 
 ## Set-up
 

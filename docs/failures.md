@@ -96,6 +96,26 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   operating point converges without stepping), the held current read at three VMIDs, the balance
   where it crosses zero and its slope (stability) from them, gmin lowered a decade at a time at
   the balance until it moves less than 1 mV (design review R8), then 200 ns free from there.
+- **Standby current at ff (open).** The standby bench at ff (3.465 V, 85 C) gave 40.7 uA of
+  stack current in retention, against the 2 uA of standby_current (0.38 uA at tt). One half alone
+  at rest at ff (`make half-leak`: `dss_half` between 1.7325 V and ground, every input low, its
+  cells held by .ic through the operating point of a 10 ps transient, every MOSFET's current
+  summed by block) draws 23.1 uA:
+  the row decoder 13.0 uA and the timer 10.0 uA, through off pfet_01v8_lvt devices of its
+  drivers (about 1.1 uA for a 6 um device at |Vds| = 1.73 V), the sense amplifiers 0.04 uA, the
+  cells 9 nA. The lvt pfets were chosen for speed at the 1.3 V floor (design failures, first
+  entry). Not fixed yet; the candidates are standard-Vt or longer devices where the timing allows,
+  and cutting the decoder's and timer's supply in standby.
+- **Mismatch: rows 8 and 9 read wrong after wake (open).** The clean-clone CI run's mismatch
+  samples of pattern at tt: sample 1 read word 9 with six bits wrong (bits 0-4 and 7), sample 2
+  read word 8 with four (bits 3-6), sample 3 none; each in the first read of every word after the
+  first wake (the bottom half near 1.56 V), each a clean full-swing wrong value at Q, and the same
+  words read right later (the inverse, after the second wake). Rows 8 and 9 follow the read of
+  word 7, where every address bit changes (0111 to 1000). Suspected: under mismatch the shifted
+  address bits arrive skewed against the timer's wordline enable, a passing code lights another
+  row's wordline while a row of opposite data is open, and the cells on both fight on the
+  bitlines. Not run down yet: the next step is the wordlines of rows 7-9 in that sample's run,
+  then the timer's wait against the spread of the address up-shifters.
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
