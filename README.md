@@ -120,4 +120,5 @@ list). `.ci/run` installs what is missing, builds everything from source, prints
 
 A whole-macro ngspice run holds about 3.95 GB of memory, so `make test` runs one simulation per
 4.5 GiB of memory, at most one per core (`SIGNOFF_JOBS=N` overrides). `make diode-drift` runs
-the deck that shows why the well junctions are capacitors (design failures).
+the deck that shows why the well junctions are capacitors, and `make half-leak` sums one half's
+standby current at ff by block (design failures).
