@@ -37,17 +37,24 @@ vhold vh 0 {vmid0}
 shold VMID vh hctl 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=10 roff=1e14
 vhctl hctl 0 pwl(0 1 50p 1 51p 0)
-.save v(VMID) v(VSTACK) i(vstk) i(vhold)
+.save v(VMID) v(VSTACK) v(vh) i(vstk) i(vhold)
 .control
 * XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
 * the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
 * the analog default stands (about 3x fewer time points; docs/failures.md).
 set xtrtol=7
-* Values that outlive a plot are kept in variables (set), not vectors.
+* Values that outlive a plot are kept in variables (set), not vectors; every plot is destroyed
+* before the next analysis, so a failed operating point leaves no old vector to be read (the run
+* then stops on the missing vector), and each held point checks that VMID sits at the held value.
 * ---- 1. two held points: vdd/2 (the deck's vmid0), then 0.2 V above
 option gmin=1e-12
 tran 1p 10p
 let vs0 = v(VSTACK)[0]
+let hold_err = abs(v(VMID)[0] - v(vh)[0])
+if hold_err > 5e-3
+  echo "standby: VMID is not at the held value: failing the run"
+  quit 1
+end
 let vh1 = v(VMID)[0]
 let ih1 = -i(vhold)[0] * 1e6
 echo "standby_held vmid=$&vh1 i_draw_ua=$&ih1"
@@ -57,9 +64,15 @@ set i1 = "$&ih1"
 let vhi = $vs / 2 + 0.2
 set vhi = "$&vhi"
 alterparam vmid0 = $vhi
+destroy all
 reset
 option gmin=1e-12
 tran 1p 10p
+let hold_err = abs(v(VMID)[0] - $vhi)
+if hold_err > 5e-3
+  echo "standby: VMID is not at the held value: failing the run"
+  quit 1
+end
 let vh2 = v(VMID)[0]
 let ih2 = -i(vhold)[0] * 1e6
 echo "standby_held vmid=$&vh2 i_draw_ua=$&ih2"
@@ -80,9 +93,15 @@ echo "standby_balance gmin=1e-12 vmid=$vbal"
 set conv = 0
 foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
   alterparam vmid0 = $vbal
+  destroy all
   reset
   option gmin=$g
   tran 1p 10p
+  let hold_err = abs(v(VMID)[0] - $vbal)
+  if hold_err > 5e-3
+    echo "standby: VMID is not at the held value: failing the run"
+    quit 1
+  end
   let ihere = -i(vhold)[0] * 1e6
   let vnew = $vbal - ihere / $gbal
   let moved = abs(vnew - $vbal)
@@ -101,6 +120,7 @@ if $conv = 0
 end
 * ---- 3. free from the balance (at the last gmin)
 alterparam vmid0 = $vbal
+destroy all
 reset
 option gmin=$glast
 tran 1n 200n

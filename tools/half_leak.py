@@ -2,19 +2,23 @@
 """Sum the currents of `make half-leak` by block: reads build/half_leak_devices.txt (ngspice's
 `show m : id vgs vds` of one half at rest at ff) and prints, for each block of dss_half, the sum
 of |id| over its devices with |vds| above 0.5 V (the devices off across the rail), and the ten
-largest devices. Also writes the .ic lines of the half's cells when called with --ic."""
+largest devices. Also writes the .ic lines of the half's cells when called with --ic V: the
+bottom half's checkerboard from tools/gen_array.py's own cell walk, renamed to this deck's `xh`."""
 import collections
+import os
 import re
 import sys
 
 if len(sys.argv) > 1 and sys.argv[1] == "--ic":
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import gen_array
     v = sys.argv[2]
-    for r in range(16):
-        for c in range(8):
-            if c == 7 and r == 15:
-                continue                      # the edge column's row-15 cell is in dss_slice
-            q, qb = (v, "0") if (r + c) % 2 else ("0", v)
-            print(f".ic v(xh.xarr.xc{r}_{c}.q)={q} v(xh.xarr.xc{r}_{c}.qb)={qb}")
+    for half, cell, bit in gen_array.cells(gen_array.checker):
+        if half != "b" or ".xhb." not in cell:
+            continue                          # one half; its edge row-15 cell is in dss_slice
+        cell = cell.replace("xdut.xcore.xhb.", "xh.")
+        q, qb = (v, "0") if bit else ("0", v)
+        print(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
     sys.exit(0)
 
 txt = open("build/half_leak_devices.txt").read()

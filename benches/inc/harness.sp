@@ -5,8 +5,9 @@
 * Sparse 1.3 (standby bench at tt).
 .options klu
 * bypass: a device whose terminal voltages moved less than the tolerances since the last
-* iteration keeps its last evaluation (SPICE's own option, off by default in ngspice); about 18 %
-* less time a point on the preamble (design review R12).
+* iteration keeps its last evaluation (SPICE's own option, off by default in ngspice): 18 % less
+* time on 40 ns of preamble with the first cut's well-junction models, about 7 % on the whole
+* pattern bench at tt after they were replaced (design review R12).
 .options bypass=1
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.
