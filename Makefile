@@ -29,7 +29,7 @@ build/xhome/.xschem:
 sim: all
 	signoff sim signoff/dilstacksram.toml pattern --corner tt --samples 0 --out build/signoff/s_pattern
 
-# The datasheet's curves (docs/img/*.png) from typical-corner runs in build/signoff/s_BENCH
+# The datasheet's curves (doc/img/*.png) from typical-corner runs in build/signoff/s_BENCH
 # (make sim, and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH).
 # Needs matplotlib. PLOTS picks some: make plots PLOTS="wake powerup".
 PLOTS ?= wake midrail powerup
@@ -47,7 +47,7 @@ test: all
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 # The kit's parasitic diode model alone on a floating 20 pF node (tests/cases/kit_diode_drift.sp):
-# why the macro's well junctions are capacitors (docs/failures.md). Typical-corner models in front.
+# why the macro's well junctions are capacitors (doc/failures.md). Typical-corner models in front.
 KIT_COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
 diode-drift: | build/xhome/.xschem
 	@{ echo "* kit_diode_drift, typical models (written by make diode-drift)"; \
@@ -59,7 +59,7 @@ diode-drift: | build/xhome/.xschem
 	cd build && ngspice -b kit_diode_drift.sp 2>&1 | grep -E '^v_end_(trap|gear) *='
 
 # One half at rest at ff, its current by block (tests/cases/half_leak.sp, tools/half_leak.py): where
-# the standby current at ff goes (docs/failures.md). The kit's ff models, 85 C, in front.
+# the standby current at ff goes (doc/failures.md). The kit's ff models, 85 C, in front.
 FF_INCS := continuous/parameters_fet_ff continuous/parameters_res_low continuous/parameters_cap_low \
   continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
   continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \

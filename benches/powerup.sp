@@ -17,7 +17,7 @@ vstk VSTACK_S 0 pwl(0 0 1u {vdd})
 .control
 * XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
 * the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
-* the analog default stands (about 3x fewer time points; docs/failures.md).
+* the analog default stands (about 3x fewer time points; doc/failures.md).
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

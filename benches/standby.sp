@@ -41,7 +41,7 @@ vhctl hctl 0 pwl(0 1 50p 1 51p 0)
 .control
 * XSPICE lowers trtol from its default 7 to 1 for the whole circuit when an 'A' device is present;
 * the A devices here are the stimulus, bridges and controller, with explicit edges and delays, so
-* the analog default stands (about 3x fewer time points; docs/failures.md).
+* the analog default stands (about 3x fewer time points; doc/failures.md).
 set xtrtol=7
 * Values that outlive a plot are kept in variables (set), not vectors; every plot is destroyed
 * before the next analysis, so a failed operating point leaves no old vector to be read (the run

@@ -5,7 +5,7 @@
 
 RUN_ROOT holds the runs of `signoff sim ... --corner tt --out RUN_ROOT/s_BENCH` for pattern, midrail
 and powerup (each run's folder spec/BENCH/tt/ with the .dat files the deck wrote). Writes
-docs/img/{wake,midrail,powerup}.png; each plot's title names the bench and corner and says that
+doc/img/{wake,midrail,powerup}.png; each plot's title names the bench and corner and says that
 the figures come from the schematic. Needs matplotlib.
 """
 import os
@@ -21,7 +21,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 import stim  # noqa: E402
 
 ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
-OUT = "docs/img"
+OUT = "doc/img"
 
 
 def load(bench, name):

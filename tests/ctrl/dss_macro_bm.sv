@@ -1,5 +1,5 @@
 // dss_macro_bm: behavioural model of the dilstacksram macro around the wake controller, for the
-// controller bench. It follows docs/design.md's cycle:
+// controller bench. It follows doc/design.md's cycle:
 //   pin registers (dss_dff) take A, CEN (gated: cen_g), WEN, D and WR (wr_d) at each clk rise;
 //   gates (dss_fgate) y = d & run | frc for the half clock (d = clk), A, CEN and WEN;
 //   write split (dss_wsplit) dt = d & wr & clk | frc, df = !d & wr & clk | frc;

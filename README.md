@@ -39,8 +39,8 @@ the model and the planted faults come later; what is not met or not built yet is
 | core | `macro/dss_core.sp` | two halves, the slice, pin registers, all shifters, latches, decap, well diodes |
 | IP | `macro/dilstacksram.sp` | `dss_core` with the wake controller (`rtl/dss_wake.sv` through d_cosim) |
 
-Design notes (interfaces, timing, polarity): `docs/design.md`. Datasheet: `docs/datasheet.md`.
-Design review table: `docs/review.md`. Design failures met and their fixes: `docs/failures.md`.
+Design notes (interfaces, timing, polarity): `doc/design.md`. Datasheet: `doc/datasheet.md`.
+Design review table: `doc/review.md`. Design failures met and their fixes: `doc/failures.md`.
 
 ## Results
 
