@@ -60,7 +60,7 @@ def ic_state(pattern, name):
     """The start state of the pattern and midrail benches: every cell holds `pattern` at its
     half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. .ic holds these nodes
     through the transient's operating point only (nodesets alone let the operating point's gmin
-    stepping settle every cell at its balance point, q = qb; docs/failures.md); the bench then
+    stepping settle every cell at its balance point, q = qb; doc/failures.md); the bench then
     checks in the transient that the cells hold on their own."""
     out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
     for half, cell, v in cells(pattern):

@@ -123,7 +123,7 @@ class Run:
             fail(f"{path} ends at {t[-1]:.1f} ns, before the sequence's {t_end:.1f} ns")
         r = crossings(t, w["v(clk)"], self.half)
         self.clk_rise = r[np.interp(r + 0.05, t, w["v(clk)"]) > self.half]
-        self.q = [w[f"v(q{b})"] for b in range(16)]
+        self.q = [w[f"v(q{b})"] for b in range(16)] if "v(q0)" in w else None
 
     def edge(self, k):
         """Measured CLK rise at the pin for cycle k (nearest to the planned one)."""
@@ -154,6 +154,10 @@ def main():
         r = Run(os.path.join(run_dir, "powerup.dat"), seq)
         powerup(seq, r.t, r.w, r.q, r.edge, r.vcore, r.half)
         cost(run_dir, r.t)
+        return
+
+    if bench == "r9":
+        r9(seq, run_dir)
         return
 
     k_wake = seq.marks["wake_first_read"]
@@ -229,6 +233,36 @@ def main():
             if np.any(s2):
                 d2 = np.max(np.abs(vmid[s2] - vstk[s2] / 2) / (vstk[s2] / 2)) * 100
                 print(f"vmid_dev_{name}_flip_pct = {d2:.3f}")
+    cost(run_dir, r.t)
+
+
+def r9(seq, run_dir):
+    """RST_N mid-write (design review R9): READY falls within the cycle, every cell but the
+    addressed word's holds what the sequence left in it, and the addressed word's cells end at
+    full levels (the write in flight completed, or never started)."""
+    r = Run(os.path.join(run_dir, "r9.dat"), seq)
+    cells = load(os.path.join(run_dir, "r9_cells.dat"))
+    tc = cells["time"] * 1e9
+    k = seq.marks["rst_fall_cycle"]
+    t_end = seq.cycles[-1][0] + seq.cycles[-1][1] - 1.0
+    ready_fell = int(value_at(r.t, r.w["v(ready)"], r.edge(k + 1) + 1.0) < r.half)
+    vmid = value_at(r.t, r.w["v(vmid)"], t_end)
+    vstk = value_at(r.t, r.w["v(vstack)"], t_end)
+    changed = undecided = written = 0
+    for cell, word, bit in stim.cell_words():
+        d = value_at(tc, cells[f"{cell}.q"] - cells[f"{cell}.qb"], t_end)
+        vhalf = vmid if ".xhb." in cell or cell.endswith("xcb") else vstk - vmid
+        if word == stim.R9_WORD:
+            if abs(d) < 0.5 * vhalf:
+                undecided += 1
+            elif (d > 0) != bool((seq.mem[word] >> bit) & 1):
+                written += 1
+        elif abs(d) < 0.5 * vhalf or (d > 0) != bool((seq.mem[word] >> bit) & 1):
+            changed += 1
+    print(f"ready_fell = {ready_fell}")
+    print(f"other_cells_changed = {changed}")
+    print(f"word_cells_undecided = {undecided}")
+    print(f"word_bits_written = {written}")
     cost(run_dir, r.t)
 
 
