@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim plots test clean diode-drift half-leak
+.PHONY: all netlists sim plots test clean diode-drift half-leak pattern-mc20
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -45,6 +45,17 @@ SIGNOFF_JOBS ?= $(shell echo $$(( $(MEM_JOBS) < $(CPU_JOBS) ? $(MEM_JOBS) : $(CP
 test: all
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
+
+# The pattern bench at typical with 20 fixed-seed mismatch samples, outside CI (about 400 CPU-minutes),
+# then the count of samples that read a bit wrong or gave no figure, from the run's values.csv.
+MC_SAMPLES := 20
+pattern-mc20: all
+	-signoff sim -j $(SIGNOFF_JOBS) signoff/dilstacksram.toml pattern --corner tt --samples $(MC_SAMPLES) \
+	  --out build/signoff/mc20
+	@awk -F, -v n=$(MC_SAMPLES) '$$1 == "pattern_mc" && $$2 ~ / sample / && $$3 != "" { seen++; \
+	  if ($$3 + 0 != 0) { bad++; print $$2 ": bit_errors " $$3 } } \
+	  END { printf "pattern_mc at tt: %d of %d mismatch samples read a bit wrong, %d gave no figure\n", \
+	  bad, n, n - seen }' build/signoff/mc20/spec/values.csv
 
 # The kit's parasitic diode model alone on a floating 20 pF node (tests/cases/kit_diode_drift.sp):
 # why the macro's well junctions are capacitors (doc/failures.md). Typical-corner models in front.
