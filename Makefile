@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim plots test clean diode-drift half-leak
+.PHONY: all netlists sim plots test clean diode-drift half-leak pgate-devices pgate-wake
 all: netlists rtl
 
 include rtl/rtl.mk
@@ -70,8 +70,27 @@ half-leak: netlists
 	  for f in $(FF_INCS); do echo ".include $(KIT_COMBINED)/$$f.spice"; done; \
 	  echo ".temp 85"; cat $(NETLISTS) macro/dss_array.sp macro/dss_half.sp; \
 	  python3 tools/half_leak.py --ic 1.7325; sed 1d tests/cases/half_leak.sp; } >build/half_leak.sp
-	cd build && ngspice -b half_leak.sp 2>&1 | grep -E '^i_half *='
+	cd build && ngspice -b half_leak.sp 2>&1 | grep -E '^(i_half|v_gated) *='
 	python3 tools/half_leak.py
+
+# The standby gate's devices alone (tests/cases/pgate_devices.sp): off current per um at ff, 85 C
+# and on current per um at ss, -40 C, a 1.3 V half; the numbers beside the sizes in dss_pgate.
+pgate-devices: | build/xhome/.xschem
+	@for c in "ff 85" "ss -40"; do set -- $$c; \
+	  { echo "* pgate_devices at $$1, $$2 C (written by make pgate-devices)"; \
+	    echo ".lib $(KIT_COMBINED)/sky130.lib.spice $$1"; echo ".temp $$2"; \
+	    sed 1d tests/cases/pgate_devices.sp; } >build/pgate_devices_$$1.sp; \
+	  echo "$$1, $$2 C:"; (cd build && ngspice -b pgate_devices_$$1.sp 2>&1 | grep -E '^(off|on) '); done
+
+# One half's standby gate opening and closing (tests/cases/pgate_wake.sp): the gated rail's return
+# time and the gated outputs' highest level, at ss, -40 C, a 1.3 V half and at ff, 85 C, 1.95 V.
+pgate-wake: netlists
+	@for c in "ss -40 1.3" "ff 85 1.95"; do set -- $$c; \
+	  { echo "* pgate_wake at $$1, $$2 C, half at $$3 V (written by make pgate-wake)"; \
+	    echo ".lib $(KIT_COMBINED)/sky130.lib.spice $$1"; echo ".temp $$2"; echo ".param vhalf=$$3"; \
+	    cat $(NETLISTS) macro/dss_array.sp macro/dss_half.sp; python3 tools/half_leak.py --ic $$3; \
+	    sed 1d tests/cases/pgate_wake.sp; } >build/pgate_wake_$$1.sp; \
+	  echo "$$1, $$2 C:"; (cd build && ngspice -b pgate_wake_$$1.sp 2>&1 | grep -E '^[a-z_0-9]+ = '); done
 
 clean:
 	rm -rf build
