@@ -19,8 +19,8 @@ C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=inb}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 220 -70 0 1 {name=l3 lab=sl}
 C {lab_pin.sym} 220 -100 0 1 {name=l4 lab=sl}
-T {driver 1 pull-up: lvt, the source may be a half at 1.3 V} 640 -140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -100 0 0 {name=MD1P W=1.3 L=0.35 model=pfet_01v8_lvt}
+T {driver 1 pull-up: off at rest (in high) in a down-shifter, across a half in standby: svt at L 0.2, 0.015 nA/um off at ff (lvt 350); 4.2 um for the drive of 1.3 um lvt at a 1.3 V half, ss} 640 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MD1P W=4.2 L=0.2 model=pfet_01v8}
 C {lab_pin.sym} 620 -130 0 1 {name=l5 lab=sh}
 C {lab_pin.sym} 580 -100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 620 -70 0 1 {name=l7 lab=inb}
@@ -105,8 +105,8 @@ C {lab_pin.sym} 1420 650 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 1380 680 0 0 {name=l58 lab=y}
 C {lab_pin.sym} 1420 710 0 1 {name=l59 lab=dl}
 C {lab_pin.sym} 1420 680 0 1 {name=l60 lab=dl}
-T {output pull-up: lvt for a 1.3 V half} 240 900 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 940 0 0 {name=MOP W=1.26 L=0.35 model=pfet_01v8_lvt}
+T {output pull-up: off at rest (out low) in an up-shifter, across a half in standby: svt at L 0.2, 0.015 nA/um off at ff (lvt 350); 4 um for the drive of 1.26 um lvt at a 1.3 V half, ss} 240 900 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 940 0 0 {name=MOP W=4 L=0.2 model=pfet_01v8}
 C {lab_pin.sym} 220 910 0 1 {name=l61 lab=dh}
 C {lab_pin.sym} 180 940 0 0 {name=l62 lab=y}
 C {lab_pin.sym} 220 970 0 1 {name=l63 lab=out}
