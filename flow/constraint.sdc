@@ -10,7 +10,7 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 # sleep, cen and wen come from the chip's registers, rst_n from its reset generator.
 set_input_delay  [expr {$clk_period * $io_pct}] -clock clk [all_inputs -no_clocks]
 set_input_delay  0.0 -min -clock clk [all_inputs -no_clocks]
-# ready, cen_g, wr_d feed the macro's pin registers; run, frc, rst_dn its gates and shifters.
+# ready, cen_g, wr_d feed the macro's pin registers; run, frc, rst_dn, pon its gates and shifters.
 set_output_delay [expr {$clk_period * $io_pct}] -clock clk [all_outputs]
 set_output_delay 0.0 -min -clock clk [all_outputs]
 set_load 0.1 [all_outputs]

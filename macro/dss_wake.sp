@@ -2,7 +2,8 @@
 * rail. Inputs cross through adc_bridge at half of vcore (above vss); outputs leave through
 * dac_bridge onto two kit-device inverters on vcore, sized for about 100 fF each.
 * The compiled model is build/dss_wake_cosim.so (make rtl), top dss_wake_cosim: one input vector
-* {clk rst_n sleep cen wen} and one output vector {ready cen_g wr_d run frc rst_dn}, MSB first.
+* {clk rst_n sleep cen wen} and one output vector {ready cen_g wr_d run frc rst_dn pon}, MSB
+* first.
 * signoff inlines this file into the deck and then turns $ROOT into the project's root (also
 * here), so a deck needs only `.include` of this file and one instance. Verilator, not Icarus:
 * an Icarus model cannot run a second analysis in the same process ("This VVP simulation has
@@ -17,18 +18,19 @@ xmn2 y m vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 as=0.87 ad=0.87 ps=6.58
 xmp2 y m vcore vcore sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 .ends dss_wake_drv
 
-.subckt dss_wake_x clk rst_n sleep cen wen ready cen_g wr_d run frc rst_dn vcore vss
+.subckt dss_wake_x clk rst_n sleep cen wen ready cen_g wr_d run frc rst_dn pon vcore vss
 * inputs: logic 1 above half of vcore; 20 ps bridge delay
 aadc [%vd(clk vss) %vd(rst_n vss) %vd(sleep vss) %vd(cen vss) %vd(wen vss)]
 + [d_clk d_rst_n d_sleep d_cen d_wen] dss_wake_adc
 .model dss_wake_adc adc_bridge in_low={vcore/2} in_high={vcore/2} rise_delay=20p fall_delay=20p
 * the controller: Verilator model, outputs 50 ps after their events
 .model dss_wake_vlog d_cosim simulation="$ROOT/build/dss_wake_cosim.so" delay=50p
-avlog [d_clk d_rst_n d_sleep d_cen d_wen] [d_ready d_cen_g d_wr_d d_run d_frc d_rst_dn]
+avlog [d_clk d_rst_n d_sleep d_cen d_wen] [d_ready d_cen_g d_wr_d d_run d_frc d_rst_dn d_pon]
 + dss_wake_vlog
 * outputs: 50 ps edges between vss and vcore
-adac [d_ready d_cen_g d_wr_d d_run d_frc d_rst_dn]
-+ [%vd(a_ready vss) %vd(a_cen_g vss) %vd(a_wr_d vss) %vd(a_run vss) %vd(a_frc vss) %vd(a_rst_dn vss)]
+adac [d_ready d_cen_g d_wr_d d_run d_frc d_rst_dn d_pon]
++ [%vd(a_ready vss) %vd(a_cen_g vss) %vd(a_wr_d vss) %vd(a_run vss) %vd(a_frc vss) %vd(a_rst_dn vss)
++ %vd(a_pon vss)]
 + dss_wake_dac
 .model dss_wake_dac dac_bridge out_low=0 out_high={vcore} out_undef={vcore/2}
 + input_load=1f t_rise=50p t_fall=50p
@@ -38,4 +40,5 @@ xdwr_d   a_wr_d   wr_d   vcore vss dss_wake_drv
 xdrun    a_run    run    vcore vss dss_wake_drv
 xdfrc    a_frc    frc    vcore vss dss_wake_drv
 xdrst_dn a_rst_dn rst_dn vcore vss dss_wake_drv
+xdpon    a_pon    pon    vcore vss dss_wake_drv
 .ends dss_wake_x

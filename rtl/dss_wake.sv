@@ -23,8 +23,15 @@
 //          through RESET and power-up SETTLE until the fall inside FORCE; after standby from
 //          the fall inside FORCE (the forced pulse has passed) to the fall inside SETTLE, so
 //          it is low again before the first accepted edge. rst_n low asserts it at once.
+//   pon    standby gate of each half's decoder and timer (dss_pgate, through one up-shifter a
+//          half): 1 powers them. Cleared at the first fall after entering STANDBY and at the first
+//          fall with rst_n low; set at the fall inside FORCE after standby and at the fall inside
+//          the last SETTLE cycle at power-up: in both sequences 1.5 cycles before the first
+//          accepted edge, so the gated rail is back before it. Its own rising edge sets its
+//          up-shifter's keeper (FORCE would leave it low), after SETTLE's N_PU cycles at power-up,
+//          when the halves are powered however early rst_n was released (R6).
 // The half-facing registers have no asynchronous reset, by R9: they take their reset values
-// at the first clk fall (run, rst_dn, force_done) or rise (frc_q) with rst_n low.
+// at the first clk fall (run, rst_dn, force_done, pon) or rise (frc_q) with rst_n low.
 // rst_n is released through one register (rel) ahead of the state register, a two-stage
 // synchroniser, so the power-up sequence starts at the second rise after the release and
 // ready rises N_PU + 1 cycles after it.
@@ -44,7 +51,8 @@ module dss_wake #(
     output logic wr_d,
     output logic run,
     output logic frc,
-    output logic rst_dn
+    output logic rst_dn,
+    output logic pon
 );
     localparam int CW = (N_PU > N_WAKE) ? $clog2(N_PU + 1) : $clog2(N_WAKE + 1);
 
@@ -63,6 +71,7 @@ module dss_wake #(
     logic            force_done;  // FORCE's high half is over (fall-launched)
     logic            run_q;       // fall-launched
     logic            rst_dn_q;    // fall-launched
+    logic            pon_q;       // fall-launched
 
     // ---- next state -----------------------------------------------------------------------
     always_comb begin
@@ -107,6 +116,8 @@ module dss_wake #(
         force_done <= frc_q;
         run_q      <= (state == READY) || ready;
         rst_dn_q   <= boot ? (state != FORCE) : (state == FORCE);
+        pon_q      <= boot ? (state == FORCE || (state == SETTLE && cnt == '0))
+                           : (state != STANDBY);
     end
 
     // ---- outputs -------------------------------------------------------------------------------
@@ -116,5 +127,6 @@ module dss_wake #(
     assign run    = run_q;
     assign frc    = frc_q && !force_done;
     assign rst_dn = rst_dn_q || !rst_n;
+    assign pon    = pon_q;
 
 endmodule

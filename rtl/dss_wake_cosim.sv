@@ -2,12 +2,12 @@
 // model that ngspice's d_cosim runs (macro/dss_wake.sp). Not synthesised.
 // d_cosim lists a vector's bits from the most significant down:
 //   in  [4:0] = {clk, rst_n, sleep, cen, wen}
-//   out [5:0] = {ready, cen_g, wr_d, run, frc, rst_dn}
+//   out [6:0] = {ready, cen_g, wr_d, run, frc, rst_dn, pon}
 `timescale 1ns/1ps
 
 module dss_wake_cosim (
     input  logic [4:0] in,
-    output logic [5:0] out
+    output logic [6:0] out
 );
     dss_wake u_wake (
         .clk   (in[4]),
@@ -15,11 +15,12 @@ module dss_wake_cosim (
         .sleep (in[2]),
         .cen   (in[1]),
         .wen   (in[0]),
-        .ready (out[5]),
-        .cen_g (out[4]),
-        .wr_d  (out[3]),
-        .run   (out[2]),
-        .frc   (out[1]),
-        .rst_dn(out[0])
+        .ready (out[6]),
+        .cen_g (out[5]),
+        .wr_d  (out[4]),
+        .run   (out[3]),
+        .frc   (out[2]),
+        .rst_dn(out[1]),
+        .pon   (out[0])
     );
 endmodule

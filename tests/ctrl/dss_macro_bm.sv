@@ -9,6 +9,10 @@
 // Up-shifter keepers: unmatched at time 0 and whenever `sag` is high (stack supply ramping or
 // half rails sagging in standby); a FORCE pulse (frc high at least 2 ns, then low) with `sag`
 // low matches them. An access with unmatched keepers damages its word and counts an error.
+// Standby gate: pon crosses into each half through an up-shifter that FORCE does not touch; its
+// keeper follows pon's own edges while `sag` is low and is lost when `sag` rises. The decoder's and
+// timer's rail is back T_RAIL after the keeper rises; an access that starts before (or with the
+// keeper low or lost) finds them unpowered, damages its word and counts an error.
 `timescale 1ns/1ps
 
 module dss_macro_bm (
@@ -21,6 +25,7 @@ module dss_macro_bm (
     input  logic        run,
     input  logic        frc,
     input  logic        rst_dn,
+    input  logic        pon,
     input  logic        sag,      // bench: half supplies not valid (ramp, standby sag)
     output logic [15:0] q
 );
@@ -47,6 +52,18 @@ module dss_macro_bm (
     wire        wenh = (wen_r & run) | frc;
     wire [15:0] dt   = (d_r & {16{wr_r & clk_d}}) | {16{frc}};
     wire [15:0] df   = (~d_r & {16{wr_r & clk_d}}) | {16{frc}};
+
+    // ---- standby gate ----------------------------------------------------------------------------
+    localparam real T_RAIL = 5.0; // ns: the gated rail back after pon's edge (dss_pgate at ss)
+    logic    pon_k;               // pon's keeper in the halves
+    realtime t_pon_up;
+    initial begin pon_k = 1'bx; t_pon_up = 0.0; end
+    always @(posedge sag) pon_k = 1'bx;
+    always @(pon)
+        if (!sag) begin
+            pon_k = pon;
+            if (pon === 1'b1) t_pon_up = $realtime;
+        end
 
     // ---- state ---------------------------------------------------------------------------------
     logic [15:0] mem [0:15];
@@ -89,6 +106,10 @@ module dss_macro_bm (
             a0 = ah; wr_acc = (wenh === 1'b0);
             if (!kmatch || $isunknown(ah) || $isunknown(wenh)) begin
                 $display("model: %t ns access on unmatched keepers or unknown inputs", $time);
+                aborted = 1'b1;
+            end
+            if (pon_k !== 1'b1 || $realtime - t_pon_up < T_RAIL + 1.0) begin
+                $display("model: %t ns access with the decoder and timer not powered", $time);
                 aborted = 1'b1;
             end
         end

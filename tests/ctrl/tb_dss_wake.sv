@@ -2,8 +2,10 @@
 // Cases: power-up (rst_n released at the start, stack supply still ramping), write and read of
 // all words, access at the sleep edge ignored with Q held, pin activity in standby, wake with
 // its cycle count (R10), rst_n asserted mid-write (R9), unknown outputs after reset.
-// Monitors through the whole run: run changes only at a clk fall, frc only at a clk edge and only
-// high while clk is high, rst_dn only at a clk fall or when rst_n asserts.
+// Monitors through the whole run: run and pon change only at a clk fall, frc only at a clk edge and
+// only high while clk is high, rst_dn only at a clk fall or when rst_n asserts. pon (the halves'
+// standby gate) is low under reset and in STANDBY and rises 1.5 cycles before the first accepted
+// edge of power-up and of wake.
 // Prints `failures = N` and `x_outputs = N`; a run that does not reach the end prints neither.
 `timescale 1ns/1ps
 
@@ -16,7 +18,7 @@ module tb_dss_wake;
     logic [3:0]  a = 4'h0;
     logic [15:0] d = 16'h0000;
     logic        sag = 1'b1;
-    logic        ready, cen_g, wr_d, run, frc, rst_dn;
+    logic        ready, cen_g, wr_d, run, frc, rst_dn, pon;
     logic [15:0] q;
 
     integer failures = 0;
@@ -29,10 +31,10 @@ module tb_dss_wake;
 
     dss_wake #(.N_PU(N_PU), .N_WAKE(N_WAKE)) dut (
         .clk, .rst_n, .sleep, .cen, .wen,
-        .ready, .cen_g, .wr_d, .run, .frc, .rst_dn);
+        .ready, .cen_g, .wr_d, .run, .frc, .rst_dn, .pon);
 
     dss_macro_bm mac (
-        .clk, .a, .d, .wen, .cen_g, .wr_d, .run, .frc, .rst_dn, .sag, .q);
+        .clk, .a, .d, .wen, .cen_g, .wr_d, .run, .frc, .rst_dn, .pon, .sag, .q);
 
     task automatic fail(input string msg);
         failures = failures + 1;
@@ -58,16 +60,22 @@ module tb_dss_wake;
     always @(rst_dn)
         if ($realtime > 0 && $realtime != t_fall && $realtime != t_rst)
             fail($sformatf("rst_dn moved to %b away from a clk fall or rst_n", rst_dn));
+    realtime t_pon = -1.0;
+    always @(pon) begin
+        if ($realtime > 0 && $realtime != t_fall)
+            fail($sformatf("pon moved to %b away from a clk fall", pon));
+        if (pon === 1'b1) t_pon = $realtime;
+    end
 
     // unknown outputs, 1 ns after every clk edge once counting
-    wire [5:0] outs = {ready, cen_g, wr_d, run, frc, rst_dn};
+    wire [6:0] outs = {ready, cen_g, wr_d, run, frc, rst_dn, pon};
     always @(clk) begin
         #1;
         if (xcheck)
-            for (int i = 0; i < 6; i++)
+            for (int i = 0; i < 7; i++)
                 if ($isunknown(outs[i])) begin
                     x_outputs = x_outputs + 1;
-                    $display("X %t ns: output %0d (5 ready .. 0 rst_dn) unknown", $time, i);
+                    $display("X %t ns: output %0d (6 ready .. 1 rst_dn, 0 pon) unknown", $time, i);
                 end
     end
 
@@ -108,8 +116,8 @@ module tb_dss_wake;
         if ($isunknown(outs))
             fail($sformatf("unknown output under reset after a full clock cycle: %b", outs));
         if (!(ready === 1'b0 && cen_g === 1'b1 && wr_d === 1'b0 && run === 1'b0 &&
-              frc === 1'b0 && rst_dn === 1'b1))
-            fail("outputs under reset are not ready 0, cen_g 1, wr_d 0, run 0, frc 0, rst_dn 1");
+              frc === 1'b0 && rst_dn === 1'b1 && pon === 1'b0))
+            fail("outputs under reset are not ready 0, cen_g 1, wr_d 0, run 0, frc 0, rst_dn 1, pon 0");
         rst_n = 1'b1; t_rel = $realtime;
         // a write held at the pins from the release: ignored until ready
         a = 4'h3; d = 16'hDEAD; cen = 1'b0; wen = 1'b0;
@@ -132,6 +140,8 @@ module tb_dss_wake;
         if (mac.n_force != 1) fail($sformatf("%0d FORCE pulses matched keepers, expected 1", mac.n_force));
         @(posedge clk); #2;                // the edge that ends FORCE: first access accepted
         if (mac.n_acc != 1) fail("power-up: held write not accepted at the edge that ends FORCE");
+        if (pon !== 1'b1 || t_rise - t_pon < 1.5 * T - 0.01)
+            fail("power-up: pon not high 1.5 cycles before the first accepted edge");
         idle();
         @(negedge clk); #2;
         img[3] = 16'hDEAD;
@@ -156,6 +166,7 @@ module tb_dss_wake;
         @(posedge clk); #1;                // sleep registered: STANDBY
         @(negedge clk); #0.5;
         if (run !== 1'b0) fail("run still high at the first fall after leaving READY");
+        if (pon !== 1'b0) fail("pon still high at the first fall after leaving READY");
         if (mac.n_acc != n0) fail("read at the sleep edge was accepted");
         if (q !== q0) fail("Q moved on an ignored read");
         idle();
@@ -168,7 +179,8 @@ module tb_dss_wake;
             at_fall();
             a = $urandom; d = $urandom; cen = $urandom; wen = $urandom;
             #5;
-            if (ready !== 1'b0 || run !== 1'b0 || frc !== 1'b0 || wr_d !== 1'b0 || cen_g !== 1'b1)
+            if (ready !== 1'b0 || run !== 1'b0 || frc !== 1'b0 || wr_d !== 1'b0 || cen_g !== 1'b1 ||
+                pon !== 1'b0)
                 fail("standby: an output not at rest under pin activity");
         end
         at_fall(); idle();
@@ -185,10 +197,12 @@ module tb_dss_wake;
         if (frc !== 1'b1) fail("wake: no FORCE pulse after E0");
         if (ready !== 1'b0) fail("wake: ready high in FORCE");
         if (rst_dn !== 1'b0) fail("wake: rst_dn high in FORCE's high half");
+        if (pon !== 1'b0) fail("wake: pon high in FORCE's high half");
         @(negedge clk); #0.5;
         if (frc !== 1'b0) fail("wake: frc still high after the fall inside FORCE");
         if (rst_dn !== 1'b1) fail("wake: rst_dn not set at the fall inside FORCE");
         if (run !== 1'b0) fail("wake: run high in FORCE");
+        if (pon !== 1'b1) fail("wake: pon not set at the fall inside FORCE");
         @(posedge clk); #1;                // E1: SETTLE
         if (mac.n_acc != n0) fail("wake: read accepted at E0 or E1");
         if (ready !== 1'b1) fail("wake: ready low in SETTLE (next state READY)");
@@ -204,6 +218,7 @@ module tb_dss_wake;
         disable fork;
         $display("wake: first read accepted at edge E0+%0d", edge_acc - edge_e0);
         if (edge_acc - edge_e0 != 2) fail("wake: first read not accepted at E2");
+        if (t_rise - t_pon < 1.5 * T - 0.01) fail("wake: pon not high 1.5 cycles before E2");
         @(negedge clk); #2; idle();
         if (q !== img[12]) fail($sformatf("wake: first read gave %h, expected %h", q, img[12]));
         for (int w = 0; w < 16; w++)
@@ -219,8 +234,10 @@ module tb_dss_wake;
         if (ready !== 1'b0 || wr_d !== 1'b0) fail("reset: ready or wr_d not dropped at once");
         if (rst_dn !== 1'b1) fail("reset: rst_dn not asserted at once");
         if (run !== 1'b1) fail("reset: run dropped before the clk fall");
+        if (pon !== 1'b1) fail("reset: pon dropped before the clk fall");
         @(negedge clk); #0.5;
         if (run !== 1'b0) fail("reset: run not cleared at the fall");
+        if (pon !== 1'b0) fail("reset: pon not cleared at the fall");
         img[5] = ~img[5];
         idle();
         repeat (2) @(posedge clk);
