@@ -16,9 +16,9 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + SLEEP RST_N READY VSTACK VMID VCORE VSS
-xwake CLK RST_N SLEEP CEN WEN READY cen_g wr_d run frc rst_dn VCORE VSS dss_wake_x
+xwake CLK RST_N SLEEP CEN WEN READY cen_g wr_d run frc rst_dn pon VCORE VSS dss_wake_x
 xcore CLK cen_g WEN wr_d A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ run frc rst_dn VSTACK VMID VCORE VSS dss_core
++ run frc rst_dn pon VSTACK VMID VCORE VSS dss_core
 .ends dilstacksram

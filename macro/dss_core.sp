@@ -5,11 +5,12 @@
 *
 * Core-rail ports (VCORE/VSS): clk, the pins (a0-a3, wen, d0-d15), from the controller cen_g (CEN
 * gated by READY), wr_d (a write is accepted), run (half-facing enable), frc (the FORCE pulse),
-* rst_dn (down-shifters and output latches to rest); q0-q15 to the pins.
+* rst_dn (down-shifters and output latches to rest), pon (the halves' standby gate); q0-q15 to the
+* pins.
 .subckt dss_core clk cen_g wen wr_d a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ run frc rst_dn vstack vmid vcore vss
++ run frc rst_dn pon vstack vmid vcore vss
 
 * ---- pin registers on the core rail (no latch in a half: design review R3)
 xra0  a0 aq0 clk vcore vss dss_dff
@@ -87,6 +88,7 @@ xubt5 dtc5 dtb5 vss vcore vss vmid vss dss_lsh
 xubf5 dfc5 dfb5 vss vcore vss vmid vss dss_lsh
 xubt6 dtc6 dtb6 vss vcore vss vmid vss dss_lsh
 xubf6 dfc6 dfb6 vss vcore vss vmid vss dss_lsh
+xub_pon pon ponb vss vcore vss vmid vss dss_lsh
 * top half: core rail up to VSTACK/VMID; inner column i holds bit 9+i
 xut_ckt ckc ckt vmid vcore vss vstack vmid dss_lsh
 xut_at0 ac0 at0 vmid vcore vss vstack vmid dss_lsh
@@ -109,6 +111,8 @@ xutt5 dtc14 dtt5 vmid vcore vss vstack vmid dss_lsh
 xutf5 dfc14 dft5 vmid vcore vss vstack vmid dss_lsh
 xutt6 dtc15 dtt6 vmid vcore vss vstack vmid dss_lsh
 xutf6 dfc15 dft6 vmid vcore vss vstack vmid dss_lsh
+* the standby gate, straight from the controller (not forced: its own rising edge sets the keeper)
+xut_pon pon pont vmid vcore vss vstack vmid dss_lsh
 
 * Wire estimates of the shifted lines across a half (about 40 um of metal 2 each): 8 fF.
 cw_ckb ckb vss 8f
@@ -125,16 +129,18 @@ cw_at2 at2 vmid 8f
 cw_at3 at3 vmid 8f
 cw_cenbt cenbt vmid 8f
 cw_webt webt vmid 8f
+cw_ponb ponb vss 8f
+cw_pont pont vmid 8f
 
 * ---- the two halves (one subcircuit: the mirror)
 xhb vmid vss ckb cenbb webb ab0 ab1 ab2 ab3
 + dtb0 dfb0 dtb1 dfb1 dtb2 dfb2 dtb3 dfb3 dtb4 dfb4 dtb5 dfb5 dtb6 dfb6
 + otnb0 ofnb0 otnb1 ofnb1 otnb2 ofnb2 otnb3 ofnb3 otnb4 ofnb4 otnb5 ofnb5 otnb6 ofnb6
-+ ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dss_half
++ ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b ponb dss_half
 xht vstack vmid ckt cenbt webt at0 at1 at2 at3
 + dtt0 dft0 dtt1 dft1 dtt2 dft2 dtt3 dft3 dtt4 dft4 dtt5 dft5 dtt6 dft6
 + otnt0 ofnt0 otnt1 ofnt1 otnt2 ofnt2 otnt3 ofnt3 otnt4 ofnt4 otnt5 ofnt5 otnt6 ofnt6
-+ ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dss_half
++ ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t pont dss_half
 
 * ---- the stack-boundary slice: bit 7 (bottom edge column) and bit 8 (top edge column)
 xslice vstack vmid vss vcore rst_dn

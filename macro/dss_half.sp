@@ -9,15 +9,19 @@
 * timer's pulses leave the half on the ports named *e and on pre_n saen sadone wen.
 *
 * Inputs (all on the half's rails, from up-shifters): clk, cenb, web, a0-a3 levels; dt<i>/df<i>
-* dual-rail write pulses of inner column i. Outputs: otn<i>/ofn<i>, the strobed read pulses.
+* dual-rail write pulses of inner column i; pon, the standby gate (high: decoder and timer
+* powered). Outputs: otn<i>/ofn<i>, the strobed read pulses.
 .subckt dss_half vh vl clk cenb web a0 a1 a2 a3
 + dt0 df0 dt1 df1 dt2 df2 dt3 df3 dt4 df4 dt5 df5 dt6 df6
 + otn0 ofn0 otn1 ofn1 otn2 ofn2 otn3 ofn3 otn4 ofn4 otn5 ofn5 otn6 ofn6
-+ ble blbe wle pre_n saen sadone wen
++ ble blbe wle pre_n saen sadone wen pon
 
-xtim clk cenb web pre_n wlen saen sadone wen vh vl dss_timer
+* the decoder and the timer on the gated rail vhg; in STANDBY the gate holds their outputs low
+xtim clk cenb web pre_n wlen saen sadone wen vhg vl dss_timer
 xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wle
-+ vh vl dss_rowdec
++ vhg vl dss_rowdec
+xpg pon vhg wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wle
++ wlen pre_n saen sadone wen vh vl dss_pgate
 xarr bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 ble blbe
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wle vh vl dss_array
 

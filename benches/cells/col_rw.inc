@@ -1,4 +1,4 @@
-* col_rw netlist: one half's column periphery, row decoder and timer (included by col_rw.sp, col_rw13.sp)
+* col_rw netlist: one half's column periphery, row decoder, timer and standby gate (included by col_rw.sp, col_rw13.sp)
 * Half on vh/vl = {vhalf}/0; bench drivers and the SA output loads on vhd (same level, not counted).
 VH vh 0 {vhalf}
 VL vl 0 0
@@ -162,8 +162,11 @@ Cwl12 wl12 vl 6f
 Cwl13 wl13 vl 6f
 Cwl14 wl14 vl 6f
 Cwl15 wl15 vl 6f
-Xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vh vl dss_rowdec
-Xtim clk cenb web pre_n wlen saen sadone wen vh vl dss_timer
+* decoder and timer on the standby gate's rail vhg, the gate on (pon high)
+Xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vhg vl dss_rowdec
+Xtim clk cenb web pre_n wlen saen sadone wen vhg vl dss_timer
+Xpg vhd vhg wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlen pre_n saen sadone wen
++ vh vl dss_pgate
 
 * start: cells of words A and B opposite to their first writes, the other rows a checkerboard
 .ic v(xc0r0.q)={vhalf*0} v(xc0r0.qb)={vhalf*1} v(xc0r1.q)={vhalf*1} v(xc0r1.qb)={vhalf*0} v(xc0r2.q)={vhalf*0} v(xc0r2.qb)={vhalf*1} v(xc0r3.q)={vhalf*1} v(xc0r3.qb)={vhalf*0}
@@ -178,7 +181,7 @@ Xtim clk cenb web pre_n wlen saen sadone wen vh vl dss_timer
 .ic v(xc4r0.q)={vhalf*0} v(xc4r0.qb)={vhalf*1} v(xc4r9.q)={vhalf*1} v(xc4r9.qb)={vhalf*0} v(xc5r0.q)={vhalf*1} v(xc5r0.qb)={vhalf*0} v(xc5r9.q)={vhalf*0} v(xc5r9.qb)={vhalf*1}
 .ic v(xc6r0.q)={vhalf*0} v(xc6r0.qb)={vhalf*1} v(xc6r9.q)={vhalf*1} v(xc6r9.qb)={vhalf*0} v(xc7r0.q)={vhalf*1} v(xc7r0.qb)={vhalf*0} v(xc7r9.q)={vhalf*0} v(xc7r9.qb)={vhalf*1}
 
-.save i(VH) v(vh) v(clk) v(pre_n) v(wlen) v(saen) v(sadone) v(wen) v(wl0) v(wl9) v(xtim.rbl) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(ot_n0) v(ot_n1) v(ot_n2) v(ot_n3) v(ot_n4) v(ot_n5) v(ot_n6) v(ot_n7) v(of_n0) v(of_n1) v(of_n2) v(of_n3) v(of_n4) v(of_n5) v(of_n6) v(of_n7) v(xc0r0.q) v(xc0r1.q) v(xc0r2.q) v(xc0r3.q) v(xc0r4.q) v(xc0r5.q) v(xc0r6.q) v(xc0r7.q) v(xc0r8.q) v(xc0r9.q) v(xc0r10.q) v(xc0r11.q) v(xc0r12.q) v(xc0r13.q) v(xc0r14.q) v(xc0r15.q) v(xc1r0.q) v(xc1r1.q) v(xc1r2.q) v(xc1r3.q) v(xc1r4.q) v(xc1r5.q) v(xc1r6.q) v(xc1r7.q) v(xc1r8.q) v(xc1r9.q) v(xc1r10.q) v(xc1r11.q) v(xc1r12.q) v(xc1r13.q) v(xc1r14.q) v(xc1r15.q) v(xc2r0.q) v(xc2r9.q) v(xc3r0.q) v(xc3r9.q) v(xc4r0.q) v(xc4r9.q) v(xc5r0.q) v(xc5r9.q) v(xc6r0.q) v(xc6r9.q) v(xc7r0.q) v(xc7r9.q)
+.save i(VH) v(vh) v(vhg) v(clk) v(pre_n) v(wlen) v(saen) v(sadone) v(wen) v(wl0) v(wl9) v(xtim.rbl) v(bl0) v(bl1) v(bl2) v(bl3) v(bl4) v(bl5) v(bl6) v(bl7) v(blb0) v(blb1) v(blb2) v(blb3) v(blb4) v(blb5) v(blb6) v(blb7) v(ot_n0) v(ot_n1) v(ot_n2) v(ot_n3) v(ot_n4) v(ot_n5) v(ot_n6) v(ot_n7) v(of_n0) v(of_n1) v(of_n2) v(of_n3) v(of_n4) v(of_n5) v(of_n6) v(of_n7) v(xc0r0.q) v(xc0r1.q) v(xc0r2.q) v(xc0r3.q) v(xc0r4.q) v(xc0r5.q) v(xc0r6.q) v(xc0r7.q) v(xc0r8.q) v(xc0r9.q) v(xc0r10.q) v(xc0r11.q) v(xc0r12.q) v(xc0r13.q) v(xc0r14.q) v(xc0r15.q) v(xc1r0.q) v(xc1r1.q) v(xc1r2.q) v(xc1r3.q) v(xc1r4.q) v(xc1r5.q) v(xc1r6.q) v(xc1r7.q) v(xc1r8.q) v(xc1r9.q) v(xc1r10.q) v(xc1r11.q) v(xc1r12.q) v(xc1r13.q) v(xc1r14.q) v(xc1r15.q) v(xc2r0.q) v(xc2r9.q) v(xc3r0.q) v(xc3r9.q) v(xc4r0.q) v(xc4r9.q) v(xc5r0.q) v(xc5r9.q) v(xc6r0.q) v(xc6r9.q) v(xc7r0.q) v(xc7r9.q)
 
 .control
 set num_threads=1
