@@ -34,6 +34,7 @@ blocks = collections.defaultdict(float)
 count = collections.Counter()
 for n, i, g, d in devs:
     blk = re.sub(r"\d+$", "", n.split(".")[2])
+    blocks[blk] += 0.0
     if abs(d) > 0.5:
         blocks[blk] += abs(i)
         count[blk] += 1
