@@ -2,7 +2,8 @@
 """Writes the regular parts of dilstacksram's SPICE that are one line per bit cell.
 
   macro/dss_array.sp          one half's cell array (7 full columns, the edge column's 15 cells)
-  benches/inc/nodeset_*.sp    .nodeset lines that start every cell of the macro in a pattern
+  benches/inc/ic_*.sp         .ic (and .nodeset) lines that start every cell of the macro in a
+                              pattern, for the pattern, midrail, standby and powerup benches
 
 Run from the project's root: python3 tools/gen_array.py. The files it writes say so in their
 first line; edit this script, not them.
@@ -67,6 +68,7 @@ def ic_state(pattern, name):
         lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
         q, qb = (hi, lo) if v else (lo, hi)
         out.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n")
+    out.append(gated_rails())
     return "".join(out)
 
 
@@ -78,7 +80,8 @@ def ic_standby(pattern, name):
     at {vdd}. A held node sits where the cell's own on-transistor would hold it, so the current
     that VMID sees is the cell's. The other node of each is only a .nodeset at its rail for
     {vmid0} (a first guess, no forcing current), which lets the operating point converge without
-    gmin stepping. .ic holds through the transient's operating point only."""
+    gmin stepping. .ic holds through the transient's operating point only. The standby gate's
+    up-shifters (pon) are at their STANDBY rest, low, like the others."""
     out = [HEAD, f"* Standby point: every cell holds the {name} pattern; .ic at VSS or VSTACK only,\n"
            "* .nodeset on the other node at its rail for VMID = {vmid0}.\n"]
     for half, cell, v in cells(pattern):
@@ -91,16 +94,25 @@ def ic_standby(pattern, name):
     ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
     ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
     ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
-    ups_b += ["xdut.xcore.xslice.xut7", "xdut.xcore.xslice.xuf7"]
+    ups_b += ["xdut.xcore.xslice.xut7", "xdut.xcore.xslice.xuf7", "xdut.xcore.xub_pon"]
     ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt"]
     ups_t = [f"xdut.xcore.xut_{n}" for n in ups_t]
     ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
-    ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8"]
+    ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8", "xdut.xcore.xut_pon"]
     for u in ups_b:
         out.append(f".ic v({u}.x)=0\n.nodeset v({u}.xb)={{vmid0}}\n")
     for u in ups_t:
         out.append(f".ic v({u}.xb)={{vdd}}\n.nodeset v({u}.x)={{vmid0}}\n")
+    out.append(gated_rails())
     return "".join(out)
+
+
+def gated_rails():
+    """A first guess for each half's gated rail (dss_pgate, off with pon low): its low rail.
+    Without it the operating point needs gmin stepping: every node of the gated decoder and timer
+    is then held by leakage alone."""
+    return ("* each half's gated rail at its low rail (the gate off)\n"
+            ".nodeset v(xdut.xcore.xhb.vhg)=0\n.nodeset v(xdut.xcore.xht.vhg)={vmid0}\n")
 
 
 def ic_powerup():
@@ -124,10 +136,29 @@ def checker(word, bit):
     return (word + bit) % 2
 
 
+def zeros(word, bit):
+    return 0
+
+
+def split(word, bit):
+    """The halves hold opposite data: bits 0-7 all 0, bits 8-15 all 1."""
+    return 1 if bit >= 8 else 0
+
+
+# The standby bench's candidate patterns (its comment gives each one's result); the bench holds
+# the worst, STANDBY_WORST, through inc/ic_standby.sp.
+STANDBY_PATTERNS = {"zeros": (zeros, "all-zeros"), "checker": (checker, "checkerboard"),
+                    "split": (split, "split (bits 0-7 all 0, bits 8-15 all 1)")}
+STANDBY_WORST = "checker"
+
+
 if __name__ == "__main__":
     import os
     os.makedirs("benches/inc", exist_ok=True)
     open("macro/dss_array.sp", "w").write(array())
     open("benches/inc/ic_powerup.sp", "w").write(ic_powerup())
     open("benches/inc/ic_checker.sp", "w").write(ic_state(checker, "checkerboard"))
-    open("benches/inc/ic_standby.sp", "w").write(ic_standby(checker, "checkerboard"))
+    for key, (fn, name) in STANDBY_PATTERNS.items():
+        open(f"benches/inc/ic_standby_{key}.sp", "w").write(ic_standby(fn, name))
+    fn, name = STANDBY_PATTERNS[STANDBY_WORST]
+    open("benches/inc/ic_standby.sp", "w").write(ic_standby(fn, name + ", the worst of the three"))
