@@ -55,3 +55,79 @@ clears Q, `rst` high clears Q.
 
 A stored 1 is `q` high, `bl` high after a read. `dt` writes a 1 (the write driver pulls `blb`), `df`
 writes a 0 (pulls `bl`). A read of a 1 pulses `ot_n`, of a 0 `of_n`; `ot_n` sets the output latch.
+
+## Standby gate
+
+In STANDBY nothing in a half switches, and at ff, 85 C its off low-Vt pull-ups leak: the row
+decoder and the timer drew 23 uA of a half's 23.1 uA at rest (`make half-leak`), and every
+shifter's low-Vt pull-up on the half's side (an up-shifter's output stage, a down-shifter's input
+driver) about 0.45 uA more. Each half's decoder and timer therefore sit on a gated rail `vhg`,
+and the shifters' two pull-ups that rest off are standard-Vt devices.
+
+`dss_pgate` (one a half, inside `dss_half`):
+
+| device | size | job |
+|---|---|---|
+| header | pfet_01v8, 120/0.2 um, 24 fingers | vh to vhg, on while `pon` is high |
+| pd inverter | pfet_01v8 1/0.25, nfet_01v8 0.42/1 | pd = !pon on the half's rails, the header's gate; the long pull-down opens the header over a few ns |
+| cn NAND | pfet_01v8 1/0.25 (two), nfet_01v8 0.42/0.5 (two) | cn = !(pon . vhg): the clamps' gate, low only once vhg is up |
+| clamps | nfet_01v8 0.42/0.15, 21 | wl0-wl15, wlen, pre_n, saen, sadone, wen to vl while cn is high |
+
+The header's width is set by the column bench at the 1.3 V floor, ss (col_rw13, schematic): the
+SA output 4.197 ns after the half's clock with the gate, 4.097 ns with the blocks on vh.
+
+Device figures (`make pgate-devices`, one device alone, per um of width):
+
+| device | off, ff, 85 C, 1.73 V | on, ss, -40 C, 1.3 V |
+|---|---|---|
+| pfet_01v8_lvt, L 0.35 (W 1 / W 5) | 365 / 190 nA | 58 uA |
+| pfet_01v8, L 0.15 (W 1 / W 5) | 35 / 19 nA | 40 uA |
+| pfet_01v8, L 0.2 (W 1 / W 5) | 0.11 / 0.012 nA | 20 / 19 uA |
+| pfet_01v8, L 0.25 (W 1 / W 5) | 0.004 / 0.001 nA | 16 / 11 uA |
+| nfet_01v8, L 0.15 (W 1) | 0.04 nA | |
+
+Every output of the gated blocks rests low, so the clamps hold the same levels that the blocks
+drive at rest: wordlines, wlen, saen, sadone and wen low, pre_n low (bitlines precharged by the
+column periphery, which is not gated). With the gate off, vhg falls to its leakage level (19 uV at
+ff, 85 C) and the decoder and timer draw nothing; their inputs come from up-shifters at rest, low.
+When the gate opens, the gated logic holds nothing while vhg is below the nfets' threshold
+(clamps released with the header let wlen rise to 0.64 V at ss), so cn keeps the clamps on until
+vhg is up; from there every node takes its rest from the inputs, which are at rest. At rest at
+ff, 85 C, one half with its gate off draws 49 nA (`make half-leak`, schematic): the sense
+amplifiers 42 nA, the cells 9 nA, the gate 1 nA, the decoder and the timer none.
+
+| `make pgate-wake` (one half, schematic) | ss, -40 C, 1.3 V | ff, 85 C, 1.95 V |
+|---|---|---|
+| vhg gated | 12 mV | 23 uV |
+| pon to vhg within 5 % / 1 % of vh | 6.88 / 7.34 ns | 2.33 / 2.61 ns |
+| pon to the clamps' release (cn at vh/2) | 6.81 ns | 2.28 ns |
+| highest gated output through opening and closing | 41 mV | 90 mV |
+| peak current from vh while vhg returns; charge | 0.24 mA; 0.57 pC | 1.17 mA; 2.1 pC |
+
+Each half's gated rail is charged from that half's own supply: the top half's charge passes from
+VSTACK to VMID, the bottom half's from VMID to VSS. The two are equal (the mirror), so VMID keeps
+its level.
+
+Shifters (`dss_lsh`): the output pull-up (rests off in an up-shifter) and the first driver's
+pull-up (rests off in a down-shifter, whose input rests high) are pfet_01v8 at L 0.2, 4 and
+4.2 um, for the drive of the 1.26 and 1.3 um low-Vt devices that they replace at a 1.3 V half.
+
+### pon
+
+`pon` is a half-facing output of `dss_wake`: high except in STANDBY and from reset until the
+power-up sequence ends. It crosses into each half through one `dss_lsh` up-shifter (rst tied
+off, as for every up-shifter into a half), straight from the controller: FORCE does not touch
+it, since FORCE leaves every keeper low and pon must be high after it. Its keeper is set by its
+own edges.
+
+| event | pon |
+|---|---|
+| rst_n low | low from the next CLK fall (the access in flight completes, R9) |
+| power-up | rises at the fall inside the last SETTLE cycle: after N_PU cycles, so into a powered keeper however early rst_n was released (R6); 1.5 cycles before the edge that ends FORCE, the first accepted |
+| READY to STANDBY | falls at the first fall in STANDBY, with run |
+| wake | rises at the fall inside FORCE: 1.5 cycles before E2, the first accepted edge |
+
+The gated rail needs the up-shifter (about 0.5 ns) and 7.4 ns at ss (above) of those 30 ns.
+Pin activity in STANDBY reaches no half: pon is a register of the controller's state, low
+throughout STANDBY. The standby bench holds the controller in RESET, where pon is low
+as in STANDBY, and starts both pon keepers at rest (low) like the others.
