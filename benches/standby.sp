@@ -1,8 +1,9 @@
 * dilstacksram standby bench (rows standby_current, standby_half)
-* Retention standby holding the checkerboard. The controller is held in reset, which drives every
-* half-facing signal to the same rest as STANDBY (half clocks low, every up-shifter input low; only
-* the core-side reset of the down-shifters differs, which the stack rail does not feed); CLK runs
-* and the pins write, which must reach no half. Tests/cases/standby.vec (tools/stim.py, standby).
+* Retention standby holding the worst of three data patterns (below). The controller is held in
+* reset, which drives every half-facing signal to the same rest as STANDBY (half clocks low, every
+* up-shifter input low, pon low: each half's standby gate off; only the core-side reset of the
+* down-shifters differs, which the stack rail does not feed); CLK runs and the pins write, which
+* must reach no half. Tests/cases/standby.vec (tools/stim.py, standby).
 *
 * The standby point (design review R8). VMID's balance is set by the two halves' leakage, about
 * 0.2 uA each, through a conductance of a fraction of a microsiemens: its time constant on the
@@ -24,8 +25,14 @@
 * VMID (inc/ic_standby.sp, {vmid0}; holding both nodes forced 90 uA into VMID at the held point).
 * Each held point re-reads the deck (alterparam vmid0, reset). The transient leaves them free.
 * Figures: i_stack_ua (mean over the last 100 ns), v_half_min_v and v_half_max_v (the balance and
-* the transient), vmid_bal_v, g_bal_us (the slope). Schematic netlists. Only the checkerboard is
-* run: the 6T cell is symmetric, so the data pattern moves the leakage of a half little.
+* the transient), vmid_bal_v, g_bal_us (the slope). Schematic netlists.
+* Patterns (tools/gen_array.py writes inc/ic_standby_NAME.sp, and inc/ic_standby.sp for the worst):
+* at ff, each with this deck (i_stack_ua; v_half_min_v, v_half_max_v; schematic):
+*   zeros    0.1241 uA; 1.7182 V, 1.7468 V
+*   checker  0.1195 uA; 1.7309 V, 1.7339 V
+*   split    0.1255 uA; 1.7307 V, 1.7341 V (bits 0-7 all 0, bits 8-15 all 1: opposite halves)
+* All three settle at the same balance (1.73245 V, 0.24 uS). All zeros is held here: the lowest
+* half, 12 mV below the others in the free transient, with a current within 1.2 % of the highest.
 .include ../macro/dilstacksram.sp
 .include inc/harness.sp
 .include inc/ic_standby.sp

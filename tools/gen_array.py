@@ -72,7 +72,7 @@ def ic_state(pattern, name):
     return "".join(out)
 
 
-def ic_standby(pattern, name):
+def ic_standby(pattern, name, note=""):
     """The standby bench's held points (design review R8). VMID is held by the bench's source at
     {vmid0}. Each bistable node is held by .ic only where its rail does not depend on VMID: a
     bottom-half cell's low node at VSS (0), a top-half cell's high node at VSTACK ({vdd}), and
@@ -82,8 +82,8 @@ def ic_standby(pattern, name):
     {vmid0} (a first guess, no forcing current), which lets the operating point converge without
     gmin stepping. .ic holds through the transient's operating point only. The standby gate's
     up-shifters (pon) are at their STANDBY rest, low, like the others."""
-    out = [HEAD, f"* Standby point: every cell holds the {name} pattern; .ic at VSS or VSTACK only,\n"
-           "* .nodeset on the other node at its rail for VMID = {vmid0}.\n"]
+    out = [HEAD, f"* Standby point: every cell holds the {name} pattern{note}; .ic at VSS or VSTACK\n* only,"
+           " .nodeset on the other node at its rail for VMID = {vmid0}.\n"]
     for half, cell, v in cells(pattern):
         if half == "b":
             held, free = ("qb", "q") if v else ("q", "qb")     # held: the low node, at VSS
@@ -149,7 +149,7 @@ def split(word, bit):
 # the worst, STANDBY_WORST, through inc/ic_standby.sp.
 STANDBY_PATTERNS = {"zeros": (zeros, "all-zeros"), "checker": (checker, "checkerboard"),
                     "split": (split, "split (bits 0-7 all 0, bits 8-15 all 1)")}
-STANDBY_WORST = "checker"
+STANDBY_WORST = "zeros"
 
 
 if __name__ == "__main__":
@@ -161,4 +161,4 @@ if __name__ == "__main__":
     for key, (fn, name) in STANDBY_PATTERNS.items():
         open(f"benches/inc/ic_standby_{key}.sp", "w").write(ic_standby(fn, name))
     fn, name = STANDBY_PATTERNS[STANDBY_WORST]
-    open("benches/inc/ic_standby.sp", "w").write(ic_standby(fn, name + ", the worst of the three"))
+    open("benches/inc/ic_standby.sp", "w").write(ic_standby(fn, name, " (the worst of three)"))
