@@ -5,6 +5,8 @@
 * current for tools/half_leak.py to sum by block. Run: make half-leak (which puts the kit's ff
 * models, the leaf netlists, dss_array, dss_half and the .ic lines in front of this deck).
 .options klu
+* the gated rail's first guess at the low rail (without it the operating point steps gmin)
+.nodeset v(xh.vhg)=0
 vh vh 0 1.7325
 xh vh 0 0 0 0 0 0 0 0  0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + otn0 ofn0 otn1 ofn1 otn2 ofn2 otn3 ofn3 otn4 ofn4 otn5 ofn5 otn6 ofn6

@@ -8,6 +8,8 @@
 * rail returns. Run: make pgate-wake (the kit's models of
 * the corner, the leaf netlists, dss_array, dss_half and the cells' .ic lines in front).
 .options klu
+* the gated rail's first guess at the low rail (without it the operating point steps gmin)
+.nodeset v(xh.vhg)=0
 vh vh 0 {vhalf}
 vpi pi 0 pwl(0 {vhalf} 5n {vhalf} 5.1n 0 45n 0 45.1n {vhalf})
 xpp pon pi vh vh sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
