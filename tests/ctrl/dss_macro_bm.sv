@@ -54,7 +54,7 @@ module dss_macro_bm (
     wire [15:0] df   = (~d_r & {16{wr_r & clk_d}}) | {16{frc}};
 
     // ---- standby gate ----------------------------------------------------------------------------
-    localparam real T_RAIL = 8.0; // ns: the gated rail back after pon's edge (make pgate-wake: 7.3 at ss)
+    localparam real T_RAIL = 8.0; // ns: gated rail back after pon's edge (pgate-wake, ss: 7.3)
     logic    pon_k;               // pon's keeper in the halves
     realtime t_pon_up;
     initial begin pon_k = 1'bx; t_pon_up = 0.0; end
