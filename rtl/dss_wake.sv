@@ -28,7 +28,7 @@
 //          fall with rst_n low; set at the fall inside FORCE after standby and at the fall inside
 //          the last SETTLE cycle at power-up: in both sequences 1.5 cycles before the first
 //          accepted edge, so the gated rail is back before it. Its own rising edge sets its
-//          up-shifter's keeper (FORCE would leave it low), after SETTLE's N_PU cycles at power-up,
+//          up-shifter's keeper (FORCE would leave it low); at power-up half a cycle before FORCE,
 //          when the halves are powered however early rst_n was released (R6).
 // The half-facing registers have no asynchronous reset, by R9: they take their reset values
 // at the first clk fall (run, rst_dn, force_done, pon) or rise (frc_q) with rst_n low.

@@ -123,7 +123,7 @@ own edges.
 | event | pon |
 |---|---|
 | rst_n low | low from the next CLK fall (the access in flight completes, R9) |
-| power-up | rises at the fall inside the last SETTLE cycle: after N_PU cycles, so into a powered keeper however early rst_n was released (R6); 1.5 cycles before the edge that ends FORCE, the first accepted |
+| power-up | rises at the fall inside the last SETTLE cycle, half a cycle before FORCE: into a keeper powered as FORCE's are, however early rst_n was released (R6); 1.5 cycles before the edge that ends FORCE, the first accepted |
 | READY to STANDBY | falls at the first fall in STANDBY, with run |
 | wake | rises at the fall inside FORCE: 1.5 cycles before E2, the first accepted edge |
 
