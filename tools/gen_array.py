@@ -57,17 +57,37 @@ def cells(pattern):
                 yield half, cell, v
 
 
+def up_shifters():
+    """Instance paths of the up-shifters whose keepers sit in a half: (bottom, top)."""
+    ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb", "pon"]
+    ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
+    ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
+    ups_b += ["xdut.xcore.xslice.xut7", "xdut.xcore.xslice.xuf7"]
+    ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt", "pon"]
+    ups_t = [f"xdut.xcore.xut_{n}" for n in ups_t]
+    ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
+    ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8"]
+    return ups_b, ups_t
+
+
 def ic_state(pattern, name):
     """The start state of the pattern and midrail benches: every cell holds `pattern` at its
     half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. .ic holds these nodes
     through the transient's operating point only (nodesets alone let the operating point's gmin
     stepping settle every cell at its balance point, q = qb; doc/failures.md); the bench then
-    checks in the transient that the cells hold on their own."""
+    checks in the transient that the cells hold on their own. Every up-shifter keeper starts at
+    its rest (out low), where FORCE and STANDBY leave it: a free keeper sat at its balance point,
+    x = xb, and resolved by its mismatch some ns later into an access (doc/failures.md)."""
     out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
     for half, cell, v in cells(pattern):
         lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
         q, qb = (hi, lo) if v else (lo, hi)
         out.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n")
+    ups_b, ups_t = up_shifters()
+    for u in ups_b:
+        out.append(f".ic v({u}.x)=0 v({u}.xb)={{vmid0}}\n")
+    for u in ups_t:
+        out.append(f".ic v({u}.x)={{vmid0}} v({u}.xb)={{vdd}}\n")
     out.append(gated_rails())
     return "".join(out)
 
@@ -91,14 +111,7 @@ def ic_standby(pattern, name, note=""):
         else:
             held, free = ("q", "qb") if v else ("qb", "q")     # held: the high node, at VSTACK
             out.append(f".ic v({cell}.{held})={{vdd}}\n.nodeset v({cell}.{free})={{vmid0}}\n")
-    ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
-    ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
-    ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
-    ups_b += ["xdut.xcore.xslice.xut7", "xdut.xcore.xslice.xuf7", "xdut.xcore.xub_pon"]
-    ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt"]
-    ups_t = [f"xdut.xcore.xut_{n}" for n in ups_t]
-    ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
-    ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8", "xdut.xcore.xut_pon"]
+    ups_b, ups_t = up_shifters()
     for u in ups_b:
         out.append(f".ic v({u}.x)=0\n.nodeset v({u}.xb)={{vmid0}}\n")
     for u in ups_t:
