@@ -87,6 +87,8 @@ xubt5 dtc5 dtb5 vss vcore vss vmid vss dss_lsh
 xubf5 dfc5 dfb5 vss vcore vss vmid vss dss_lsh
 xubt6 dtc6 dtb6 vss vcore vss vmid vss dss_lsh
 xubf6 dfc6 dfb6 vss vcore vss vmid vss dss_lsh
+xubt7 dtc7 dtb7 vss vcore vss vmid vss dss_lsh
+xubf7 dfc7 dfb7 vss vcore vss vmid vss dss_lsh
 * top half: core rail up to VSTACK/VMID; inner column i holds bit 9+i
 xut_ckt ckc ckt vmid vcore vss vstack vmid dss_lsh
 xut_at0 ac0 at0 vmid vcore vss vstack vmid dss_lsh
@@ -136,10 +138,22 @@ xht vstack vmid ckt cenbt webt at0 at1 at2 at3
 + otnt0 ofnt0 otnt1 ofnt1 otnt2 ofnt2 otnt3 ofnt3 otnt4 ofnt4 otnt5 ofnt5 otnt6 ofnt6
 + ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dss_half
 
-* ---- the stack-boundary slice: bit 7 (bottom edge column) and bit 8 (top edge column)
+* ---- the stack-boundary slice: bit 7 (bottom edge column) and bit 8 (top edge column, its shifters)
 xslice vstack vmid vss vcore rst_dn
-+ ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dtc7 dfc7 s7n r7n
++ ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dtb7 dfb7 otnb7 ofnb7
 + ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dtc8 dfc8 s8n r8n dss_slice
+* Wire estimates of the schematic slice (its layout's extraction replaces them): the timer lines'
+* last column (3.8 um of metal 2 each), bit 7's write pulses from its shifters (20 um of metal 2).
+cws_pb pre_b vss 1f
+cws_sb saen_b vss 1f
+cws_db sadone_b vss 1f
+cws_wb wen_b vss 1f
+cws_pt pre_t vmid 1f
+cws_st saen_t vmid 1f
+cws_dt sadone_t vmid 1f
+cws_wt wen_t vmid 1f
+cws_t7 dtb7 vss 4f
+cws_f7 dfb7 vss 4f
 
 * ---- down-shifters of the inner columns, to the core rail (rst = rst_dn: keepers to rest)
 xdbt0 otnb0 s0n rst_dn vmid vss vcore vss dss_lsh
@@ -156,6 +170,8 @@ xdbt5 otnb5 s5n rst_dn vmid vss vcore vss dss_lsh
 xdbf5 ofnb5 r5n rst_dn vmid vss vcore vss dss_lsh
 xdbt6 otnb6 s6n rst_dn vmid vss vcore vss dss_lsh
 xdbf6 ofnb6 r6n rst_dn vmid vss vcore vss dss_lsh
+xdbt7 otnb7 s7n rst_dn vmid vss vcore vss dss_lsh
+xdbf7 ofnb7 r7n rst_dn vmid vss vcore vss dss_lsh
 xdtt0 otnt0 s9n rst_dn vstack vmid vcore vss dss_lsh
 xdtf0 ofnt0 r9n rst_dn vstack vmid vcore vss dss_lsh
 xdtt1 otnt1 s10n rst_dn vstack vmid vcore vss dss_lsh

@@ -90,8 +90,7 @@ def ic_standby(pattern, name):
             out.append(f".ic v({cell}.{held})={{vdd}}\n.nodeset v({cell}.{free})={{vmid0}}\n")
     ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
     ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
-    ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(7) for k in "tf"]
-    ups_b += ["xdut.xcore.xslice.xut7", "xdut.xcore.xslice.xuf7"]
+    ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(8) for k in "tf"]
     ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt"]
     ups_t = [f"xdut.xcore.xut_{n}" for n in ups_t]
     ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
@@ -110,8 +109,9 @@ def ic_powerup():
     controller's rst_dn must put them back before the first read. .ic holds these nodes through
     the operating point only; the transient then leaves them free."""
     out = [HEAD, "* Keepers and latches of the core rail start opposite their rest (vcore: the core rail).\n"]
-    shifters = [f"xdut.xcore.xd{h}{k}{i}" for h in "bt" for i in range(7) for k in "tf"]
-    shifters += [f"xdut.xcore.xslice.xd{k}{b}" for b in (7, 8) for k in "tf"]
+    shifters = [f"xdut.xcore.xdb{k}{i}" for i in range(8) for k in "tf"]
+    shifters += [f"xdut.xcore.xdt{k}{i}" for i in range(7) for k in "tf"]
+    shifters += [f"xdut.xcore.xslice.xd{k}8" for k in "tf"]
     for sh in shifters:
         out.append(f".ic v({sh}.x)=0 v({sh}.xb)={{vcore}}\n")
     for b in range(16):
