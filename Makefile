@@ -10,8 +10,8 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sim plots test clean diode-drift half-leak
-all: netlists rtl
+.PHONY: all netlists layout sim plots test clean diode-drift half-leak
+all: netlists rtl layout
 
 include rtl/rtl.mk
 
@@ -24,6 +24,19 @@ build/%.spice: cells/%.sch | build/xhome/.xschem
 
 build/xhome/.xschem:
 	mkdir -p $@
+
+# The drawn slice: its GDS from the Magic script, and its LVS reference (dss_slice and its leaf cells).
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_LEAVES := $(addprefix build/,dss_bit6t.spice dss_pre.spice dss_wdrv.spice dss_sa.spice dss_lsh.spice)
+layout: build/layout/dss_slice.gds build/dss_slice.spice
+
+build/layout/dss_slice.gds: layout/dss_slice.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/dss_slice.log 2>&1
+	@test -s $@ || { tail -20 build/layout/dss_slice.log; exit 1; }
+
+build/dss_slice.spice: $(SLICE_LEAVES) macro/dss_slice.sp
+	cat $^ >$@
 
 # The pattern bench at typical, through signoff (which supplies models, corner and cells).
 sim: all
