@@ -37,12 +37,12 @@ C {lab_pin.sym} 1420 -130 0 1 {name=l13 lab=sh}
 C {lab_pin.sym} 1380 -100 0 0 {name=l14 lab=inb}
 C {lab_pin.sym} 1420 -70 0 1 {name=l15 lab=ind}
 C {lab_pin.sym} 1420 -100 0 1 {name=l16 lab=sh}
-T {coupling to x: about 5x the keeper node, so a 1.3 V edge moves x past mid-rail of 1.95 V} 240 120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=CA model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {coupling to x: 40 fF, about 2.5x the keeper node as drawn (its wires included), so a half's edge moves x past mid-rail of 1.95 V} 240 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=CA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 130 0 1 {name=l17 lab=x}
 C {lab_pin.sym} 200 190 0 1 {name=l18 lab=ind}
 T {coupling to xb, the opposite edge: the keeper sees both, differential} 640 120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 160 0 0 {name=CB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 160 0 0 {name=CB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 130 0 1 {name=l19 lab=xb}
 C {lab_pin.sym} 600 190 0 1 {name=l20 lab=inb}
 T {keeper: minimum, standard Vt (leakage); loses to the coupled edge} 1040 120 0 0 0.15 0.15 {}
