@@ -59,14 +59,20 @@ proc tap {kind net} {
 }
 
 # a row of slots at (x, y); its nets' tracks above it; returns the y above the last track
-proc row {name x y well slots} {
+proc row {name x y slots} {
     set ::X $x; set ::Y $y; set ::pins {}; set ::wmax 0.42
-    foreach s $slots {
-        if {[llength $s] == 2} { tap {*}$s } else { mos {*}$s }
+    set wells {}
+    foreach s [concat $slots {{}}] {
+        set p [expr {[lindex $s 0] in {p pl} && [llength $s] > 2 || [lindex $s 0] eq "n" && [llength $s] == 2}]
+        if {$p && ![info exists w0]} { set w0 $::X }
+        if {!$p && [info exists w0]} { lappend wells $w0 $::X; unset w0 }
+        switch [llength $s] { 0 {} 1 { set ::X [expr {max($::X, $s)}] } 2 { tap {*}$s } default { mos {*}$s } }
     }
-    if {$well ne ""} { rect nwell [expr {$x-0.2}] [expr {$y-1.0}] [expr {$::X-0.1}] [expr {$y+$::wmax+0.75}] }
+    foreach {a b} $wells { rect nwell [expr {$a-0.2}] [expr {$y-1.0}] [expr {$b-0.1}] [expr {$y+$::wmax+0.75}] }
     set nets {}
     foreach {n px py} $::pins { if {$n ni $nets} { lappend nets $n } }
+    # keeper nodes nearest the devices, the two sides apart
+    set nets [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} $nets]
     set yt [expr {$y + $::wmax + 1.1}]
     foreach n $nets {
         set xs {}
@@ -84,6 +90,10 @@ proc row {name x y well slots} {
     set ::rowtop($name) $yt
     return [expr {$yt + 1.0}]
 }
+proc rank {net} {
+    foreach p {*.x *.k? *.xb} r {0 1 2} { if {[string match $p $net]} { return $r } }
+    return 9
+}
 proc spines {net row} {
     set xs {}
     foreach {n x rows} $::spine { if {$n eq $net && $row in $rows} { lappend xs $x } }
@@ -93,13 +103,17 @@ proc spines {net row} {
 # metal 4 spine positions, on a 0.8 um pitch clear of the MIM terminals
 set X7 0.0
 set X8 41.0
+# each shifter's two MIMs (pitch 8 um) over the tile of its keeper; the bottom plate's terminal
+# is the generator's metal 4 strip at the plate's right end
+set mimw 4.5
+set mimh [expr {$mimw + 0.4}]
+set bstub [expr {$mimw + 1.6}]
 set mimx {}
-set mimp 6.6
-for {set i 0} {$i < 8} {incr i} { lappend mimx [expr {$X8 + $i*$mimp}] }
+foreach p {0.0 23.5 39.5 61.8} { lappend mimx [expr {$X8 + $p}] [expr {$X8 + $p + 8.0}] }
 set free {}
 for {set x 0.8} {$x < 50.0} {set x [expr {$x + 0.8}]} {
     set ok 1
-    foreach px $mimx { foreach t {0.6 5.1} { if {abs($X8 + $x - $px - $t) < 0.95} { set ok 0 } } }
+    foreach px $mimx { foreach t [list 0.6 $bstub] { if {abs($X8 + $x - $px - $t) < 0.95} { set ok 0 } } }
     if {$ok} { lappend free $x }
 }
 
@@ -155,10 +169,20 @@ lsh ut dt8 dt8h vmid vcore vss vstack vmid
 lsh uf df8 df8h vmid vcore vss vstack vmid
 lsh dt ot8h s8_n rst vstack vmid vcore vss
 lsh df of8h r8_n rst vstack vmid vcore vss
-set coreN [concat {{p vss}} $lsd(ut,n) $lsd(uf,n) $lsk(dt,n) {{p vss}} $lsk(df,n) {{p vss}}]
-set coreP [concat {{n vcore}} $lsd(ut,p) $lsd(uf,p) $lsk(dt,p) {{n vcore}} $lsk(df,p) {{n vcore}}]
-set halfN [concat {{p vmid}} $lsk(ut,n) {{p vmid}} $lsk(uf,n) $lsd(dt,n) $lsd(df,n) {{p vmid}}]
-set halfP [concat {{n vstack}} $lsk(ut,p) {{n vstack}} $lsk(uf,p) $lsd(dt,p) $lsd(df,p) {{n vstack}}]
+# one row a side, a tile a shifter: ut, dt, uf, df in x; each keeper's tile under or over its MIMs
+proc tiles {starts groups} {
+    set out {}
+    foreach x $starts g $groups { lappend out [list [expr {$::X8 + $x}]]; set out [concat $out $g] }
+    return $out
+}
+foreach u {ut uf dt df} sub {vss vss vmid vmid} well {vcore vcore vstack vstack} {
+    set drv($u) [concat [list [list p $sub]] $lsd($u,n) [list [list n $well]] $lsd($u,p)]
+}
+foreach u {ut uf dt df} sub {vmid vmid vss vss} well {vstack vstack vcore vcore} {
+    set kpr($u) [concat [list [list p $sub]] $lsk($u,n) [list [list n $well]] $lsk($u,p)]
+}
+set core [tiles {0 11.2 38.3 49.5} [list $drv(ut) $kpr(dt) $drv(uf) $kpr(df)]]
+set half [tiles {0 27.0 38.3 65.4} [list $kpr(ut) $drv(dt) $kpr(uf) $drv(df)]]
 
 # spines: net, x, rows it joins; those that reach the shifter rows keep clear of the MIM terminals
 set spine {}
@@ -174,20 +198,20 @@ foreach n {vh vl wt wf ot_n of_n bl blb wl pre_n saen sadone wen q qb ns nx1 nx2
     foreach b {7 8} ox [list $X7 $X8] {
         set net [dict get $cmap($b) $n]
         set rows [list c${b}_0 c${b}_1 c${b}_2 c${b}_3]
-        if {$b == 8 && $n in {vh vl wt wf ot_n of_n}} { lappend rows hN hP }
-        if {$b == 7 && $n eq "vl"} { lappend rows cN cP }
+        if {$b == 8 && $n in {vh vl wt wf ot_n of_n}} { lappend rows h }
+        if {$b == 7 && $n eq "vl"} { lappend rows c }
         lappend spine $net [expr {$ox + $xo}] $rows
     }
 }
-foreach n {ut.y uf.y} { lappend spine $n [expr {$X8 + [pick $free]}] {hN hP} }
-foreach n {vss vcore dt8 df8 s8_n r8_n rst dt.y df.y} { lappend spine $n [expr {$X8 + [pick $free]}] {cN cP} }
-# MIM terminals: top plate (x, xb) at +0.6, bottom plate (ind, inb) at +5.1
+foreach n {ut.y uf.y} { lappend spine $n [expr {$X8 + [pick $free]}] h }
+foreach n {vss vcore dt8 df8 s8_n r8_n rst dt.y df.y} { lappend spine $n [expr {$X8 + [pick $free]}] c }
+# MIM terminals: top plate (x, xb) and bottom plate (ind, inb)
 set i 0
-foreach u {ut uf dt df} side {h h c c} {
+foreach u {ut dt uf df} side {h c h c} {
     foreach top {x xb} bot {ind inb} {
         set px [lindex $mimx $i]; incr i
         set far [expr {$side eq "h" ? "c" : "h"}]
-        lappend spine $u.$top [expr {$px+0.6}] [list ${side}N ${side}P] $u.$bot [expr {$px+5.1}] [list ${far}N ${far}P]
+        lappend spine $u.$top [expr {$px+0.6}] $side $u.$bot [expr {$px+$bstub}] $far
         lappend mims $px $u.$top $u.$bot
     }
 }
@@ -195,25 +219,23 @@ foreach u {ut uf dt df} side {h h c c} {
 # the rows, bottom to top
 set ndev 0
 set y 0.0
-set y [row cP $X8 $y P $coreP]
-set y [row cN $X8 $y "" $coreN]
+set y [row c $X8 $y $core]
 set ymim [expr {$y + 0.5}]
 foreach {px t b} $mims {
     box [g $px] [g $ymim] [g $px] [g $ymim]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 m[incr ndev] w 3.5 l 3.5
-    lappend spy($t,[expr {$px+0.6}]) [expr {$ymim+1.95}]
-    lappend spy($b,[expr {$px+5.1}]) [expr {$ymim+1.95}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 m[incr ndev] w $mimw l $mimw
+    lappend spy($t,[expr {$px+0.6}]) [expr {$ymim+$mimh/2}]
+    lappend spy($b,[expr {$px+$bstub}]) [expr {$ymim+$mimh/2}]
 }
-set ydnw [expr {$ymim + 1.95}]
-set y [expr {$ymim + 5.2}]
-set y [row hN $X8 $y "" $halfN]
-set y [row hP $X8 $y P $halfP]
+set ydnw [expr {$ymim + $mimh/2}]
+set y [expr {$ymim + $mimh + 1.6}]
+set y [row h $X8 $y $half]
 set yc [expr {$y + 0.5}]
 foreach b {7 8} ox [list $X7 $X8] {
     set y $yc
     set r 0
     foreach {w slots} $crows($b) {
-        set y [row c${b}_$r $ox $y [expr {$w eq "P" ? "P" : ""}] $slots]
+        set y [row c${b}_$r $ox $y $slots]
         incr r
     }
 }
@@ -252,7 +274,7 @@ foreach {n x rows} $spine {
 # deep n-well over the top half's column and shifter half side, its edge across the MIMs;
 # n-well ring on VSTACK (0.4 um outside, 1.03 um inside)
 set dx1 [expr {$X8 - 2.6}]
-set dx2 [expr {$X8 + 8*$mimp + 2.0}]
+set dx2 [expr {$X8 + 79.0}]
 rect dnwell $dx1 $ydnw $dx2 $dy2
 foreach {a b c d} [list $dx1 $ydnw [expr {$dx1+1.03}] $dy2  [expr {$dx2-1.03}] $ydnw $dx2 $dy2 \
         $dx1 $ydnw $dx2 [expr {$ydnw+1.03}]  $dx1 [expr {$dy2-1.03}] $dx2 $dy2] {
