@@ -159,11 +159,11 @@ foreach b {7 8} { set crows($b) [column $b [dict get {7 vmid 8 vstack} $b] [dict
 proc lsh {u in out rst sh sl dh dl} {
     foreach n {inb ind x xb kn kp y} { set $n $u.$n }
     set ::lsd($u,n) [list [list n 0.65 0.15 $sl $in $inb] [list n 0.65 0.15 $sl $inb $ind]]
-    set ::lsd($u,p) [list [list pl 1.3 0.35 $sh $in $inb] [list pl 1.3 0.35 $sh $inb $ind]]
+    set ::lsd($u,p) [list [list p 4.2 0.2 $sh $in $inb] [list pl 1.3 0.35 $sh $inb $ind]]
     set ::lsk($u,n) [list [list n 0.42 0.15 $kn $xb $x] [list n 0.42 0.15 $kn $x $xb] [list n 0.42 2 $dl $dh $kn] \
         [list n 0.84 0.15 $dl $rst $xb] [list n 0.42 0.15 $dl $x $y] [list n 0.65 0.15 $dl $y $out]]
     set ::lsk($u,p) [list [list p 0.42 0.15 $kp $xb $x] [list p 0.42 0.15 $kp $x $xb] [list p 0.42 0.5 $dh $dl $kp] \
-        [list pl 0.55 0.35 $dh $x $y] [list pl 1.26 0.35 $dh $y $out]]
+        [list pl 0.55 0.35 $dh $x $y] [list p 4 0.2 $dh $y $out]]
 }
 lsh ut dt8 dt8h vmid vcore vss vstack vmid
 lsh uf df8 df8h vmid vcore vss vstack vmid
