@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout sim plots test clean diode-drift half-leak
+.PHONY: all netlists layout slice-png sim plots test clean diode-drift half-leak
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -37,6 +37,10 @@ build/layout/dss_slice.gds: layout/dss_slice.tcl
 
 build/dss_slice.spice: $(SLICE_LEAVES) macro/dss_slice.sp
 	cat $^ >$@
+
+# The layout's picture for the datasheet (docs/img/slice.png).
+slice-png: build/layout/dss_slice.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=docs/img/slice.png
 
 # The pattern bench at typical, through signoff (which supplies models, corner and cells).
 sim: all
