@@ -2,7 +2,6 @@
 .include ../macro/dilstacksram.sp
 .include inc/harness.sp
 .include inc/ic_checker.sp
-.include inc/nodeset_rest.sp
 .model stim d_source(input_file="$ROOT/tests/cases/r9.vec")
 vstk VSTACK_S 0 {vdd}
 .param vmid0 = {vdd/2}

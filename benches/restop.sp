@@ -16,6 +16,6 @@ sforce VMID vf fctl 0 swforce
 set xtrtol=7
 tran 1p 2p
 meas tran restop_vmid_v find v(VMID) at=0
-rusage totaltime
+rusage all
 .endc
 .end

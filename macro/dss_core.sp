@@ -148,16 +148,7 @@ xht vstack vmid ckt cenbt webt at0 at1 at2 at3
 xslice vstack vmid vss vcore rst_dn
 + ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dtb7 dfb7 otnb7 ofnb7
 + ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dtc8 dfc8 s8n r8n dss_slice
-* Wire estimates of the schematic slice (its layout's extraction replaces them): the timer lines'
-* last column (3.8 um of metal 2 each), bit 7's write pulses from its shifters (20 um of metal 2).
-cws_pb pre_b vss 1f
-cws_sb saen_b vss 1f
-cws_db sadone_b vss 1f
-cws_wb wen_b vss 1f
-cws_pt pre_t vmid 1f
-cws_st saen_t vmid 1f
-cws_dt sadone_t vmid 1f
-cws_wt wen_t vmid 1f
+* bit 7's write pulses from its shifters to the slice (20 um of metal 2)
 cws_t7 dtb7 vss 4f
 cws_f7 dfb7 vss 4f
 

@@ -36,6 +36,12 @@ def array():
     return "".join(out)
 
 
+def node(inst, n):
+    """Net n of an instance, as the bench names it: the drawn slice is simulated as its flat
+    extraction, whose nets are named inst_n."""
+    return f"{inst}_{n}" if inst.startswith("xdut.xcore.xslice.") else f"{inst}.{n}"
+
+
 def bit_of(half, col):
     """Macro bit held by array column `col` of a half ('b' bottom, 't' top)."""
     if half == "b":
@@ -81,12 +87,12 @@ def ic_state(pattern, name):
     for half, cell, v in cells(pattern):
         lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
         q, qb = (hi, lo) if v else (lo, hi)
-        out.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}\n")
+        out.append(f".ic v({node(cell, 'q')})={q} v({node(cell, 'qb')})={qb}\n")
     ups_b, ups_t = up_shifters()
     for u in ups_b:
-        out.append(f".ic v({u}.x)=0 v({u}.xb)={{vmid0}}\n")
+        out.append(f".ic v({node(u, 'x')})=0 v({node(u, 'xb')})={{vmid0}}\n")
     for u in ups_t:
-        out.append(f".ic v({u}.x)={{vmid0}} v({u}.xb)={{vdd}}\n")
+        out.append(f".ic v({node(u, 'x')})={{vmid0}} v({node(u, 'xb')})={{vdd}}\n")
     out.append(gated_rails())
     return "".join(out)
 
@@ -106,15 +112,15 @@ def ic_standby(pattern, name, note=""):
     for half, cell, v in cells(pattern):
         if half == "b":
             held, free = ("qb", "q") if v else ("q", "qb")     # held: the low node, at VSS
-            out.append(f".ic v({cell}.{held})=0\n.nodeset v({cell}.{free})={{vmid0}}\n")
+            out.append(f".ic v({node(cell, held)})=0\n.nodeset v({node(cell, free)})={{vmid0}}\n")
         else:
             held, free = ("q", "qb") if v else ("qb", "q")     # held: the high node, at VSTACK
-            out.append(f".ic v({cell}.{held})={{vdd}}\n.nodeset v({cell}.{free})={{vmid0}}\n")
+            out.append(f".ic v({node(cell, held)})={{vdd}}\n.nodeset v({node(cell, free)})={{vmid0}}\n")
     ups_b, ups_t = up_shifters()
     for u in ups_b:
-        out.append(f".ic v({u}.x)=0\n.nodeset v({u}.xb)={{vmid0}}\n")
+        out.append(f".ic v({node(u, 'x')})=0\n.nodeset v({node(u, 'xb')})={{vmid0}}\n")
     for u in ups_t:
-        out.append(f".ic v({u}.xb)={{vdd}}\n.nodeset v({u}.x)={{vmid0}}\n")
+        out.append(f".ic v({node(u, 'xb')})={{vdd}}\n.nodeset v({node(u, 'x')})={{vmid0}}\n")
     out.append(gated_rails())
     return "".join(out)
 
@@ -138,7 +144,7 @@ def ic_powerup():
     shifters += [f"xdut.xcore.xdt{k}{i}" for i in range(7) for k in "tf"]
     shifters += [f"xdut.xcore.xslice.xd{k}8" for k in "tf"]
     for sh in shifters:
-        out.append(f".ic v({sh}.x)=0 v({sh}.xb)={{vcore}}\n")
+        out.append(f".ic v({node(sh, 'x')})=0 v({node(sh, 'xb')})={{vcore}}\n")
     for b in range(16):
         ol = f"xdut.xcore.xol{b}"
         out.append(f".ic v({ol}.qs)={{vcore}} v({ol}.qb)=0\n")

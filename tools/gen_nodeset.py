@@ -43,6 +43,17 @@ def op_table(path):
     return point
 
 
+def domain(name, v, point):
+    """The rails (value at tt, expression) of the domain that a node between rails sits in."""
+    zero, mid, top, core = (0.0, "0"), (point["vmid"], "vmid0"), (point["vstack"], "vdd"), \
+        (point["vcore"], "vcore")
+    if ".xht." in name or v > max(mid[0], core[0]):
+        return mid, top
+    if ".xhb." in name:
+        return zero, mid
+    return zero, core
+
+
 def held_nodes():
     held = set()
     for path in IC_FILES:
@@ -63,7 +74,11 @@ def main(log):
            "* (make nodesets) -- do not edit; change the script or the circuit and rerun it.\n"]
     kept = 0
     for name, v in sorted(point.items()):
-        if not name.startswith("xdut.") or name in held:
+        if name in held or name.startswith("a_") or name in ("vf", "fctl"):
+            continue
+        if name.startswith("xdut.xcore.xslice."):       # the drawn slice's nets follow its extraction
+            continue
+        if re.match(r"xdut\.xcore\.xh[bt]\.(xdec|xtim)\.", name):   # gated: floats in standby
             continue
         inst, _, node = name.rpartition(".")
         rest = [r[node] for pat, r in REST if re.fullmatch(pat, inst) and node in r]
@@ -72,10 +87,15 @@ def main(log):
             kept += 1
             continue
         near = [expr for level, expr in rails if abs(v - level) < TOL]
-        if len(near) != 1:
+        if len(near) == 1:
+            out.append(f".nodeset v({name})={near[0]}\n")
+            kept += 1
             continue
-        out.append(f".nodeset v({name})={near[0]}\n")
-        kept += 1
+        lo, hi = domain(name, v, point)
+        f = (v - lo[0]) / (hi[0] - lo[0])
+        if 0 < f < 1:
+            out.append(f".nodeset v({name})={{{lo[1]} + {f:.3f}*({hi[1]} - {lo[1]})}}\n")
+            kept += 1
     with open(OUT, "w") as f:
         f.writelines(out)
     print(f"{OUT}: {kept} nodes of {len(point)}")

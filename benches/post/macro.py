@@ -250,7 +250,7 @@ def r9(seq, run_dir):
     vstk = value_at(r.t, r.w["v(vstack)"], t_end)
     changed = undecided = written = 0
     for cell, word, bit in stim.cell_words():
-        d = value_at(tc, cells[f"{cell}.q"] - cells[f"{cell}.qb"], t_end)
+        d = value_at(tc, cells[stim.node(cell, "q")] - cells[stim.node(cell, "qb")], t_end)
         vhalf = vmid if ".xhb." in cell or cell.endswith("xcb") else vstk - vmid
         if word == stim.R9_WORD:
             if abs(d) < 0.5 * vhalf:

@@ -1,0 +1,162 @@
+dilstacksram: design review table
+=================================
+
+Each finding of the design review of the architecture (R1-R12), of its second review (S1-S3), of
+the review of the first landing (L1-L6) and of the review of the standby gate (V1-V8), with the
+answer in the design, the test or run that shows it, and its result. Figures come from the
+schematic unless a row names the extracted slice; the corner figures are in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 20 25
+
+   * - id
+     - finding
+     - answer in the design
+     - test or run
+     - result
+   * - R1
+     - The SA's losing output dips through a shifter's trip point at 1.3 V: set and reset together.
+     - ``dss_sa`` outputs strobed by ``sadone`` from the timer's replica SA: one pulse, winner only.
+     - col_rw13 (one half at the standby window's floor, max(1.3 V, vdd - 1.95 V)), every corner; pattern at ss and sf
+     - col_rw13 at all five corners: errors 0, disturb 0 (the last landing's runs). pattern at ss and sf: the clean-clone CI run (README, results).
+   * - R2
+     - Write data crossing as levels load the bottom half with D[7:0] toggling.
+     - Dual-rail return-to-zero write pulses from ``dss_wsplit`` (one of dt/df per bit per write, none on reads); no data level in a half.
+     - midrail: D[7:0] toggling on every cycle, reads included, D[15:8] static; then the other way round
+     - midrail at every corner in the clean-clone CI run (README, results: vmid_dev_pct and stack current).
+   * - R3
+     - Hold race in half latches.
+     - Pins registered on the core rail in ``dss_dff``; no latch in a half; the timer waits past the shifted address.
+     - core_cells (every corner); pattern at ff and fs
+     - core_cells: errors 0 at all five corners (the last landing's runs). pattern at ff and fs: the clean-clone CI run. The mismatch errors once suspected of a race of this kind came from the start state (L2).
+   * - R4
+     - A down-shifter keeper that powers up wrong holds set or reset of the output latch.
+     - ``rst`` port on ``dss_lsh`` (core-side keepers to rest), asserted with the latches' reset in RESET and FORCE.
+     - powerup: every down-shifter keeper and output latch started opposite its rest (benches/inc/ic_powerup.sp)
+     - powerup at every corner in the clean-clone CI run (README, results: ready_ok).
+   * - R5
+     - Precharge too weak to restore a bitline at 1.3 V, ss.
+     - Timer-driven lvt precharge; restore within 4 ns at 1.3 V.
+     - col_rw13 at ss and sf (read right after write); pattern from a 1.3 V bottom half at ss and sf
+     - col_rw13: restore 0.71 ns at ss, 0.67 ns at sf (the last landing's runs); pattern at ss and sf in the clean-clone CI run.
+   * - R6
+     - FORCE before VSTACK is up leaves keepers unpowered and wrong.
+     - RESET, SETTLE (N_PU = 60), FORCE, READY.
+     - powerup: RST_N released at the ramp's start, keepers started opposite, words 0 and 15 complementary
+     - powerup at every corner in the clean-clone CI run (README, results).
+   * - R7
+     - The high half may exceed 1.95 V in standby; a 1.6 V edge into a 1.95 V keeper at fs.
+     - Mirror halves: the leakage balance sits at VSTACK/2; v_half_max_v printed; coupling sized for a 1.6 V edge into 1.95 V.
+     - lsh_up (copy at the 1.95 V ceiling, every corner); standby at ff and fs
+     - lsh_up: errors 0 at all five corners, the 1.95 V copy included (the last landing's runs). standby and pattern: v_half_max_v in the clean-clone CI run (README, results).
+   * - R8
+     - Femtoamp leakage against gmin fixes VMID falsely; a failed operating point turns silently into a transient.
+     - The standby point found from the current the macro draws from a held VMID (two held points, the zero crossing and slope of their line, gmin lowered a decade at a time at the balance until it moves < 1 mV, any failure fails the bench); pattern wakes from both window edges and midrail from the top-low edge, VMID held there by a bench switch until the edge before SLEEP falls.
+     - standby (held currents and gmin steps printed); pattern (two wakes), midrail
+     - standby at every corner in the clean-clone CI run (balance and gmin steps printed); the sf operating point: L3.
+   * - R9
+     - RST_N mid-write moved the shifter inputs under a live wordline.
+     - RST_N gates CEN at once; half-facing signals change only at a CLK fall.
+     - ctrl_sim (reset mid-write case); one transistor run of it
+     - ctrl_sim: failures 0, the reset-mid-write case included (Icarus). Transistor run ```signoff sim signoff/dilstacksram.toml r9 --corner tt``` (schematic, run r9_tt): READY fell within the cycle, 0 cells other than word 6's changed, word 6 written whole (16 bits), 0 cells undecided.
+   * - R10
+     - The wake budget left out a cycle (106 ns).
+     - FORCE in one cycle, N_wake = 1, READY decoded from the next state: the first read at the second edge after SLEEP is registered.
+     - ctrl_sim (wake cycle count); pattern wake_ns (both wakes)
+     - ctrl_sim: first read accepted at edge E0+2. pattern wake_ns at every corner in the clean-clone CI run (README, results).
+   * - R11
+     - 20 pF of MIM does not fit; 5 pF gives 3.6 % ripple.
+     - ``dss_decap``: 5 pF MIM over 5.5 pF MOS in each half's 2,500 um2.
+     - midrail ripple; the drawn slice's area
+     - midrail ripple in the clean-clone CI run. The drawn slice: 11,452 um2 before its shifters' standard-Vt pull-ups, 12,152 um2 with them (signoff, extracted), its deep n-well not yet compacted.
+   * - R12
+     - CI did not fit: 18 long transients.
+     - Minutes per simulated microsecond measured; the benches cut to the budget (design failures, "The macro benches are slow; CI did not finish").
+     - every macro bench at tt, one ngspice thread; the clean-clone CI run
+     - The clean-clone CI run's wall and CPU time (README, CI). Not met: 200 CPU-minutes (L4).
+   * - S1
+     - (second review, case 1) The midrail bench's writes repeat what the cells hold, and only the bottom half's data toggle.
+     - Each write inverts one byte of the word it writes; first the low byte with D[7:0] toggling, then the high byte; the deviation of each phase is printed and the worse one is vmid_dev_pct.
+     - midrail (tools/stim.py, midrail)
+     - Fixed in the bench. Clean-clone CI run: low byte / high byte flipping 0.819 / 0.768 % at tt, 0.672 / 0.645 % at ss, 0.686 / 0.625 % at ff, 0.638 / 0.613 % at fs (window from wake + 1 us: 0.2 us of the first, 0.4 us of the second).
+   * - S2
+     - (second review, case 2) Wake with the top half at its lowest voltage is held by no row.
+     - pattern wakes twice in one transient: from the standby point with the bottom half low, and again after a second standby in which a bench switch takes VMID to the top-low edge; bit_errors is the sum over both and wake_ns the longer wake.
+     - pattern (bit_errors_bottom_low, bit_errors_top_low, wake_bottom_low_ns, wake_top_low_ns printed)
+     - Fixed in the bench. Clean-clone CI run: 0 bit errors on the top-low wake at tt, ss, ff, fs and in all three mismatch samples (the samples' errors are on the bottom-low wake: design failures, "Mismatch: rows 8 and 9"); top-low wake 63.18 ns at tt, 64.59 ns at ss. The failure that the first cut showed on this wake came from the well-junction models pumping VMID (design failures), not from the shifters.
+   * - S3
+     - (second review, case 3) The drawn slice had no place in the simulated macro.
+     - ``dss_slice`` is instantiated once in ``dss_core``; the halves hold 7 inner columns and 15 edge-column cells and bring out the edge bitlines, wordline 15 and the timer's pulses.
+     - every macro bench netlists it (macro/dss_core.sp)
+     - Fixed in the netlist: the slice is simulated in every macro bench; when its layout lands its extraction replaces ``dss_slice`` in place.
+   * - L1
+     - Retention standby at ff drew 40.7 uA: the decoder's and timer's off lvt pfets.
+     - ``dss_pgate``: a standard-Vt header (120/0.2 um) on each half's decoder and timer, its outputs clamped to rest while the gated rail is down, opened by the new controller output pon through one up-shifter a half; the shifters' two pull-ups that rest off are standard-Vt (design notes, Standby gate).
+     - make half-leak (one half at rest, ff); standby at ff; pattern at ss
+     - One half at rest at ff: 49 nA with the gate off (23.1 uA before). standby at ff and pattern at ss: the clean-clone CI run (README, results).
+   * - L2
+     - Mismatch samples 1 and 2 read a word wrong after wake.
+     - The cause was the start state, not the decoder: free up-shifter keepers resolved by mismatch into a write during the preamble (design failures). Every up-shifter keeper starts at rest by .ic.
+     - mc_trace (the failing samples, traced); mc_keep; pattern_mc in CI; make pattern-mc20
+     - mc_keep: samples 1 and 2 read 0 bit errors. pattern_mc: the clean-clone CI run. make pattern-mc20: not run yet.
+   * - L3
+     - The sf runs cost four times tt; the operating point at sf fell into gmin stepping.
+     - Rest-state node sets for every node (tools/gen_nodeset.py); the bistable blocks at their rest; bridges undefined at 0 V, not mid-rail.
+     - restop at sf; pattern, midrail and standby at sf in CI
+     - Open: the operating point at sf still needs gmin stepping (design failures, "The operating point at sf fell into gmin stepping"); sf rows on the pending list.
+   * - L4
+     - CI cost 349 CPU-minutes and 78 minutes on 8 cores.
+     - Not met by a change this landing: the sf operating point (L3) is the largest single cost.
+     - the clean-clone CI run
+     - README, CI.
+   * - L5
+     - The standby bench held only the checkerboard.
+     - The three patterns run at ff; the bench holds the worst (all zeros, the lowest half).
+     - standby at ff with all zeros, the checkerboard and split halves (runs of the standby gate's work)
+     - README, results (standby, three patterns).
+   * - L6
+     - The pending list kept rows under which nothing failed.
+     - The list is rewritten from the clean-clone CI run.
+     - signoff run on a clean clone
+     - README, CI.
+   * - V1
+     - With the gate, each half leaks tens of nA; the well junctions, not mirrored, may then set the standby balance outside 1.3-1.95 V.
+     - standby at every corner prints both half voltages (v_half_min_v, v_half_max_v).
+     - standby at every corner
+     - The clean-clone CI run (README, results).
+   * - V2
+     - pon is sent once: a keeper that ends wrong (a supply ramp longer than N_PU, a disturbance in READY) is never set right while READY lasts.
+     - Open. pon's edge at power-up comes half a cycle before FORCE, as late as FORCE's own; a refresh every FORCE or every cycle is not built.
+     - powerup with pon's keeper started low (not built)
+     - Open (pending).
+   * - V3
+     - The standard-Vt pull-ups in the shifters change the delay and the drawn slice.
+     - The slice is redrawn with them (DRC and LVS clean); the macro simulates the extracted slice.
+     - signoff run on dss_slice; pattern at every corner
+     - dss_slice: DRC 0, LVS matched (this landing's run). pattern and access: the clean-clone CI run.
+   * - V4
+     - The header was sized on a column bench; the whole half's decoder and timer draw through it.
+     - Access is measured on the whole macro at every corner.
+     - pattern at ss (access)
+     - The clean-clone CI run (README, results).
+   * - V5
+     - A short SLEEP: pon returns while the gated rail is part-way up, and the clamps let go at once.
+     - Open: no bench sweeps the gated rail's start.
+     - not built
+     - Open (pending).
+   * - V6
+     - The benches do not enter standby from READY: pon's falling edge is not shown to turn the gate off.
+     - Open: the standby bench starts in the controller's RESET with pon low.
+     - not built
+     - Open (pending).
+   * - V7
+     - An access may be in flight when pon falls.
+     - pon falls at a CLK fall, like run (R9); the r9 run shows an access in flight completing.
+     - r9 at tt
+     - r9_tt: 0 other cells changed.
+   * - V8
+     - pon is unknown at power-up until the first CLK fall.
+     - As for run and rst_dn: fall-launched registers take their reset values at the first fall with RST_N low (R9).
+     - ctrl_sim (x_outputs counts outputs unknown after reset)
+     - ctrl_sim in the clean-clone CI run.

@@ -106,16 +106,34 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   cells 9 nA. The lvt pfets were chosen for speed at the 1.3 V floor (design failures, first
   entry). Not fixed yet; the candidates are standard-Vt or longer devices where the timing allows,
   and cutting the decoder's and timer's supply in standby.
-- **Mismatch: rows 8 and 9 read wrong after wake (open).** The clean-clone CI run's mismatch
-  samples of pattern at tt: sample 1 read word 9 with six bits wrong (bits 0-4 and 7), sample 2
-  read word 8 with four (bits 3-6), sample 3 none; each in the first read of every word after the
-  first wake (the bottom half near 1.56 V), each a clean full-swing wrong value at Q, and the same
-  words read right later (the inverse, after the second wake). Rows 8 and 9 follow the read of
-  word 7, where every address bit changes (0111 to 1000). Suspected: under mismatch the shifted
-  address bits arrive skewed against the timer's wordline enable, a passing code lights another
-  row's wordline while a row of opposite data is open, and the cells on both fight on the
-  bitlines. Not run down yet: the next step is the wordlines of rows 7-9 in that sample's run,
-  then the timer's wait against the spread of the address up-shifters.
+- **Mismatch: rows 8 and 9 read wrong after wake.** Mismatch samples 1 and 2 of pattern at tt
+  read word 9 with six bits wrong and word 8 with four, in the first read after the first wake.
+  Cause: the pattern and midrail start state held the cells but not the up-shifter keepers, so
+  the transient's operating point left every keeper at its balance point (x = xb, 0.60-0.73 V in
+  the bottom half at 1.35 V), and 9-16 ns into the preamble the bottom half's clock, address and
+  write-enable keepers resolved by their mismatch into a write with no input edge: wordline 9 open
+  13.74-15.71 ns in sample 1, wordline 8 11.48-12.78 ns in sample 2, the rows' cells flipped
+  there (run `mc_trace`, a copy of the pattern deck to 470 ns, schematic, tt, seeds 1 and 2). The
+  decoder was not the cause: in the reads of words 1-9 the last shifted address bit settles
+  0.87-1.02 ns after the edge and wlen rises at 1.40-1.61 ns (0.38 ns of margin at the least), and
+  the up-shifter's delay under mismatch has a sigma of 8 ps rising and 13 ps falling (`lsh_up`,
+  20 samples, half at 1.35 V). Fix: every up-shifter keeper starts at its rest by .ic
+  (tools/gen_array.py, ic_state), as in the standby bench; with it samples 1 and 2 read no bit
+  wrong (run `mc_keep`, access 3.212 and 3.218 ns).
+- **The operating point at sf fell into gmin stepping.** The sf runs of pattern, midrail and
+  standby reached their time limits. Cause, in the transient's operating point at rest: the pin
+  registers' slave latches, the down-shifter keepers and the output latches had no start state
+  and sat at their balance points (at tt: slave latch 0.876 V, keeper x = xb = 0.854 V, both
+  read pulses s_n and r_n low), which converged directly at tt and ss but not at sf, where
+  ngspice's dynamic gmin stepping (which restarts every node from 0 V) took over 40 minutes.
+  Fix in part: a .nodeset for every node at its rest (tools/gen_nodeset.py, `make nodesets`,
+  from the restop bench's operating point at tt, each node written as a fraction of its
+  domain's rails), the bistable blocks at their rest. At tt and ss the operating point then
+  converges directly (tt: 176 iterations, 76 s). At sf it still did not converge within 100
+  iterations; what was tried: 2,000 iterations (no convergence in 20 minutes), spice3 gmin
+  stepping from the start guess (over 14 minutes), and no stepping at all, which converged in
+  1,078 iterations but left every XSPICE bridge undefined (the stimulus stuck at vcore/2), so the
+  run was void. The benches keep ngspice's default stepping; the sf runs are on the pending list.
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
