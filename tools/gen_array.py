@@ -80,9 +80,10 @@ def ic_state(pattern, name):
     half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. .ic holds these nodes
     through the transient's operating point only (nodesets alone let the operating point's gmin
     stepping settle every cell at its balance point, q = qb; doc/failures.md); the bench then
-    checks in the transient that the cells hold on their own. Every up-shifter keeper starts at
-    its rest (out low), where FORCE and STANDBY leave it: a free keeper sat at its balance point,
-    x = xb, and resolved by its mismatch some ns later into an access (doc/failures.md)."""
+    checks in the transient that the cells hold on their own. Every up-shifter keeper has a
+    .nodeset at its rest (out low), where FORCE and STANDBY leave it: a free keeper sat at its
+    balance point, x = xb, and resolved by its mismatch some ns later into an access; held by .ic
+    the keepers sent the operating point into gmin stepping (doc/failures.md)."""
     out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
     for half, cell, v in cells(pattern):
         lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
@@ -90,9 +91,9 @@ def ic_state(pattern, name):
         out.append(f".ic v({node(cell, 'q')})={q} v({node(cell, 'qb')})={qb}\n")
     ups_b, ups_t = up_shifters()
     for u in ups_b:
-        out.append(f".ic v({node(u, 'x')})=0 v({node(u, 'xb')})={{vmid0}}\n")
+        out.append(f".nodeset v({node(u, 'x')})=0 v({node(u, 'xb')})={{vmid0}}\n")
     for u in ups_t:
-        out.append(f".ic v({node(u, 'x')})={{vmid0}} v({node(u, 'xb')})={{vdd}}\n")
+        out.append(f".nodeset v({node(u, 'x')})={{vmid0}} v({node(u, 'xb')})={{vdd}}\n")
     out.append(gated_rails())
     return "".join(out)
 

@@ -131,3 +131,22 @@ The gated rail needs the up-shifter (about 0.5 ns) and 7.4 ns at ss (above) of t
 Pin activity in STANDBY reaches no half: pon is a register of the controller's state, low
 throughout STANDBY. The standby bench holds the controller in RESET, where pon is low
 as in STANDBY, and starts both pon keepers at rest (low) like the others.
+
+## Drawn slice
+
+`dss_slice` is the unit drawn in Magic (`layout/dss_slice.tcl`, `make layout` writes
+`build/layout/dss_slice.gds`): bit 7's periphery (precharge, write driver, sense amplifier) and its
+row-15 cell on the substrate, bit 8's periphery and row-15 cell in a p-well inside deep n-well on
+VMID, ringed by n-well on VSTACK, and bit 8's four shifters. Bit 7's shifters sit with the other
+bottom-half shifters in `dss_core`. The shifters' core side lies outside the deep n-well and their
+half side inside it; the well's edge crosses the row of MIMs. Each shifter is one tile with its
+two MIMs over its keeper, the keeper's tracks nearest the devices and apart. Both columns are the
+same rows, translated; the sense amplifiers' input pair and both latch pairs are mirrored pairs
+with dummies at the ends. Every port is labelled on metal 4.
+
+The macro benches simulate the slice's extraction (capacitance only), so its nets are named
+`xslice.inst_net` there; `tools/gen_array.py` writes the slice cells' and shifters' start states
+under those names. The slice alone is judged by `signoff/dss_slice.toml`: DRC, LVS and the
+`slice` bench (bits 7 and 8 written both ways and read back through bit 8's shifters, each
+bitline loaded as by its other 15 cells, the timer's pulses from kit-device drivers, VMID from a
+bench source at VSTACK/2), at every corner.

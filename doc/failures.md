@@ -96,16 +96,35 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   operating point converges without stepping), the held current read at three VMIDs, the balance
   where it crosses zero and its slope (stability) from them, gmin lowered a decade at a time at
   the balance until it moves less than 1 mV (design review R8), then 200 ns free from there.
-- **Standby current at ff (open).** The standby bench at ff (3.465 V, 85 C) gave 40.7 uA of
-  stack current in retention, against the 2 uA of standby_current (0.38 uA at tt). One half alone
-  at rest at ff (`make half-leak`: `dss_half` between 1.7325 V and ground, every input low, its
-  cells held by .ic through the operating point of a 10 ps transient, every MOSFET's current
-  summed by block) draws 23.1 uA:
-  the row decoder 13.0 uA and the timer 10.0 uA, through off pfet_01v8_lvt devices of its
-  drivers (about 1.1 uA for a 6 um device at |Vds| = 1.73 V), the sense amplifiers 0.04 uA, the
-  cells 9 nA. The lvt pfets were chosen for speed at the 1.3 V floor (design failures, first
-  entry). Not fixed yet; the candidates are standard-Vt or longer devices where the timing allows,
-  and cutting the decoder's and timer's supply in standby.
+- **Standby current at ff.** The standby bench at ff (3.465 V, 85 C) gave 40.7 uA against the
+  2 uA of standby_current. One half at rest at ff (`make half-leak`) drew 23.1 uA, the row decoder
+  13.0 uA and the timer 10.0 uA through off pfet_01v8_lvt devices; the other 17.7 uA came from the
+  shifters in `dss_core`, which half-leak does not hold: in each half 23 up-shifters and 16
+  down-shifters each have one lvt pull-up that rests off across the half, about 0.45 uA each.
+  Fix: the decoder and timer on a gated rail (`dss_pgate`, design notes, "Standby gate") and the
+  shifters' two pull-ups that rest off standard-Vt at L 0.2. One half at rest at ff then draws
+  49 nA; the standby bench at ff gives 0.124 uA (schematic, three start states, below).
+- **Standard-Vt pfets at L 0.15 leak at ff.** 35 nA per um at W 1 (`make pgate-devices`), against
+  0.11 nA at L 0.2 and 0.004 nA at L 0.25. Fix: no standard-Vt pfet shorter than L 0.2 where it
+  rests off in standby.
+- **wlen rose to 0.64 V while the gated rail came back.** With the clamps released together with
+  the header, the gated logic held nothing while its rail was below the nfets' threshold: wlen
+  reached 0.64 V at ss and 0.79 V at ff (`make pgate-wake`). Fix: the clamps' gate is
+  !(pon . vhg), so they hold until the rail is up; the highest gated output is then 41 mV at ss
+  and 90 mV at ff.
+- **The gate's opening drew 3.9 mA from a half at ff.** The header's gate was pulled down by a
+  1/0.15 um nfet. Fix: 0.42/1 um, which opens the header over a few ns: 1.17 mA peak, 2.1 pC.
+- **The operating point with the gated rail free needed gmin stepping.** A half alone did;
+  a first guess of each gated rail at its low rail (tools/gen_array.py) cured it there. The
+  standby bench with that guess still steps for the all-zeros and split start states (6-10
+  minutes at ff), not for the checkerboard. Cause not found.
+- **The down-shifter did not flip on the drawn slice.** On the first extraction bit 8 read back
+  nothing through its down-shifters at tt, and after a better layout still not at ff and sf (at
+  ff the keeper node x moved from 1.95 to 1.02 V and xb from 0 to 0.68 V: they never crossed).
+  Cause: `dss_lsh` assumed a coupling capacitor about 5 times the keeper node, and the drawn
+  keeper nodes carry 11-15 fF of wiring. Fix: the keeper's tracks nearest the devices and apart,
+  each shifter one tile under its MIMs (19-27 fF down to 11-15 fF), and MIMs of 4.5 um (40 fF)
+  in place of 3.5 um; at 4.0 um sf still failed.
 - **Mismatch: rows 8 and 9 read wrong after wake.** Mismatch samples 1 and 2 of pattern at tt
   read word 9 with six bits wrong and word 8 with four, in the first read after the first wake.
   Cause: the pattern and midrail start state held the cells but not the up-shifter keepers, so
@@ -117,23 +136,28 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   decoder was not the cause: in the reads of words 1-9 the last shifted address bit settles
   0.87-1.02 ns after the edge and wlen rises at 1.40-1.61 ns (0.38 ns of margin at the least), and
   the up-shifter's delay under mismatch has a sigma of 8 ps rising and 13 ps falling (`lsh_up`,
-  20 samples, half at 1.35 V). Fix: every up-shifter keeper starts at its rest by .ic
-  (tools/gen_array.py, ic_state), as in the standby bench; with it samples 1 and 2 read no bit
-  wrong (run `mc_keep`, access 3.212 and 3.218 ns).
+  20 samples, half at 1.35 V). Fix: every up-shifter keeper starts at its rest (tools/gen_array.py,
+  ic_state); held there by .ic, samples 1 and 2 read no bit wrong (run `mc_keep`, access 3.212 and
+  3.218 ns). On the circuit with the standby gate, keepers held by .ic sent the operating point at
+  tt, ss and sf into gmin stepping for over 20 minutes, so the keepers now start from a .nodeset at
+  their rest, a first guess that forces nothing.
 - **The operating point at sf fell into gmin stepping.** The sf runs of pattern, midrail and
   standby reached their time limits. Cause, in the transient's operating point at rest: the pin
   registers' slave latches, the down-shifter keepers and the output latches had no start state
   and sat at their balance points (at tt: slave latch 0.876 V, keeper x = xb = 0.854 V, both
   read pulses s_n and r_n low), which converged directly at tt and ss but not at sf, where
   ngspice's dynamic gmin stepping (which restarts every node from 0 V) took over 40 minutes.
-  Fix in part: a .nodeset for every node at its rest (tools/gen_nodeset.py, `make nodesets`,
+  Tried: a .nodeset for every node at its rest (tools/gen_nodeset.py, `make nodesets`,
   from the restop bench's operating point at tt, each node written as a fraction of its
   domain's rails), the bistable blocks at their rest. At tt and ss the operating point then
   converges directly (tt: 176 iterations, 76 s). At sf it still did not converge within 100
   iterations; what was tried: 2,000 iterations (no convergence in 20 minutes), spice3 gmin
   stepping from the start guess (over 14 minutes), and no stepping at all, which converged in
   1,078 iterations but left every XSPICE bridge undefined (the stimulus stuck at vcore/2), so the
-  run was void. The benches keep ngspice's default stepping; the sf runs are on the pending list.
+  run was void. On the circuit with the standby gate and the extracted slice, the node sets (from
+  the operating point before the gate) sent the operating point at tt into gmin stepping as well,
+  so the macro benches do not include them: they keep ngspice's default stepping, with time-outs
+  long enough for sf, and the node sets serve the restop bench only. Open.
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
