@@ -94,6 +94,7 @@ def ic_state(pattern, name):
         out.append(f".nodeset v({node(u, 'x')})=0 v({node(u, 'xb')})={{vmid0}}\n")
     for u in ups_t:
         out.append(f".nodeset v({node(u, 'x')})={{vmid0}} v({node(u, 'xb')})={{vdd}}\n")
+    out.append(core_rest())
     out.append(gated_rails())
     return "".join(out)
 
@@ -126,12 +127,48 @@ def ic_standby(pattern, name, note=""):
     return "".join(out)
 
 
+def core_rest():
+    """A first guess at rest for the core rail's bistable blocks, which no .ic holds: each pin
+    register's slave latch (q low), each down-shifter keeper (out high) and each output latch
+    (Q low). Free, they sat at their balance points in the operating point (doc/failures.md)."""
+    out = ["* the core rail's registers, down-shifter keepers and output latches at rest\n"]
+    regs = [f"xr{n}" for n in ("a0", "a1", "a2", "a3", "cen", "wen", "wr")] + [f"xrd{i}" for i in range(16)]
+    for r in regs:
+        out.append(f".nodeset v(xdut.xcore.{r}.s)={{vcore}} v(xdut.xcore.{r}.sf)={{vcore}}\n")
+    downs = [f"xdut.xcore.xdb{k}{i}" for i in range(8) for k in "tf"]
+    downs += [f"xdut.xcore.xdt{k}{i}" for i in range(7) for k in "tf"]
+    downs += [f"xdut.xcore.xslice.xd{k}8" for k in "tf"]
+    for d in downs:
+        out.append(f".nodeset v({node(d, 'x')})={{vcore}} v({node(d, 'xb')})=0 v({node(d, 'y')})=0\n")
+    for b in range(16):
+        out.append(f".nodeset v(xdut.xcore.xol{b}.qs)=0 v(xdut.xcore.xol{b}.qb)={{vcore}}\n")
+    return "".join(out)
+
+
+def gated_nets(cell):
+    """Internal nets of a leaf cell, from its xschem netlist in build/ (make netlists)."""
+    ports, nets = [], set()
+    for line in open(f"build/{cell}.spice"):
+        f = line.split()
+        if f and f[0] == ".subckt":
+            ports = f[2:]
+        elif f and f[0][0] in "Xx":
+            model = next(i for i, t in enumerate(f) if t.startswith("sky130_fd_pr__"))
+            nets.update(f[1:model])
+    return sorted(nets - set(ports))
+
+
 def gated_rails():
-    """A first guess for each half's gated rail (dss_pgate, off with pon low): its low rail.
-    Without it the operating point needs gmin stepping: every node of the gated decoder and timer
-    is then held by leakage alone."""
-    return ("* each half's gated rail at its low rail (the gate off)\n"
-            ".nodeset v(xdut.xcore.xhb.vhg)=0\n.nodeset v(xdut.xcore.xht.vhg)={vmid0}\n")
+    """A first guess for each half's gated rail (dss_pgate, off with pon low) and for every net of
+    the gated decoder and timer: the half's low rail, where they decay with the gate off. Without
+    it the operating point needs gmin stepping: every node of the gated decoder and timer is then
+    held by leakage alone."""
+    out = ["* each half's gated rail, decoder and timer at its low rail (the gate off)\n"]
+    for xh, lo in (("xhb", "0"), ("xht", "{vmid0}")):
+        out.append(f".nodeset v(xdut.xcore.{xh}.vhg)={lo}\n")
+        for inst, cell in (("xdec", "dss_rowdec"), ("xtim", "dss_timer")):
+            out += [f".nodeset v(xdut.xcore.{xh}.{inst}.{n})={lo}\n" for n in gated_nets(cell)]
+    return "".join(out)
 
 
 def ic_powerup():

@@ -1,4 +1,4 @@
-# dilstacksram datasheet (first cut)
+# dilstacksram datasheet
 
 256-bit (16 x 16) voltage-stacked SRAM macro, SKY130, 1.8 V devices. One read-write port, 50 MHz,
 retention standby with the halves stacked, no regulator on the mid-rail.
@@ -33,7 +33,9 @@ from a layout or from the model yet. Limits are the specification's.
 - Power-up: RESET (RST_N low), SETTLE for 60 cycles, FORCE, READY. RST_N may be released at any
   time during the VSTACK ramp.
 - Standby: half clocks low, every up-shifter input at rest; pin activity reaches no half; the cells
-  retain at the half voltage.
+  retain at the half voltage. Each half's row decoder and timer are cut from its rail by a
+  standard-Vt header, their outputs clamped to rest, from the first CLK fall in STANDBY until the
+  fall inside FORCE at wake (the controller's pon); the gated rail is back within 7.4 ns at ss.
 
 ## Characteristics
 
@@ -85,3 +87,8 @@ wake), as the README's results mark them:
 ![wake](img/wake.png)
 ![midrail](img/midrail.png)
 ![powerup](img/powerup.png)
+
+- `img/slice.png`: the drawn stack-boundary slice (`make slice-png`, from `layout/dss_slice.tcl`):
+  bit 7's column on the substrate, bit 8's column and shifters' half side in the deep n-well.
+
+![slice](img/slice.png)
