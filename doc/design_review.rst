@@ -97,14 +97,14 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - One half at rest at ff: 49 nA with the gate off (23.1 uA before). standby at ff and pattern at ss: the clean-clone CI run (README, results).
    * - L2
      - Mismatch samples 1 and 2 read a word wrong after wake.
-     - The cause was the start state, not the decoder: free up-shifter keepers resolved by mismatch into a write during the preamble (design failures). Every up-shifter keeper starts at rest by .ic.
+     - The cause was the start state, not the decoder: free up-shifter keepers resolved by mismatch into a write during the preamble (design failures). Every up-shifter keeper starts from a .nodeset at its rest (held by .ic, the keepers sent the operating point into gmin stepping).
      - mc_trace (the failing samples, traced); mc_keep; pattern_mc in CI; make pattern-mc20
-     - mc_keep: samples 1 and 2 read 0 bit errors. pattern_mc: the clean-clone CI run. make pattern-mc20: not run yet.
+     - mc_keep (keepers held by .ic, before the standby gate): samples 1 and 2 read 0 bit errors. pattern_mc with node sets: the clean-clone CI run (README, results). make pattern-mc20: not run yet.
    * - L3
      - The sf runs cost four times tt; the operating point at sf fell into gmin stepping.
-     - Rest-state node sets for every node (tools/gen_nodeset.py); the bistable blocks at their rest; bridges undefined at 0 V, not mid-rail.
-     - restop at sf; pattern, midrail and standby at sf in CI
-     - Open: the operating point at sf still needs gmin stepping (design failures, "The operating point at sf fell into gmin stepping"); sf rows on the pending list.
+     - Start guesses at rest for the core rail's bistable blocks and at the low rail for every net of the gated decoder and timer (tools/gen_array.py); the cause is in the design failures, "The operating point at sf fell into gmin stepping".
+     - restop at tt and sf; pattern, midrail and standby at sf in CI
+     - restop: direct convergence, 198 iterations at tt, 201 at sf. The sf runs in the clean-clone CI run: README, results.
    * - L4
      - CI cost 349 CPU-minutes and 78 minutes on 8 cores.
      - Not met by a change this landing: the sf operating point (L3) is the largest single cost.

@@ -43,7 +43,50 @@ Design notes (interfaces, timing, polarity, the standby gate, the drawn slice): 
 Datasheet: `doc/datasheet.md`. Design review table: `doc/design_review.rst`. Design failures and
 their fixes: `doc/failures.md`.
 
-RESULTS_HERE
+## Results
+
+Figures from the schematic, with the drawn slice as its extraction (capacitance only), unless a
+line says otherwise. Corners: tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V,
+1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C.
+
+Pattern bench, the clean-clone CI run of this landing's commit (`.ci/run`, started 18:58, five
+runs at a time on 8 cores):
+
+| figure | tt | ss | ff | sf | fs | row, limit |
+|---|---|---|---|---|---|---|
+| bit errors, both wakes (bottom-low / top-low wake) | **0** | 6 (2 / 4) | 2 (0 / 2) | no result | 10 (2 / 8) | pattern_tt **met**; pattern **not met** |
+| read access, CLK to the last bit at Q (worst bit) | 5.252 ns (8) | 5.093 ns (7) | 4.593 ns (8) | no result | 3.982 ns (7) | access, 6 ns |
+| wake, SLEEP falling to the first read at Q | 66.02 ns | 68.84 ns | 63.23 ns | no result | 65.07 ns | wake, 100 ns |
+| highest half voltage, wake to second standby | 1.875 V | 1.768 V | 1.883 V | no result | 1.873 V | (design review R7) |
+
+At sf the pattern run's operating point falls into ngspice's dynamic gmin stepping (design
+failures), and the run ended at its time limit. The errors at ss, ff and fs and the slow bit 8
+at tt (5.25 ns against 3.26 ns with the schematic slice) came with the extracted slice in the
+macro; with the schematic slice, before the MIMs grew to 4.5 um, pattern read 0 bit errors at
+ss (4.352 ns) and tt (3.259 ns) (runs pat_ss and pat_tt of the standby gate's work). Not traced
+yet; the slice alone reads both values in both bits at every corner (below).
+
+Standby at ff with the standby gate (schematic slice, runs sb_ff_zeros, sb_ff, sb_ff_split of the
+standby gate's work): stack current 0.1241 / 0.1195 / 0.1255 uA for all zeros / checkerboard /
+split halves (standby_current, 2 uA: **met**; 40.7 uA before the gate), lower half 1.7182 /
+1.7309 / 1.7307 V, higher half 1.7468 / 1.7339 / 1.7341 V; the bench holds all zeros. One half at
+rest at ff (`make half-leak`): 49 nA (23.13 uA before).
+
+The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area
+12,152 um2, DRC 0 in KLayout and Magic, LVS matched, slice.bit_errors 0 at all five corners,
+the planted deep n-well fault caught by LVS; wiring capacitance 2,041 fF before the shifters'
+standard-Vt pull-ups (1,423 fF of it rail to rail, mostly the deep n-well junctions).
+
+R9 on transistors (`signoff sim ... r9 --corner tt`, schematic slice, run r9_tt): READY fell
+within the cycle, no cell but word 6's changed, word 6 written whole. Mismatch (pattern_mc):
+MC_RESULTS. The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup slack
+2.077 ns, hold slack 0.095 ns, 0 route violations (runs of the standby gate's work).
+
+Not met or not built: the list in `signoff/pending`, which CI prints.
+
+## CI
+
+CI_RESULTS
 
 ## Set-up
 

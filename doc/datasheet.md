@@ -39,25 +39,10 @@ from a layout or from the model yet. Limits are the specification's.
 
 ## Characteristics
 
-First-cut figures, schematic, from the clean-clone CI run of this landing (README, results and CI):
-`signoff run` of every bench at the five corners. tt: VSTACK 3.3 V, VCORE 1.8 V, 27 C; ss:
-3.135 V, 1.6 V, -40 C; ff: 3.465 V, 1.95 V, 85 C; sf: 3.135 V, 1.95 V, -40 C; fs: 3.465 V,
-1.6 V, 85 C. At sf the pattern, midrail and standby runs did not finish within their time limits.
-
-| parameter | condition | limit | value (schematic) |
-|---|---|---|---|
-| bit errors, pattern | checkerboard and inverse, both wakes, 50 MHz | 0 | 0 at tt, ss, ff, fs; mismatch samples at tt: 6, 4, 0 (**not met**) |
-| wake, SLEEP to first read at Q | longer of the two wakes | <= 100 ns | 62.7-65.1 ns (tt 63.7 ns) |
-| read access, CLK to the last bit at Q | mid-rail settled | <= 6 ns | 2.68 ns (ff) to 4.17 ns (ss); 3.19 ns at tt |
-| mid-rail deviation | from wake + 1 us, cells flipping | <= 10 % | 0.64-0.82 % |
-| stack current, R/W alternating | tt, 3.3 V | <= 120 uA | 72.3 uA (66.0 at ss, 122.8 at ff, 175.9 at fs) |
-| standby stack current | ff, 3.465 V, 85 C | <= 2 uA | **40.7 uA: not met** (0.38 uA at tt, 80.7 uA at fs) |
-| half supply in standby | checkerboard | >= 1.3 V | 1.54 V (ss) to 1.73 V (ff) |
-| power-up to READY | 1 us ramp | <= 5 us (stretch) | 1.2424-1.2426 us at all five corners, words 0 and 15 right |
-
-Block runs, `signoff sim ... --corner C`, schematic: the column periphery at the window's floor
-(col_rw13, a 1.35 V half at tt): SA 2.94 ns after clk, restore 0.57 ns, 0.95 pC a cycle; at ss
-(1.3 V, -40 C): SA 4.10 ns, restore 0.71 ns, errors 0.
+The characteristics, each with its run and its source (schematic or extracted slice), are the
+README's results. Not met in this landing's clean-clone run: pattern at ss, ff and fs with the
+extracted slice (6, 2 and 10 bit errors), and every row at sf, whose runs end at their time
+limits. Met: pattern at tt, standby current at ff (0.124 uA), access and wake at tt, ss, ff, fs.
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 

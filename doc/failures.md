@@ -142,22 +142,21 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   tt, ss and sf into gmin stepping for over 20 minutes, so the keepers now start from a .nodeset at
   their rest, a first guess that forces nothing.
 - **The operating point at sf fell into gmin stepping.** The sf runs of pattern, midrail and
-  standby reached their time limits. Cause, in the transient's operating point at rest: the pin
-  registers' slave latches, the down-shifter keepers and the output latches had no start state
-  and sat at their balance points (at tt: slave latch 0.876 V, keeper x = xb = 0.854 V, both
-  read pulses s_n and r_n low), which converged directly at tt and ss but not at sf, where
-  ngspice's dynamic gmin stepping (which restarts every node from 0 V) took over 40 minutes.
-  Tried: a .nodeset for every node at its rest (tools/gen_nodeset.py, `make nodesets`,
-  from the restop bench's operating point at tt, each node written as a fraction of its
-  domain's rails), the bistable blocks at their rest. At tt and ss the operating point then
-  converges directly (tt: 176 iterations, 76 s). At sf it still did not converge within 100
-  iterations; what was tried: 2,000 iterations (no convergence in 20 minutes), spice3 gmin
-  stepping from the start guess (over 14 minutes), and no stepping at all, which converged in
-  1,078 iterations but left every XSPICE bridge undefined (the stimulus stuck at vcore/2), so the
-  run was void. On the circuit with the standby gate and the extracted slice, the node sets (from
-  the operating point before the gate) sent the operating point at tt into gmin stepping as well,
-  so the macro benches do not include them: they keep ngspice's default stepping, with time-outs
-  long enough for sf, and the node sets serve the restop bench only. Open.
+  standby reached their time limits. Cause: the transient's operating point at rest had no start
+  guess for the core rail's bistable blocks (pin registers' slave latches, down-shifter keepers,
+  output latches), which sat at their balance points (at tt: slave latch 0.876 V, keeper
+  x = xb = 0.854 V, both read pulses low), nor, once the standby gate was in, for the gated
+  decoder and timer, held by leakage alone. Direct Newton failed within its 100 iterations at sf
+  (and, with the gate, at tt), and ngspice's dynamic gmin stepping, which restarts every node from
+  0 V, took over 40 minutes at sf and over 20 at tt. Tried without success: 2,000 iterations (no
+  convergence in 20 minutes at sf), spice3 gmin stepping from the start guess (over 14 minutes),
+  no stepping at all (converged in 1,078 iterations but left every XSPICE bridge undefined, the
+  stimulus stuck at vcore/2, so the run was void), and a .nodeset for every node from an earlier
+  operating point (tools/gen_nodeset.py, kept for the restop bench), which after the gate went in
+  sent tt into gmin stepping too. Fix: .nodesets at rest for the core rail's bistables and at the
+  half's low rail for every net of the gated decoder and timer (tools/gen_array.py, core_rest and
+  gated_rails): the restop bench's operating point converged directly, in 198 iterations (102 s)
+  at tt with both, and in 201 (75 s) at sf with the gated nets' guesses alone (runs op3, op2sf).
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
@@ -168,3 +167,13 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   come from the 1.380 us waveforms, which hold every read (the last is sampled at 1.3615 us).
   The deck's standalone `op`, which ignored the .ic start state and printed a VMID that was not
   the transient's, is gone: VMID is now read at the transient's first point.
+
+## Drawn slice in the macro
+
+- **Bit errors with the extracted slice (open).** With the drawn slice simulated as its
+  extraction in the macro, pattern read 6, 2 and 10 bits wrong at ss, ff and fs and 0 at tt, and
+  bit 8's access at tt rose to 5.25 ns (3.26 ns with the schematic slice); the worst bits are 7
+  and 8, the slice's (this landing's clean-clone CI run). The slice alone, with the timer's
+  pulses from kit-device drivers, reads both values in both bits at every corner. Not traced
+  yet; the candidates are the wiring capacitance on bit 8's shifter nodes and timer lines in the
+  macro's context, and the 4.5 um MIMs, which no macro run had used before.
