@@ -78,15 +78,22 @@ the planted deep n-well fault caught by LVS; wiring capacitance 2,041 fF before 
 standard-Vt pull-ups (1,423 fF of it rail to rail, mostly the deep n-well junctions).
 
 R9 on transistors (`signoff sim ... r9 --corner tt`, schematic slice, run r9_tt): READY fell
-within the cycle, no cell but word 6's changed, word 6 written whole. Mismatch (pattern_mc):
-MC_RESULTS. The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup slack
+within the cycle, no cell but word 6's changed, word 6 written whole. Mismatch (pattern_mc,
+the clean-clone run): samples 1, 2, 3 at tt read 0, 1, 0 bits wrong (**not met**), access 5.367,
+5.270, 5.410 ns (bit 8). The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup slack
 2.077 ns, hold slack 0.095 ns, 0 route violations (runs of the standby gate's work).
 
 Not met or not built: the list in `signoff/pending`, which CI prints.
 
 ## CI
 
-CI_RESULTS
+The clean-clone `.ci/run` of this landing's commit (empty HOME, 8 cores) was started at 18:58
+and had not ended when the session stopped at about 19:55: its wall and CPU time are not known
+here, and neither are its midrail, standby, powerup, ctrl and sf figures. Its pattern runs at tt,
+ss, ff and fs and the three mismatch samples ended (figures above). The last known whole run, of
+commit 55c190c, took 78 minutes of wall time and 349 of CPU, over this project's budget of 45
+and 200 (design review L4). The time limits are 50 minutes for pattern and midrail and 30 for
+standby, so that the sf runs end within CI's 120 minutes.
 
 ## Set-up
 
