@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout slice-png nodesets sim plots test clean diode-drift half-leak pgate-devices pgate-wake pattern-mc20
+.PHONY: all netlists layout slice-png sim plots test clean diode-drift half-leak pgate-devices pgate-wake pattern-mc20
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -73,13 +73,6 @@ pattern-mc20: all
 	  if ($$3 + 0 != 0) { bad++; print $$2 ": bit_errors " $$3 } } \
 	  END { printf "pattern_mc at tt: %d of %d mismatch samples read a bit wrong, %d gave no figure\n", \
 	  bad, n, n - seen }' build/signoff/mc20/spec/values.csv
-
-# Rest-state node sets of the macro benches (benches/inc/nodeset_rest.sp, tools/gen_nodeset.py):
-# the restop bench's operating point at tt from the node sets as they are. Without any, that
-# operating point falls into gmin stepping; a node set on a node no longer in the circuit stops it.
-nodesets: all
-	signoff sim signoff/dilstacksram.toml restop --corner tt --out build/signoff/restop
-	python3 tools/gen_nodeset.py build/signoff/restop/spec/restop/tt/run.log
 
 # The kit's parasitic diode model alone on a floating 20 pF node (tests/cases/kit_diode_drift.sp):
 # why the macro's well junctions are capacitors (doc/failures.md). Typical-corner models in front.

@@ -17,8 +17,8 @@
 .include inc/ic_checker.sp
 .model stim d_source(input_file="$ROOT/tests/cases/midrail.vec")
 vstk VSTACK_S 0 {vdd}
-* The standby point: every cell held by .ic through the transient's operating point only
-* (inc/ic_checker.sp, cells at their half's rails), then free. VMID: .ic, and a bench switch
+* The standby point: every cell held by a bench switch through the transient's operating point
+* only (inc/ic_checker.sp, cells at their half's rails), then free. VMID: .ic, and a bench switch
 * closed through the operating point, the preamble and standby, open from the edge before SLEEP
 * falls (inc/midrail_force.sp, generated with the vectors): with VMID free there, the released
 * cells drew it from 1.95 V to 1.83 V before the wake. 500 ohm closed, 1e14 ohm open.

@@ -25,8 +25,8 @@
 .include inc/ic_checker.sp
 .model stim d_source(input_file="$ROOT/tests/cases/pattern.vec")
 vstk VSTACK_S 0 {vdd}
-* The standby point: every cell held by .ic through the transient's operating point only
-* (inc/ic_checker.sp, cells at their half's rails), then free; VMID by .ic and the switch below.
+* The standby point: every cell held by a bench switch through the transient's operating point
+* only (inc/ic_checker.sp, cells at their half's rails), then free; VMID by .ic and the switch below.
 .param vmid0 = {max(1.3, vdd - 1.95)}
 .param vmid_top_low = {min(vdd - 1.3, 1.95)}
 .ic v(VMID)={vmid0}

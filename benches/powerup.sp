@@ -22,7 +22,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 * the whole sequence, 1.382 us (tools/stim.py, powerup), from the transient's own operating point
-* (.ic holds the keepers and latches opposite their rest there; a standalone op would ignore it)
+* (bench switches hold the keepers and latches opposite their rest there, until 50 ps)
 tran 1n 1.39u
 meas tran vm0 find v(VMID) at=0
 echo "start_vmid_v = $&vm0"

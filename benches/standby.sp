@@ -20,10 +20,11 @@
 *   2. gmin lowered a decade at a time, held at the last balance, which moves by current/slope,
 *      until it moves less than 1 mV; each step is printed; none by gmin = 1e-18 fails the bench;
 *   3. 200 ns of transient from the balance with the switch open: everything free.
-* Each cell and up-shifter keeper is held by .ic through each operating point only, at its node
-* whose rail does not depend on VMID, and its other node has a .nodeset at its rail for the held
-* VMID (inc/ic_standby.sp, {vmid0}; holding both nodes forced 90 uA into VMID at the held point).
-* Each held point re-reads the deck (alterparam vmid0, reset). The transient leaves them free.
+* Each cell and up-shifter keeper is held by a bench switch through each operating point only
+* (closed until 50 ps), at its node whose rail does not depend on VMID (inc/ic_standby.sp; holding
+* both nodes forced 90 uA into VMID at the held point), as are the core rail's bistables and each
+* half's gated rail at its low rail. Each held point re-reads the deck (alterparam vmid0, reset).
+* The transient leaves them free.
 * Figures: i_stack_ua (mean over the last 100 ns), v_half_min_v and v_half_max_v (the balance and
 * the transient), vmid_bal_v, g_bal_us (the slope). Schematic netlists.
 * Patterns (tools/gen_array.py writes inc/ic_standby_NAME.sp, and inc/ic_standby.sp for the worst):

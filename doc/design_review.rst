@@ -97,14 +97,14 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - One half at rest at ff: 49 nA with the gate off (23.1 uA before). standby at ff and pattern at ss: the clean-clone CI run (README, results).
    * - L2
      - Mismatch samples 1 and 2 read a word wrong after wake.
-     - The cause was the start state, not the decoder: free up-shifter keepers resolved by mismatch into a write during the preamble (design failures). Every up-shifter keeper starts from a .nodeset at its rest (held by .ic, the keepers sent the operating point into gmin stepping).
+     - The cause was the start state, not the decoder: free up-shifter keepers resolved by mismatch into a write during the preamble (design failures). Every up-shifter keeper is held at its rest by a bench switch through the operating point (tools/gen_array.py).
      - mc_trace (the failing samples, traced); mc_keep; pattern_mc in CI; make pattern-mc20
-     - mc_keep (keepers held by .ic, before the standby gate): samples 1 and 2 read 0 bit errors. pattern_mc with node sets: the clean-clone CI run (README, results). make pattern-mc20: not run yet.
+     - mc_keep (keepers held by .ic, before the standby gate): samples 1 and 2 read 0 bit errors. pattern_mc with the switch-held start: the clean-clone CI run (README, results). make pattern-mc20: not run yet.
    * - L3
      - The sf runs cost four times tt; the operating point at sf fell into gmin stepping.
-     - Start guesses at rest for the core rail's bistable blocks and at the low rail for every net of the gated decoder and timer (tools/gen_array.py); the cause is in the design failures, "The operating point at sf fell into gmin stepping".
-     - restop at tt and sf; pattern, midrail and standby at sf in CI
-     - restop: direct convergence, 198 iterations at tt, 201 at sf. The sf runs in the clean-clone CI run: README, results.
+     - The start state is held by bench switches from one node of every bistable to its rail and from each gated rail to its half's low rail, with no .ic or .nodeset but VMID's, and 1,000 Newton iterations allowed (tools/gen_array.py, benches/inc/harness.sp); the cause is in the design failures, "The operating point at sf fell into gmin stepping".
+     - op tests at sf, tt and fs (Newton only); pattern, midrail and standby at sf in CI
+     - Op tests: direct convergence at sf, tt and fs, 71-105 s a run. The operating point is no longer the cost at sf: the pattern and midrail transients at sf run about three times slower than at tt and still reach their 50-minute limits, and standby's held points at sf still need gmin stepping and end off the held VMID (README, results; pending).
    * - L4
      - CI cost 349 CPU-minutes and 78 minutes on 8 cores.
      - Not met by a change this landing: the sf operating point (L3) is the largest single cost.
@@ -127,9 +127,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The clean-clone CI run (README, results).
    * - V2
      - pon is sent once: a keeper that ends wrong (a supply ramp longer than N_PU, a disturbance in READY) is never set right while READY lasts.
-     - Open. pon's edge at power-up comes half a cycle before FORCE, as late as FORCE's own; a refresh every FORCE or every cycle is not built.
-     - powerup with pon's keeper started low (not built)
-     - Open (pending).
+     - In part. The bottom half's pon crosses through a static shifter (dss_lsdc), whose output is pon's level at any time; its keeper had powered up on at fs and stalled VMID (design failures, "Power-up at fs: VMID stalled at 0.85 V"). The top half's pon is still a keeper set by pon's edges; a refresh every FORCE or every cycle is not built.
+     - powerup at every corner; powerup with the top half's pon keeper started high (not built)
+     - powerup at fs, run pu_fs2: 0 bit errors (16 before). The top half: open (pending).
    * - V3
      - The standard-Vt pull-ups in the shifters change the delay and the drawn slice.
      - The slice is redrawn with them (DRC and LVS clean); the macro simulates the extracted slice.

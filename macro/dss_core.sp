@@ -88,7 +88,6 @@ xubt5 dtc5 dtb5 vss vcore vss vmid vss dss_lsh
 xubf5 dfc5 dfb5 vss vcore vss vmid vss dss_lsh
 xubt6 dtc6 dtb6 vss vcore vss vmid vss dss_lsh
 xubf6 dfc6 dfb6 vss vcore vss vmid vss dss_lsh
-xub_pon pon ponb vss vcore vss vmid vss dss_lsh
 xubt7 dtc7 dtb7 vss vcore vss vmid vss dss_lsh
 xubf7 dfc7 dfb7 vss vcore vss vmid vss dss_lsh
 * top half: core rail up to VSTACK/VMID; inner column i holds bit 9+i
@@ -115,6 +114,9 @@ xutt6 dtc15 dtt6 vmid vcore vss vstack vmid dss_lsh
 xutf6 dfc15 dft6 vmid vcore vss vstack vmid dss_lsh
 * the standby gate, straight from the controller (not forced: its own rising edge sets the keeper)
 xut_pon pon pont vmid vcore vss vstack vmid dss_lsh
+* the bottom half's standby gate, static: that half shares VSS with the core rail, and a keeper
+* there powered up on at fs and held the half's timer in an access through the supply ramp
+xlb_pon pon ponb vcore vmid vss dss_lsdc
 
 * Wire estimates of the shifted lines across a half (about 40 um of metal 2 each): 8 fF.
 cw_ckb ckb vss 8f

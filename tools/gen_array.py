@@ -2,7 +2,7 @@
 """Writes the regular parts of dilstacksram's SPICE that are one line per bit cell.
 
   macro/dss_array.sp          one half's cell array (7 full columns, the edge column's 15 cells)
-  benches/inc/ic_*.sp         .ic (and .nodeset) lines that start every cell of the macro in a
+  benches/inc/ic_*.sp         bench switches that start every cell of the macro in a
                               pattern, for the pattern, midrail, standby and powerup benches
 
 Run from the project's root: python3 tools/gen_array.py. The files it writes say so in their
@@ -65,7 +65,7 @@ def cells(pattern):
 
 def up_shifters():
     """Instance paths of the up-shifters whose keepers sit in a half: (bottom, top)."""
-    ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb", "pon"]
+    ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
     ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
     ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(8) for k in "tf"]
     ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt", "pon"]
@@ -75,117 +75,109 @@ def up_shifters():
     return ups_b, ups_t
 
 
+HOLD = ("* the bench's hold switches: closed through the operating point, open from 50 ps\n"
+        "vcellhold chold 0 pwl(0 1 50p 1 51p 0)\n"
+        ".model swhold_op sw vt=0.5 vh=0 ron=10 roff=1e14\n")
+
+
+def hold(name, n, rail):
+    """A switch from net n to a rail, closed through the operating point only. It stands for .ic,
+    which ngspice applies by clearing the node's matrix row against every node of the circuit in
+    each iteration: with 512 such nodes the operating point took about 5 s an iteration."""
+    return f"shold_{name} {n} {rail} chold 0 swhold_op\n"
+
+
 def ic_state(pattern, name):
     """The start state of the pattern and midrail benches: every cell holds `pattern` at its
-    half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. .ic holds these nodes
-    through the transient's operating point only (nodesets alone let the operating point's gmin
-    stepping settle every cell at its balance point, q = qb; doc/failures.md); the bench then
-    checks in the transient that the cells hold on their own. Every up-shifter keeper has a
-    .nodeset at its rest (out low), where FORCE and STANDBY leave it: a free keeper sat at its
-    balance point, x = xb, and resolved by its mismatch some ns later into an access; held by .ic
-    the keepers sent the operating point into gmin stepping (doc/failures.md)."""
-    out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n"]
-    for half, cell, v in cells(pattern):
-        lo, hi = ("0", "{vmid0}") if half == "b" else ("{vmid0}", "{vdd}")
-        q, qb = (hi, lo) if v else (lo, hi)
-        out.append(f".ic v({node(cell, 'q')})={q} v({node(cell, 'qb')})={qb}\n")
+    half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. Bench switches hold each
+    cell's low node at its half's low rail, each up-shifter keeper at its rest (out low: x at the
+    half's low rail), where FORCE and STANDBY leave it, and the core rail's bistables and the gated
+    rails at rest (core_hold, gated_rails), through the transient's operating point only; the
+    bench then checks in the transient that the cells hold on their own. Left free, the cells sat
+    at their balance points in gmin stepping, and a keeper at its balance point, x = xb, resolved
+    by its mismatch some ns later into an access; held by .ic or guessed by .nodeset, they made
+    the operating point slow or sent it into gmin stepping (doc/failures.md)."""
+    out = [HEAD, f"* Every cell of the macro starts holding the {name} pattern (q high = 1).\n", HOLD]
+    for i, (half, cell, v) in enumerate(cells(pattern)):
+        out.append(hold(f"c{i}", node(cell, "qb" if v else "q"), "0" if half == "b" else "VMID"))
     ups_b, ups_t = up_shifters()
-    for u in ups_b:
-        out.append(f".nodeset v({node(u, 'x')})=0 v({node(u, 'xb')})={{vmid0}}\n")
-    for u in ups_t:
-        out.append(f".nodeset v({node(u, 'x')})={{vmid0}} v({node(u, 'xb')})={{vdd}}\n")
-    out.append(core_rest())
+    for i, u in enumerate(ups_b):
+        out.append(hold(f"ub{i}", node(u, "x"), "0"))
+    for i, u in enumerate(ups_t):
+        out.append(hold(f"ut{i}", node(u, "x"), "VMID"))
+    out.append(core_hold())
     out.append(gated_rails())
     return "".join(out)
 
 
 def ic_standby(pattern, name, note=""):
     """The standby bench's held points (design review R8). VMID is held by the bench's source at
-    {vmid0}. Each bistable node is held by .ic only where its rail does not depend on VMID: a
-    bottom-half cell's low node at VSS (0), a top-half cell's high node at VSTACK ({vdd}), and
-    likewise each up-shifter keeper at its rest (out low: x low, xb high), bottom x at 0 and top xb
-    at {vdd}. A held node sits where the cell's own on-transistor would hold it, so the current
-    that VMID sees is the cell's. The other node of each is only a .nodeset at its rail for
-    {vmid0} (a first guess, no forcing current), which lets the operating point converge without
-    gmin stepping. .ic holds through the transient's operating point only. The standby gate's
-    up-shifters (pon) are at their STANDBY rest, low, like the others."""
-    out = [HEAD, f"* Standby point: every cell holds the {name} pattern{note}; .ic at VSS or VSTACK\n* only,"
-           " .nodeset on the other node at its rail for VMID = {vmid0}.\n"]
-    for half, cell, v in cells(pattern):
+    {vmid0}. Each bistable node is held by a bench switch (HOLD, closed until 50 ps) only where its
+    rail does not depend on VMID: a bottom-half cell's low node at VSS, a top-half cell's high
+    node at VSTACK, and likewise each up-shifter keeper at its rest (out low: x low, xb high),
+    bottom x at VSS and top xb at VSTACK. A held node sits where the cell's own on-transistor
+    would hold it, so the current that VMID sees is the cell's. The standby gate's up-shifters
+    (pon) are at their STANDBY rest, low, like the others."""
+    out = [HEAD, f"* Standby point: every cell holds the {name} pattern{note}, held at VSS or VSTACK\n"
+           "* only.\n", HOLD]
+    for i, (half, cell, v) in enumerate(cells(pattern)):
         if half == "b":
-            held, free = ("qb", "q") if v else ("q", "qb")     # held: the low node, at VSS
-            out.append(f".ic v({node(cell, held)})=0\n.nodeset v({node(cell, free)})={{vmid0}}\n")
+            out.append(hold(f"c{i}", node(cell, "qb" if v else "q"), "0"))
         else:
-            held, free = ("q", "qb") if v else ("qb", "q")     # held: the high node, at VSTACK
-            out.append(f".ic v({node(cell, held)})={{vdd}}\n.nodeset v({node(cell, free)})={{vmid0}}\n")
+            out.append(hold(f"c{i}", node(cell, "q" if v else "qb"), "VSTACK"))
     ups_b, ups_t = up_shifters()
-    for u in ups_b:
-        out.append(f".ic v({node(u, 'x')})=0\n.nodeset v({node(u, 'xb')})={{vmid0}}\n")
-    for u in ups_t:
-        out.append(f".ic v({node(u, 'xb')})={{vdd}}\n.nodeset v({node(u, 'x')})={{vmid0}}\n")
+    for i, u in enumerate(ups_b):
+        out.append(hold(f"ub{i}", node(u, "x"), "0"))
+    for i, u in enumerate(ups_t):
+        out.append(hold(f"ut{i}", node(u, "xb"), "VSTACK"))
+    out.append(core_hold())
     out.append(gated_rails())
     return "".join(out)
 
 
-def core_rest():
-    """A first guess at rest for the core rail's bistable blocks, which no .ic holds: each pin
-    register's slave latch (q low), each down-shifter keeper (out high) and each output latch
-    (Q low). Free, they sat at their balance points in the operating point (doc/failures.md)."""
-    out = ["* the core rail's registers, down-shifter keepers and output latches at rest\n"]
-    regs = [f"xr{n}" for n in ("a0", "a1", "a2", "a3", "cen", "wen", "wr")] + [f"xrd{i}" for i in range(16)]
-    for r in regs:
-        out.append(f".nodeset v(xdut.xcore.{r}.s)={{vcore}} v(xdut.xcore.{r}.sf)={{vcore}}\n")
+def registers():
+    return [f"xdut.xcore.xr{n}" for n in ("a0", "a1", "a2", "a3", "cen", "wen", "wr")] + \
+        [f"xdut.xcore.xrd{i}" for i in range(16)]
+
+
+def down_shifters():
     downs = [f"xdut.xcore.xdb{k}{i}" for i in range(8) for k in "tf"]
     downs += [f"xdut.xcore.xdt{k}{i}" for i in range(7) for k in "tf"]
-    downs += [f"xdut.xcore.xslice.xd{k}8" for k in "tf"]
-    for d in downs:
-        out.append(f".nodeset v({node(d, 'x')})={{vcore}} v({node(d, 'xb')})=0 v({node(d, 'y')})=0\n")
-    for b in range(16):
-        out.append(f".nodeset v(xdut.xcore.xol{b}.qs)=0 v(xdut.xcore.xol{b}.qb)={{vcore}}\n")
+    return downs + [f"xdut.xcore.xslice.xd{k}8" for k in "tf"]
+
+
+def core_hold():
+    """The core rail's bistable blocks at rest through the operating point: each pin register's
+    slave latch (s low, q high), each down-shifter keeper (xb low, out high) and each output latch
+    (qs low, Q low). Free, they sat at their balance points (doc/failures.md)."""
+    out = ["* the core rail's registers, down-shifter keepers and output latches at rest\n"]
+    out += [hold(f"r{i}", f"{r}.s", "0") for i, r in enumerate(registers())]
+    out += [hold(f"d{i}", node(d, "xb"), "0") for i, d in enumerate(down_shifters())]
+    out += [hold(f"ol{b}", f"xdut.xcore.xol{b}.qs", "0") for b in range(16)]
     return "".join(out)
 
 
-def gated_nets(cell):
-    """Internal nets of a leaf cell, from its xschem netlist in build/ (make netlists)."""
-    ports, nets = [], set()
-    for line in open(f"build/{cell}.spice"):
-        f = line.split()
-        if f and f[0] == ".subckt":
-            ports = f[2:]
-        elif f and f[0][0] in "Xx":
-            model = next(i for i, t in enumerate(f) if t.startswith("sky130_fd_pr__"))
-            nets.update(f[1:model])
-    return sorted(nets - set(ports))
-
-
 def gated_rails():
-    """A first guess for each half's gated rail (dss_pgate, off with pon low) and for every net of
-    the gated decoder and timer: the half's low rail, where they decay with the gate off. Without
-    it the operating point needs gmin stepping: every node of the gated decoder and timer is then
-    held by leakage alone."""
-    out = ["* each half's gated rail, decoder and timer at its low rail (the gate off)\n"]
-    for xh, lo in (("xhb", "0"), ("xht", "{vmid0}")):
-        out.append(f".nodeset v(xdut.xcore.{xh}.vhg)={lo}\n")
-        for inst, cell in (("xdec", "dss_rowdec"), ("xtim", "dss_timer")):
-            out += [f".nodeset v(xdut.xcore.{xh}.{inst}.{n})={lo}\n" for n in gated_nets(cell)]
+    """Each half's gated rail (dss_pgate, off with pon low) held at the half's low rail through the
+    operating point, where it decays with the gate off; every net of the gated decoder and timer
+    then sits there too. Free, every node of the gated decoder and timer is held by leakage alone
+    and the operating point needs gmin stepping."""
+    out = ["* each half's gated rail at its low rail (the gate off)\n"]
+    for xh, lo in (("xhb", "0"), ("xht", "VMID")):
+        out.append(hold(f"vhg_{xh}", f"xdut.xcore.{xh}.vhg", lo))
     return "".join(out)
 
 
 def ic_powerup():
-    """Initial conditions of the powerup bench (design review R4, R6): every down-shifter keeper
-    and every output latch on the core rail starts opposite its rest, as it may power up. Rest is
-    x high, xb low (out high) for a shifter, and qs low, qb high (Q low) for a latch; the
-    controller's rst_dn must put them back before the first read. .ic holds these nodes through
-    the operating point only; the transient then leaves them free."""
-    out = [HEAD, "* Keepers and latches of the core rail start opposite their rest (vcore: the core rail).\n"]
-    shifters = [f"xdut.xcore.xdb{k}{i}" for i in range(8) for k in "tf"]
-    shifters += [f"xdut.xcore.xdt{k}{i}" for i in range(7) for k in "tf"]
-    shifters += [f"xdut.xcore.xslice.xd{k}8" for k in "tf"]
-    for sh in shifters:
-        out.append(f".ic v({node(sh, 'x')})=0 v({node(sh, 'xb')})={{vcore}}\n")
-    for b in range(16):
-        ol = f"xdut.xcore.xol{b}"
-        out.append(f".ic v({ol}.qs)={{vcore}} v({ol}.qb)=0\n")
+    """The powerup bench's start (design review R4, R6): every down-shifter keeper and every output
+    latch on the core rail starts opposite its rest, as it may power up: held by bench switches
+    through the operating point at x low (out low) for a shifter and qb low (Q high) for a latch;
+    each pin register's slave latch at s low. The controller's rst_dn must put the keepers and
+    latches back before the first read."""
+    out = [HEAD, "* Keepers and latches of the core rail start opposite their rest.\n", HOLD]
+    out += [hold(f"d{i}", node(d, "x"), "0") for i, d in enumerate(down_shifters())]
+    out += [hold(f"ol{b}", f"xdut.xcore.xol{b}.qb", "0") for b in range(16)]
+    out += [hold(f"r{i}", f"{r}.s", "0") for i, r in enumerate(registers())]
     return "".join(out)
 
 

@@ -9,6 +9,8 @@
 * time on 40 ns of preamble with the first cut's well-junction models, about 7 % on the whole
 * pattern bench at tt after they were replaced (design review R12).
 .options bypass=1
+* more newton iterations for the operating point before gmin stepping
+.options itl1=1000
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.
 vcor vcore_s 0 {vcore}

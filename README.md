@@ -33,7 +33,7 @@ is not built yet; what is not met or not built is listed in `signoff/pending`.
 
 | level | file | what |
 |---|---|---|
-| leaf cells | `cells/dss_*.sch` | bit6t, pre, wdrv, sa, lsh, rowdec, timer, pgate, dff, fgate, wsplit, outlat (xschem) |
+| leaf cells | `cells/dss_*.sch` | bit6t, pre, wdrv, sa, lsh, lsdc, rowdec, timer, pgate, dff, fgate, wsplit, outlat (xschem) |
 | half | `macro/dss_half.sp` | 16 x 7 cells and 15 edge-column cells, gated decoder and timer, 7 column peripheries |
 | slice | `macro/dss_slice.sp`, `layout/dss_slice.tcl` | bits 7 and 8 at the stack boundary: peripheries, row-15 cells, bit 8's shifters |
 | core | `macro/dss_core.sp` | two halves, the slice, pin registers, all other shifters, latches, decap, well junctions |
@@ -110,7 +110,6 @@ make test       # signoff run on every configuration in signoff/ (the project's 
 | `make half-leak` | one half at rest at ff, its current by block |
 | `make pgate-devices`, `make pgate-wake` | the gate's devices alone; a half's gated rail opening and closing |
 | `make pattern-mc20` | pattern at tt with 20 mismatch samples, outside CI |
-| `make nodesets` | rest-state node sets from the restop bench (tools/gen_nodeset.py) |
 | `make diode-drift` | why the well junctions are capacitors |
 
 `signoff sim signoff/dilstacksram.toml r9 --corner tt` runs RST_N asserted mid-write on

@@ -115,10 +115,14 @@ pull-up (rests off in a down-shifter, whose input rests high) are pfet_01v8 at L
 ### pon
 
 `pon` is a half-facing output of `dss_wake`: high except in STANDBY and from reset until the
-power-up sequence ends. It crosses into each half through one `dss_lsh` up-shifter (rst tied
-off, as for every up-shifter into a half), straight from the controller: FORCE does not touch
-it, since FORCE leaves every keeper low and pon must be high after it. Its keeper is set by its
-own edges.
+power-up sequence ends. It goes straight from the controller: FORCE does not touch it, since
+FORCE leaves every keeper low and pon must be high after it. Into the top half it crosses through
+one `dss_lsh` up-shifter (rst tied off, as for every up-shifter into a half), whose keeper is set
+by pon's own edges. Into the bottom half, which shares VSS with the core rail, it crosses through
+`dss_lsdc`, a static shifter (pull-downs driven from the core rail, cross-coupled long pull-ups
+on the half's rails, an output inverter): its output is pon's level whenever the half is powered.
+A keeper there powered up with its output high at fs, before any edge of pon (design failures,
+"Power-up at fs: VMID stalled at 0.85 V").
 
 | event | pon |
 |---|---|
@@ -130,7 +134,7 @@ own edges.
 The gated rail needs the up-shifter (about 0.5 ns) and 7.4 ns at ss (above) of those 30 ns.
 Pin activity in STANDBY reaches no half: pon is a register of the controller's state, low
 throughout STANDBY. The standby bench holds the controller in RESET, where pon is low
-as in STANDBY, and starts both pon keepers at rest (low) like the others.
+as in STANDBY, and starts the top half's pon keeper at rest (low) like the others.
 
 ## Drawn slice
 

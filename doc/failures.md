@@ -138,25 +138,25 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   the up-shifter's delay under mismatch has a sigma of 8 ps rising and 13 ps falling (`lsh_up`,
   20 samples, half at 1.35 V). Fix: every up-shifter keeper starts at its rest (tools/gen_array.py,
   ic_state); held there by .ic, samples 1 and 2 read no bit wrong (run `mc_keep`, access 3.212 and
-  3.218 ns). On the circuit with the standby gate, keepers held by .ic sent the operating point at
-  tt, ss and sf into gmin stepping for over 20 minutes, so the keepers now start from a .nodeset at
-  their rest, a first guess that forces nothing.
+  3.218 ns). The keepers are now held at rest by bench switches through the operating point (next
+  entry).
 - **The operating point at sf fell into gmin stepping.** The sf runs of pattern, midrail and
-  standby reached their time limits. Cause: the transient's operating point at rest had no start
-  guess for the core rail's bistable blocks (pin registers' slave latches, down-shifter keepers,
-  output latches), which sat at their balance points (at tt: slave latch 0.876 V, keeper
-  x = xb = 0.854 V, both read pulses low), nor, once the standby gate was in, for the gated
-  decoder and timer, held by leakage alone. Direct Newton failed within its 100 iterations at sf
-  (and, with the gate, at tt), and ngspice's dynamic gmin stepping, which restarts every node from
-  0 V, took over 40 minutes at sf and over 20 at tt. Tried without success: 2,000 iterations (no
-  convergence in 20 minutes at sf), spice3 gmin stepping from the start guess (over 14 minutes),
-  no stepping at all (converged in 1,078 iterations but left every XSPICE bridge undefined, the
-  stimulus stuck at vcore/2, so the run was void), and a .nodeset for every node from an earlier
-  operating point (tools/gen_nodeset.py, kept for the restop bench), which after the gate went in
-  sent tt into gmin stepping too. Fix: .nodesets at rest for the core rail's bistables and at the
-  half's low rail for every net of the gated decoder and timer (tools/gen_array.py, core_rest and
-  gated_rails): the restop bench's operating point converged directly, in 198 iterations (102 s)
-  at tt with both, and in 201 (75 s) at sf with the gated nets' guesses alone (runs op3, op2sf).
+  standby reached their time limits, and at tt the standby run ended without a figure. Causes:
+  (1) the core rail's bistable blocks (pin registers' slave latches, down-shifter keepers, output
+  latches) and, once the standby gate was in, the gated decoder and timer had no start state and
+  sat at balance points or floated on leakage; (2) the start state itself was slow: ngspice
+  applies each .ic (every iteration of the transient's operating point) and each .nodeset (until
+  the first convergence) by clearing that node's matrix row against every node of the circuit,
+  and with about 1,200 such nodes on 29,000 equations an iteration took about 5 s (48 iterations,
+  252 s of matrix load at sf, against 18 ms an iteration in the transient); (3) with the default
+  limit of 100 iterations, direct Newton gave up and ngspice's gmin stepping, which restarts every
+  node from 0 V, took over 40 minutes at sf. Guesses by .nodeset at rest helped one corner and
+  hurt another (the core rail's guesses let tt converge in 41 iterations and kept sf from
+  converging in 600). Fix: the start state is held by bench switches (10 ohm, closed until 50 ps)
+  from one node of every bistable to its rail, each half's gated rail to its low rail, and no
+  .ic or .nodeset but VMID's (tools/gen_array.py; about 25 ms an iteration), and the macro benches
+  allow 1,000 iterations: the operating point converged directly at sf, tt and fs in 105, 91 and
+  71 s of run time (op tests opV4, Newton only, no stepping).
 - **meas of a differential find voided the pattern run.** `meas tran ... find v(a,b) at=...` failed
   ("no such vector"), the start check then read an empty vector, and signoff voids a run with a
   failed measure. Fix: the differences are `let` vectors, measured by name.
@@ -167,13 +167,41 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   come from the 1.380 us waveforms, which hold every read (the last is sampled at 1.3615 us).
   The deck's standalone `op`, which ignored the .ic start state and printed a VMID that was not
   the transient's, is gone: VMID is now read at the transient's first point.
+- **Power-up at fs: VMID stalled at 0.85 V.** powerup at fs read 16 bits wrong: VMID followed
+  VSTACK/2 until about 0.5 us, then stayed between 0.84 and 0.89 V while VSTACK rose, so the top
+  half reached 2.83 V and READY came with the bottom half below 1 V. Cause (run pu_diag, the
+  powerup deck at fs with the shifted lines and the timers' nets saved): as VMID passed 0.8 V,
+  every up-shifter keeper of the bottom half powered up with its output high (x rose ahead of
+  xb), while the top half's powered up low. The bottom half's pon keeper among them turned that
+  half's standby gate on with pon low, and its timer, powered with its clock and enable inputs
+  high, held saen high with the precharge on; VSTACK supplied 53-61 uA from 0.6 to 1.0 us, which
+  the top half, gate off, did not draw. FORCE set the keepers at 1.2 us, too late for VMID to
+  recover. Fix: the bottom half's pon crosses through `dss_lsdc`, a static shifter whose output is
+  pon's level whenever the half is powered (that half shares VSS with the core rail), so its
+  gate stays off through SETTLE; the other keepers are set by FORCE as before. powerup at fs:
+  0 bit errors, READY at 1.2425 us, highest half 2.153 V (run pu_fs2).
+- **Power-up at sf: no access reached the halves (open).** powerup at sf read 0 in both words
+  (16 bits wrong) with READY up at 1.2425 us. The controller's cen_g stayed high through the four
+  accesses while its wr_d rose (run pu_diag4, the deck at sf with signoff's settings), which
+  dss_wake.sv cannot give: wr_d = ready & !cen & !wen and cen_g = cen | !ready. The run's only
+  "XSPICE time is behind vtime" from the d_cosim instance came at FORCE's entry (1.2423 us),
+  where ngspice stepped back behind the co-simulation. The same deck in ngspice's default
+  settings, with other time steps, read both words right (run pu_rerun). Not mended yet.
 
 ## Drawn slice in the macro
 
-- **Bit errors with the extracted slice (open).** With the drawn slice simulated as its
-  extraction in the macro, pattern read 6, 2 and 10 bits wrong at ss, ff and fs and 0 at tt, and
-  bit 8's access at tt rose to 5.25 ns (3.26 ns with the schematic slice); the worst bits are 7
-  and 8, the slice's (this landing's clean-clone CI run). The slice alone, with the timer's
-  pulses from kit-device drivers, reads both values in both bits at every corner. Not traced
-  yet; the candidates are the wiring capacitance on bit 8's shifter nodes and timer lines in the
-  macro's context, and the 4.5 um MIMs, which no macro run had used before.
+- **Bit 8 lost its writes of 0 at fs with the extracted slice.** With the drawn slice simulated
+  as its extraction in the macro, pattern read 6, 2 and 10 bits wrong at ss, ff and fs and 0 at
+  tt, and bit 8's access at tt rose to 5.25 ns (3.26 ns with the schematic slice). At fs all ten
+  errors are bit 8 reading 1 where a 0 was written: the cells of bit 8 never flipped to 0. Cause
+  (run `ptrace`, a copy of the pattern deck to 0.96 us with bit 8's nets saved, fs): bit 8's
+  up-shifters in the slice carry the drawing's wiring (14-17 fF on the keeper nodes x and xb,
+  12-18 fF on the MIMs' lower plates, 17 fF on y), so they couple a smaller step into the keeper
+  and regenerate slowly: 1.72 ns from input to output at fs against 0.37 ns for the same cell
+  without that wiring (scratch cell bench `lshx`: each capacitance alone adds 0.1-0.7 ns; a wider
+  y pull-down, larger MIMs or a wider ind driver gave 1.0-1.6 ns), while the write wordline was
+  open 1.33 ns from 0.7 ns after the write pulse's launch: df8h rose 1.0 ns into the 1.43 ns
+  wordline of word 1 and the cell did not flip. Fix: the timer's write extension (four inverters
+  after the replica trip) at L 1 um in place of 0.3 um: the write wordline is open 2.7 ns at ff,
+  3.1 ns at fs, 4.0 ns at sf and 4.2 ns at ss (col_rw's cells, 0 errors and 0 disturbs at each);
+  reads are unchanged (0.8-1.2 ns).
