@@ -49,28 +49,37 @@ Figures from the schematic, with the drawn slice as its extraction (capacitance 
 line says otherwise. Corners: tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V,
 1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C.
 
-Pattern bench, the clean-clone CI run of this landing's commit (`.ci/run`, started 18:58, five
-runs at a time on 8 cores):
+Pattern bench, run ci48 (the clean-clone CI run of commit 48a2a20, stopped after its pattern
+runs; the clean-clone CI run of commit d178e64 gave the same figures at every corner):
 
 | figure | tt | ss | ff | sf | fs | row, limit |
 |---|---|---|---|---|---|---|
-| bit errors, both wakes (bottom-low / top-low wake) | **0** | 6 (2 / 4) | 2 (0 / 2) | no result | 10 (2 / 8) | pattern_tt **met**; pattern **not met** |
-| read access, CLK to the last bit at Q (worst bit) | 5.252 ns (8) | 5.093 ns (7) | 4.593 ns (8) | no result | 3.982 ns (7) | access, 6 ns |
-| wake, SLEEP falling to the first read at Q | 66.02 ns | 68.84 ns | 63.23 ns | no result | 65.07 ns | wake, 100 ns |
-| highest half voltage, wake to second standby | 1.875 V | 1.768 V | 1.883 V | no result | 1.873 V | (design review R7) |
+| bit errors, both wakes (bottom-low / top-low wake) | **0** | 0 | 26 (8 / 18) | 10 (2 / 8) | 0 | pattern_tt **met**; pattern **not met** |
+| read access, CLK to the last bit at Q (worst bit) | 5.257 ns (8) | 7.869 ns (8) | 4.696 ns (8) | 4.222 ns (7) | 5.430 ns (8) | access, 6 ns: **not met** at ss |
+| wake, SLEEP falling to the first read at Q | 66.00 ns | 69.04 ns | 63.24 ns | 65.73 ns | 65.13 ns | wake, 100 ns: **met** |
+| highest half voltage, wake to second standby | 1.876 V | 1.768 V | 1.883 V | 1.770 V | 1.870 V | (design review R7) |
 
-At sf the pattern run's operating point falls into ngspice's dynamic gmin stepping (design
-failures), and the run ended at its time limit. The errors at ss, ff and fs and the slow bit 8
-at tt (5.25 ns against 3.26 ns with the schematic slice) came with the extracted slice in the
-macro; with the schematic slice, before the MIMs grew to 4.5 um, pattern read 0 bit errors at
-ss (4.352 ns) and tt (3.259 ns) (runs pat_ss and pat_tt of the standby gate's work). Not traced
-yet; the slice alone reads both values in both bits at every corner (below).
+Mismatch (pattern_mc, the clean-clone CI run of commit d178e64): samples 1, 2 and 3 at tt read
+0 bits wrong (**met**), access 5.292, 5.537 and 5.348 ns.
 
-Standby at ff with the standby gate (schematic slice, runs sb_ff_zeros, sb_ff, sb_ff_split of the
-standby gate's work): stack current 0.1241 / 0.1195 / 0.1255 uA for all zeros / checkerboard /
-split halves (standby_current, 2 uA: **met**; 40.7 uA before the gate), lower half 1.7182 /
-1.7309 / 1.7307 V, higher half 1.7468 / 1.7339 / 1.7341 V; the bench holds all zeros. One half at
-rest at ff (`make half-leak`): 49 nA (23.13 uA before).
+Power-up (powerup, runs pu_tt2, pu_ss2, pu_ff2, pu_fs2, pu_sf2): READY at 1.2424-1.2426 us at
+every corner (powerup_time, 5 us: **met**); both words read right at tt, ss, ff and fs; at sf
+both reads returned 0 (startup **not met** at sf: the co-simulated controller lost an output
+event, design failures). Highest half voltage during the ramp: 1.822 V at tt, 1.718 V at ss,
+2.061 V at ff, 1.721 V at sf, 2.153 V at fs.
+
+Mid-rail and stack current (midrail, the clean-clone CI run of commit d178e64): VMID's largest
+deviation from VSTACK/2 from 1 us after wake 2.281 % at tt, 2.318 % at ss, 1.964 % at ff and
+2.168 % at fs (midrail, 10 %; sf still running when the session stopped);
+stack current at tt 83.46 uA (stack_current, 120 uA: **met**).
+
+Standby (standby, the clean-clone CI run of commit d178e64): stack current at ff 0.1334 uA
+(standby_current, 2 uA: **met**); lowest half voltage 1.6032 V at tt, 1.6565 V at ff, 1.6904 V
+at fs (standby_half, 1.3 V); at ss and sf the second held point ended off the held VMID and the
+run stopped (**not measured**). At ff the lower half sits at 1.6565 V, the higher at 1.8085 V; with the three patterns (before the static pon
+shifter; runs sb_ff_zeros, sb_ff, sb_ff_split of the standby gate's work) 0.1241 / 0.1195 /
+0.1255 uA for all zeros / checkerboard / split halves; the bench holds all zeros. One half at rest
+at ff (`make half-leak`): 49 nA.
 
 The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area
 12,152 um2, DRC 0 in KLayout and Magic, LVS matched, slice.bit_errors 0 at all five corners,
@@ -78,22 +87,26 @@ the planted deep n-well fault caught by LVS; wiring capacitance 2,041 fF before 
 standard-Vt pull-ups (1,423 fF of it rail to rail, mostly the deep n-well junctions).
 
 R9 on transistors (`signoff sim ... r9 --corner tt`, schematic slice, run r9_tt): READY fell
-within the cycle, no cell but word 6's changed, word 6 written whole. Mismatch (pattern_mc,
-the clean-clone run): samples 1, 2, 3 at tt read 0, 1, 0 bits wrong (**not met**), access 5.367,
-5.270, 5.410 ns (bit 8). The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup slack
-2.077 ns, hold slack 0.095 ns, 0 route violations (runs of the standby gate's work).
+within the cycle, no cell but word 6's changed, word 6 written whole. The controller: ctrl_sim
+failures 0, unknown outputs 0; ctrl_flow setup slack 2.077 ns, hold slack 0.095 ns, 0 route
+violations (runs of the standby gate's work).
+
+The planted circuit fault tests/faults/sa_strobe_saen.patch (sense amplifiers strobed by saen)
+is not caught: pattern at tt read 0 bits wrong with it (run flt).
 
 Not met or not built: the list in `signoff/pending`, which CI prints.
 
 ## CI
 
-The clean-clone `.ci/run` of this landing's commit (empty HOME, 8 cores) was started at 18:58
-and had not ended when the session stopped at about 19:55: its wall and CPU time are not known
-here, and neither are its midrail, standby, powerup, ctrl and sf figures. Its pattern runs at tt,
-ss, ff and fs and the three mismatch samples ended (figures above). The last known whole run, of
-commit 55c190c, took 78 minutes of wall time and 349 of CPU, over this project's budget of 45
-and 200 (design review L4). The time limits are 50 minutes for pattern and midrail and 30 for
-standby, so that the sf runs end within CI's 120 minutes.
+The clean-clone `.ci/run` of commit d178e64 (empty HOME, 8 cores, five simulations at a time)
+was started at 02:34 and had not ended when the session stopped at about 04:25, so its verdict,
+wall time and CPU time are not known here. By then pattern at every corner with its three
+mismatch samples (about 41 minutes at sf), midrail at tt, ss, ff and fs, standby at every corner
+and powerup at tt and ss had ended (figures above); midrail at sf, powerup at ff, sf and fs and
+the controller's runs were still running. The last whole run with a known time, of commit
+55c190c, took 78 minutes of wall time and 349 of CPU, over this project's budget of 45 and 200
+(design review L4). The time limits are 80 minutes for pattern and midrail, 30 for standby and
+25 for powerup.
 
 ## Set-up
 

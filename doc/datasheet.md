@@ -40,9 +40,10 @@ from a layout or from the model yet. Limits are the specification's.
 ## Characteristics
 
 The characteristics, each with its run and its source (schematic or extracted slice), are the
-README's results. Not met in this landing's clean-clone run: pattern at ss, ff and fs with the
-extracted slice (6, 2 and 10 bit errors), and every row at sf, whose runs end at their time
-limits. Met: pattern at tt, standby current at ff (0.124 uA), access and wake at tt, ss, ff, fs.
+README's results. Met at every corner: wake (63.2-69.0 ns against 100 ns) and power-up time
+(1.2426 us against 5 us); met where the specification names its corner: standby current at ff
+(0.133 uA) and stack current at tt (83.5 uA). Not met: bit errors at ff (26) and sf (10), read
+access at ss (7.869 ns, bit 8), and the power-up read at sf; the list is `signoff/pending`.
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 
@@ -52,7 +53,7 @@ limits. Met: pattern at tt, standby current at ff (0.124 uA), access and wake at
 | 1.8 V devices, top-half NMOS in deep n-well | SKY130's core devices; each half runs at 1.41-1.91 V, and the top half's p-well must sit on VMID |
 | the 6T cell drawn under ordinary logic rules | SKY130's open kit has no foundry bit cell for this flow; logic rules keep it drawable and checkable |
 | current-latch sense amplifiers, outputs strobed by a replica SA | with pfet |Vt| near 1 V at the 1.3 V floor the losing output dips through a shifter's trip point; the strobe passes the winner only |
-| capacitor-coupled level shifters on cap_mim_m3_1 with a cross-coupled keeper | the DC offset between domains (up to 1.95 V) sits across the MIM, and one cell serves all four crossings |
+| capacitor-coupled level shifters on cap_mim_m3_1 with a cross-coupled keeper | the DC offset between domains (up to 1.95 V) sits across the MIM, and one cell serves all four crossings; the standby gate's pon enters the bottom half, which shares VSS with the core rail, through a static shifter instead, since a keeper there can power up on |
 | MIM-over-MOS decoupling on the mid-rail, split across the two halves | no regulator holds VMID: its settling and ripple are set by the decap and the halves' conductance |
 | dual-rail return-to-zero write data and read pulses | the charge of a cycle does not depend on the data, so the mid-rail holds with one half's data toggling |
 
