@@ -70,7 +70,7 @@ event, design failures). Highest half voltage during the ramp: 1.822 V at tt, 1.
 
 Mid-rail and stack current (midrail, the clean-clone CI run of commit d178e64): VMID's largest
 deviation from VSTACK/2 from 1 us after wake 2.281 % at tt, 2.318 % at ss, 1.964 % at ff and
-2.168 % at fs (midrail, 10 %; sf still running when the session stopped);
+2.168 % at fs and 3.472 % at sf (midrail, 10 %: **met**);
 stack current at tt 83.46 uA (stack_current, 120 uA: **met**).
 
 Standby (standby, the clean-clone CI run of commit d178e64): stack current at ff 0.1334 uA
@@ -98,15 +98,13 @@ Not met or not built: the list in `signoff/pending`, which CI prints.
 
 ## CI
 
-The clean-clone `.ci/run` of commit d178e64 (empty HOME, 8 cores, five simulations at a time)
-was started at 02:34 and had not ended when the session stopped at about 04:25, so its verdict,
-wall time and CPU time are not known here. By then pattern at every corner with its three
-mismatch samples (about 41 minutes at sf), midrail at tt, ss, ff and fs, standby at every corner
-and powerup at tt and ss had ended (figures above); midrail at sf, powerup at ff, sf and fs and
-the controller's runs were still running. The last whole run with a known time, of commit
-55c190c, took 78 minutes of wall time and 349 of CPU, over this project's budget of 45 and 200
-(design review L4). The time limits are 80 minutes for pattern and midrail, 30 for standby and
-25 for powerup.
+The clean-clone `.ci/run` of commit d178e64 (empty HOME, 8 cores, five simulations at a time,
+started 02:34) exited 0: **SIGNOFF OPEN** for dilstacksram (everything that failed is on
+`signoff/pending`: pattern, access, standby_half, startup, model_access) and **SIGNOFF PASS** for
+dss_slice. It took 101 minutes of wall time and 487 minutes of CPU, over this project's budget
+of 45 and 200 (design review L4); pattern at sf took about 41 minutes and midrail at sf about 55.
+Powerup in that run: met at tt, ss, ff and fs, 16 bits wrong at sf (figures above). The time
+limits are 80 minutes for pattern and midrail, 30 for standby and 25 for powerup.
 
 ## Set-up
 
