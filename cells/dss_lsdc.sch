@@ -11,7 +11,7 @@ C {iopin.sym} -20 -230 0 0 {name=p2 lab=out}
 C {iopin.sym} -20 -200 0 0 {name=p3 lab=vin}
 C {iopin.sym} -20 -170 0 0 {name=p4 lab=vh}
 C {iopin.sym} -20 -140 0 0 {name=p5 lab=vl}
-T {input inverter, core rail} 240 -140 0 0 0.15 0.15 {}
+T {input inverter, core rail: minimum, it drives one gate} 240 -140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNI W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=inb}
 C {lab_pin.sym} 180 -100 0 0 {name=l2 lab=in}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 620 -130 0 1 {name=l5 lab=vin}
 C {lab_pin.sym} 580 -100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 620 -70 0 1 {name=l7 lab=inb}
 C {lab_pin.sym} 620 -100 0 1 {name=l8 lab=vin}
-T {pull-down: its 1.6 V gate beats the long pull-up at ss and sf} 1040 -140 0 0 0.15 0.15 {}
+T {pull-down: its 1.6 V gate beats the long pull-up at ss and sf (powerup at both; no cell bench yet)} 1040 -140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MN1 W=1 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1020 -130 0 1 {name=l9 lab=ob}
 C {lab_pin.sym} 980 -100 0 0 {name=l10 lab=in}

@@ -205,14 +205,14 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   after the replica trip) at L 1 um in place of 0.3 um: the write wordline is open 2.7 ns at ff,
   3.1 ns at fs, 4.0 ns at sf and 4.2 ns at ss (col_rw's cells, 0 errors and 0 disturbs at each);
   the column's reads are unchanged (0.8-1.2 ns). pattern at fs then read 0 bits wrong (run
-  ci48, the clean-clone CI run of commit 48a2a20, stopped after its pattern runs); at ff and ss
-  it cost what the two entries below record.
-- **Bits 0-7 and 8 read wrong at ff after the write extension (open).** With the timer's write
-  extension at L 1, pattern at ff read 26 bits wrong (run ci48): words 2 and 0 with bits 0-7
-  inverted, twice for word 2, and bit 8 of words 0 and 3, all in the reads after the second
-  wake. Before the change the same bench read 2 bits wrong at ff. Not
-  traced yet.
-- **Bit 8's read slowed at ss after the write extension (open).** The same run's read access at
-  ss is 7.869 ns (bit 8) against the specification's 6 ns; before the change it was 5.093 ns
-  (bit 7). Bit 8 is the slowest bit at every corner, up to 10.46 ns at ss and 6.87 ns at tt on
-  the read of word 1 before the access window opens. Not traced yet.
+  ci48, the clean-clone CI run of commit 48a2a20, stopped after its pattern runs); what changed at ff and ss
+  in the same run is recorded in the two entries below.
+- **Bits 0-7 and 8 read wrong at ff (open).** pattern at ff read 26 bits wrong (run ci48): words
+  2 and 0 with bits 0-7 inverted, twice for word 2, and bit 8 of words 0 and 3, all in the reads
+  after the second wake. The previous clean-clone run read 2 bits wrong at ff; between the two
+  the write extension went to L 1, the start state moved to bench switches and the bottom half's
+  pon got its static shifter. Which of them caused it is not traced.
+- **Bit 8's read slowed at ss (open).** The same run's read access at ss is 7.869 ns (bit 8)
+  against the specification's 6 ns; it was 5.093 ns (bit 7) in the previous clean-clone run,
+  before the same three changes. Bit 8 is the slowest bit at every corner, up to 10.46 ns at ss
+  and 6.87 ns at tt on the read of word 1 before the access window opens. Not traced yet.
