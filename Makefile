@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout slice-png sim plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
+.PHONY: all netlists layout slice-png sim model plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -45,6 +45,9 @@ slice-png: build/layout/dss_slice.gds
 # The pattern bench at typical, through signoff (which supplies models, corner and cells).
 sim: all
 	signoff sim signoff/dilstacksram.toml pattern --corner tt --samples 0 --out build/signoff/s_pattern
+
+model: all
+	signoff sim signoff/dilstacksram.toml model --corner tt --samples 0 --out build/signoff/s_model
 
 # The datasheet's curves (doc/img/*.png) from typical-corner runs in build/signoff/s_BENCH
 # (make sim, and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH).

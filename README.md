@@ -11,7 +11,9 @@ capacitor-coupled level shifters on MIM and MIM-over-MOS decoupling on the mid-r
 The whole circuit is on transistors: leaf cells as xschem schematics, the macro above them as
 hand-written SPICE, the wake controller as synthesisable SystemVerilog run inside ngspice, and
 the stack-boundary slice drawn in Magic and simulated in the macro as its extraction. The model
-is not built yet; what is not met or not built is listed in `signoff/pending`.
+(`model/`, Python) sums read access over its stages and steps the mid-rail as a charge balance,
+with every parameter from block runs that its bench makes at the corner. What is not met or not
+built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -38,6 +40,7 @@ is not built yet; what is not met or not built is listed in `signoff/pending`.
 | slice | `macro/dss_slice.sp`, `layout/dss_slice.tcl` | bits 7 and 8 at the stack boundary: peripheries, row-15 cells, bit 8's shifters |
 | core | `macro/dss_core.sp` | two halves, the slice, pin registers, all other shifters, latches, decap, well junctions |
 | IP | `macro/dilstacksram.sp` | `dss_core` with the wake controller (`rtl/dss_wake.sv` through d_cosim) |
+| model | `model/dss_model.py`, `model/decks.py`, `model/bench.py` | the model's equations, the block decks that feed it, its bench |
 
 Design notes (interfaces, timing, polarity, the standby gate, the drawn slice): `doc/design.md`.
 Datasheet: `doc/datasheet.md`. Design review table: `doc/design_review.rst`. Design failures and
@@ -112,7 +115,61 @@ Each block's shortest bench at the specification's crossings (ss at 85 C, ff at 
 3.135 V and 85 C): 0 errors in every run (the dilstacksram crossings document); sf and fs with
 the MIM capacitance low and high are not run (tool, pending list).
 
+The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
+half's shifted clock with a wire estimate of 0.2 pF in place of 8 fF in `dss_core`) moves the
+model's figure: access_err_pct 12.62 % with it (run fm1) against 1.66 % without (run m7), so
+model_access fails. The planted logic fault `fault_logic` (tests/faults/wake_skip_force.patch:
+the controller leaves STANDBY straight for SETTLE) fails ctrl_bench: 56 failures.
+
 Not met or not built: the list in `signoff/pending`, which CI prints.
+
+## Model
+
+The model bench (`signoff sim signoff/dilstacksram.toml model --corner tt`, or `make model`) runs
+its block decks at the corner, fits the model to them and prints the model's figures. Read access
+is the sum of its stages, each from a block run: the clock's gate and up-shifter into a timer
+(stage deck, S1); the top half alone, its inputs from kit drivers on its own rails, with the
+drawn slice on its edge column (S2: timer, decoder and wordline, bitline split, sense amplifier;
+bit 8 through its drawn column and shifters); the down-shifters and latch of each half driven by
+a kit stage like a sense amplifier's output (S3); bit 7's side of the drawn slice driven at the
+times of the half's timer (slice7). The sense amplifier's untrimmed offset is the trip point of
+32 copies with the kit's mismatch (sa deck), the cell's read current spread that of 32 cells
+(cell deck). The transistors' reference is the core itself (`dss_core`, both halves and the
+extracted slice, core deck) driven at its pins as the controller drives it, VMID held at half the
+stack: each bit's access, and each cycle's charge drawn from VSTACK and sent into VMID, again with
+VMID held 0.1 V higher. The mid-rail model steps VMID once an access over a million random reads
+and writes: the top half's charge into VMID less the bottom half's out of it, each a function of
+its own half's voltage, over the split decoupling's capacitance (20.17 pF at tt, from its own
+block run; the halves' own rail capacitance and the well junctions are left out).
+
+Run m7 (tt, schematic with the extracted slice; 570 s of CPU, 419 of it the core deck):
+
+| figure | model | core (transistors) |
+|---|---|---|
+| read access, worst bit (bit 8) | 4.504 ns | 4.580 ns |
+| bits 0-6 | 3.143 ns | 3.199 ns |
+| bit 7 | 3.681 ns | 3.804 ns |
+| bits 9-15 | 3.143 ns | 3.200 ns |
+| access_err_pct (model_access, 10 %: **met**) | 1.66 % | |
+
+| stage at tt (run m7) | ns |
+|---|---|
+| CLK pin to a half's clock (gate, up-shifter) | 0.460 |
+| half's clock to wordline (timer, decoder, wordline) | 1.010 |
+| wordline to sense enable (bitline split) | 0.542 |
+| sense enable to the strobed pulse (sense amplifier) | 0.657 |
+| down-shifter | 0.222 |
+| output latch to Q | 0.251 |
+
+Predicted over the 256 bits with the kit's mismatch (run m7, model): access mean 3.261 ns, sigma
+347 ps (the spread is bits 7 and 8 against the inner columns), worst 4.504 ns, 0 bits wrong. The
+bitline split at the strobe is 1,739 mV (the full swing of the design failures' "Read bitlines
+swing full rail"), against a sense-amplifier offset sigma of 17.82 mV and a cell read-current
+sigma of 9.67 %: mismatch moves no bit's access. Mid-rail over a million random accesses
+(model_midrail_1m, stretch, 10 %: **met**): 2.718 % at most, VMID ending at 1.6847 V; the
+transistors' midrail bench gives 1.910 % from 1 us after wake (run ci6). The charges per access
+at tt: read 1.970 pC into VMID from the top half against 1.856 pC out of it to the bottom half;
+write 1.415 against 1.287 pC.
 
 ## CI
 
@@ -121,7 +178,8 @@ time) took 5,816 s of wall time (97 minutes) and 460 minutes of CPU (user and sy
 project's budget of 45 minutes and 200 CPU-minutes (design review L4). It exited 0:
 **SIGNOFF OPEN** for dilstacksram (access at ss and model_access failed under their pending rows;
 fault_circuit caught) and **SIGNOFF PASS** for dss_slice. The time limits are 80 minutes for
-pattern and midrail, 30 for standby and 25 for powerup.
+pattern and midrail, 30 for standby and the model bench, and 25 for powerup. The model bench (not
+in run ci6) took 570 s of CPU at tt (run m7).
 
 Each macro run's wall time in run ci6 (one ngspice thread, five runs sharing the 8 cores), and
 minutes per simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is
@@ -148,7 +206,7 @@ make test       # signoff run on every configuration in signoff/ (the project's 
 
 | target | what |
 |---|---|
-| `make sim` | the pattern bench at typical |
+| `make sim`, `make model` | the pattern bench at typical; the model bench at typical |
 | `make plots`, `make slice-png` | the datasheet's curves; the slice's layout picture |
 | `make ctrl-sim`, `make ctrl-flow` | the controller's bench in Icarus; the kit's OpenROAD flow on it |
 | `make half-leak` | one half at rest at ff, its current by block |

@@ -5,7 +5,7 @@ retention standby with the halves stacked, no regulator on the mid-rail.
 
 Every figure here names its run and comes from the **schematic** (xschem leaf netlists, the SPICE
 levels of `macro/`, estimated wire loads, junction areas) with the drawn slice as its extraction,
-at the corner named; no figure comes from the model yet. Limits are the specification's.
+at the corner named, except those marked as the model's. Limits are the specification's.
 
 ## Pins
 
@@ -47,6 +47,15 @@ at every corner: bit errors (0), wake (63.7-67.8 ns against 100 ns), mid-rail de
 specification names its corner: standby current at ff (0.908 uA against 2 uA) and stack current
 at tt (81.7 uA against 120 uA). Read access is met at tt, ff, sf and fs (3.81-5.43 ns) and not at
 ss (6.583 ns, bit 8, against 6 ns); the list is `signoff/pending`.
+
+## Model figures
+
+From the model (`model/`), its parameters from block runs at tt (run m7; the README's model
+section gives the stages): read access 4.504 ns at the worst bit (bit 8) against 4.580 ns on the
+core's transistors with VMID held (1.66 %); over the 256 bits with the kit's mismatch, mean 3.261
+ns, sigma 347 ps, worst 4.504 ns, 0 bits wrong; sense-amplifier offset sigma 17.82 mV against a
+bitline split of 1,739 mV at the strobe; mid-rail within 2.718 % of VSTACK/2 over a million random
+reads and writes. The model's other corners are in the CI log.
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 

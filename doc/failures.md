@@ -358,3 +358,16 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   run ci6 decks). With ngspice's default of 100 the same points take 1,505, 1,829 and 2,463
   iterations (54, 58 and 69 s; runs O2, OP100_ss, OP100_sf; at sf dynamic gmin stepping failed
   and true gmin stepping completed). Not changed yet: about 30 s a run.
+
+## Model
+
+- **The stage decks ran four times too long.** The first stage deck (the half alone with the
+  up- and down-shifters and the decoupling, 157 ns) took 9.5 CPU-minutes where about 2 were
+  expected. Cause: `tran 5p` also caps ngspice's internal step at 5 ps, since the largest step
+  defaults to the smaller of the print step and a fiftieth of the run. Fix: `tran 50p` in every
+  model deck; the time-step control (trtol 7, as in the macro benches) sets the steps.
+- **Bit 7 read 15 % later than the model gave it.** With bit 7 taken as an inner column, the model
+  gave it 3.143 ns at tt against 3.714 ns on transistors (run m3). Cause: bit 7's sense amplifier
+  and column are the drawn slice's, whose strobe-to-pulse is slower than an inner column's. Fix: a
+  stage of its own, bit 7's side of the extracted slice driven at the times of the half's own
+  timer (the slice7 deck); 3.681 against 3.804 ns (run m5).
