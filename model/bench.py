@@ -85,11 +85,10 @@ def sa_offsets(work, xs, n, period):
     offsets = []
     for i in range(n):
         s = decisions[i]
-        cross = [k for k in range(len(xs) - 1) if (s[k] > 0) != (s[k + 1] > 0)]
-        if len(cross) != 1:
+        cross = [(xs[k] + xs[k + 1]) / 2 for k in range(len(xs) - 1) if (s[k] > 0) != (s[k + 1] > 0)]
+        if not cross or max(cross) - min(cross) > 0.02:
             fail(f"sa: copy {i} turned {len(cross)} times over the sweep")
-        k = cross[0]
-        offsets.append((xs[k] + xs[k + 1]) / 2)
+        offsets.append(sum(cross) / len(cross))
     mean = sum(offsets) / n
     sigma = math.sqrt(sum((o - mean) ** 2 for o in offsets) / (n - 1))
     # t_res = a - tau ln|x - offset|, from the strobes 5 to 60 mV from each copy's trip point

@@ -299,7 +299,7 @@ def slice7_deck(header, netlist, root, vdd, vcore, tim):
     return "".join(t)
 
 
-def sa_deck(header, netlist, root, vcm, n=32, xmax=0.06, dx=0.004, period=2.0):
+def sa_deck(header, netlist, root, vcm, n=32, xmax=0.1, dx=0.005, period=2.0):
     """The sense amplifier with the kit's mismatch: n copies, one input differential stepped
     from -xmax to xmax, one strobe a step; each copy's trip point is its offset."""
     nstep = int(round(2 * xmax / dx)) + 1

@@ -133,8 +133,8 @@ drawn slice on its edge column (S2: timer, decoder and wordline, bitline split, 
 bit 8 through its drawn column and shifters); the down-shifters and latch of each half driven by
 a kit stage like a sense amplifier's output (S3); bit 7's side of the drawn slice driven at the
 times of the half's timer (slice7). The sense amplifier's untrimmed offset is the trip point of
-32 copies with the kit's mismatch (sa deck), the cell's read current spread that of 32 cells
-(cell deck). The transistors' reference is the core itself (`dss_core`, both halves and the
+32 copies with the kit's mismatch, swept from -100 to 100 mV in 5 mV steps (sa deck), the cell's
+read current spread that of 32 cells (cell deck). The transistors' reference is the core itself (`dss_core`, both halves and the
 extracted slice, core deck) driven at its pins as the controller drives it, VMID held at half the
 stack: each bit's access, and each cycle's charge drawn from VSTACK and sent into VMID, again with
 VMID held 0.1 V higher. The mid-rail model steps VMID once an access over a million random reads
@@ -164,7 +164,8 @@ Run m7 (tt, schematic with the extracted slice; 570 s of CPU, 419 of it the core
 Predicted over the 256 bits with the kit's mismatch (run m7, model): access mean 3.261 ns, sigma
 347 ps (the spread is bits 7 and 8 against the inner columns), worst 4.504 ns, 0 bits wrong. The
 bitline split at the strobe is 1,739 mV (the full swing of the design failures' "Read bitlines
-swing full rail"), against a sense-amplifier offset sigma of 17.82 mV and a cell read-current
+swing full rail"), against a sense-amplifier offset sigma of 17.82 mV (17.94 mV with the present
+sweep, run satest; run m7 swept -60 to 60 mV in 4 mV steps) and a cell read-current
 sigma of 9.67 %: mismatch moves no bit's access. Mid-rail over a million random accesses
 (model_midrail_1m, stretch, 10 %: **met**): 2.718 % at most, VMID ending at 1.6847 V; the
 transistors' midrail bench gives 1.910 % from 1 us after wake (run ci6). The charges per access
