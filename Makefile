@@ -10,7 +10,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout slice-png sim model plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
+.PHONY: all netlists layout slice-png sim model model-plots plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -48,6 +48,10 @@ sim: all
 
 model: all
 	signoff sim signoff/dilstacksram.toml model --corner tt --samples 0 --out build/signoff/s_model
+
+# The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model.
+model-plots:
+	python3 tools/model_plots.py build/signoff/s_model/spec/model/tt
 
 # The datasheet's curves (doc/img/*.png) from typical-corner runs in build/signoff/s_BENCH
 # (make sim, and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH).

@@ -1,5 +1,6 @@
 """dilstacksram model bench: runs the block decks at signoff's corner, fits the model to them, and
 prints the model's figures beside the read access of the core on transistors."""
+import json
 import math
 import os
 import re
@@ -167,6 +168,10 @@ def main():
     ic = [c[f"cell{i}"][0] for i in range(32)]
     im = sum(ic) / len(ic)
     p["cell_i_sigma_rel"] = math.sqrt(sum((x - im) ** 2 for x in ic) / (len(ic) - 1)) / im
+    p["c_bl"] = im * (g("s2b70") - g("s2b90")) / (0.2 * vdd / 2)
+    p["i_cell"] = im
+    p["t_wl_open"] = (tim["wf"] - tim["wl"]) * 1e-9
+    p["t_bl_split"] = (tim["se"] - tim["wl"]) * 1e-9
 
     r = run("core", decks.core_deck(hdr, net, root, vdd, vcore), work)
     ref = {}
@@ -223,11 +228,19 @@ def main():
     print(f"dv_bl_mv = {p['dv_bl'] * 1e3:.1f}")
     print(f"cell_i_sigma_pct = {p['cell_i_sigma_rel'] * 100:.2f}")
     print(f"c_mid_pf = {p['c_mid'] * 1e12:.2f}")
+    print(f"c_bitline_ff = {p['c_bl'] * 1e15:.1f}")
     for h in ("top", "bot"):
         for n, v in p["q"][h].items():
             print(f"q_{h}_{n}_{'pc_per_v' if n.startswith('g_') else 'pc'} = {v * 1e12:.4f}")
+    with open(os.path.join(work, "model.json"), "w") as f:
+        json.dump(p, f, indent=1)
     walk = dss_model.midrail_walk(p, N_ACCESS)
     print(f"vmid_end_v = {walk['vmid_end']:.4f}")
+    # the specification's later work, by the model: four levels, 64 words
+    print(f"words64_dv_strobe_mv = {dss_model.dv_at_strobe(p, 64) * 1e3:.1f}")
+    for levels, words in ((2, 64), (4, 16), (4, 64)):
+        dev = dss_model.stack_walk(p, levels, words, N_ACCESS)
+        print(f"stack{levels}_words{words}_vmid_dev_pct = {max(dev):.3f}")
     print(f"access_err_pct = {abs(t_mod - t_ref) / t_ref * 100:.2f}")
     print(f"vmid_1m_dev_pct = {walk['dev_max_pct']:.3f}")
 

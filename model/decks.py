@@ -184,8 +184,10 @@ def stage_deck(header, netlist, root, vdd, vcore):
         t.append(f"xpd_{p} s_{p} {p} vstack vmid pindrv\n")
     t.append(f"vs_rst s_rst 0 {pwl([(0.0, 1), (edge(0) + TCK / 2, 0)], 0, 'vcore')}\n"
              "xpd_rst s_rst rst_dn vcore vss pindrv\n")
+    # bit 8's write pulses reach the slice's up-shifters at the core level, FORCE first
     for nm in ("dt", "df"):
-        t.append(f"vs_{nm}8 s_{nm}8 0 {pwl(hp[nm + '0'], 0, 'vcore')}\n"
+        lv = [(0.0, 0), (edge(0), 1), (edge(0) + TCK / 2, 0)] + hp[nm + "0"][1:]
+        t.append(f"vs_{nm}8 s_{nm}8 0 {pwl(lv, 0, 'vcore')}\n"
                  f"xpd_{nm}8 s_{nm}8 {nm}8 vcore vss pindrv\n")
     t.append("".join(f"cw_{n} {n} vmid 8f\n" for n in
                      ["hclk", "hcenb", "hweb", "ha0", "ha1", "ha2", "ha3", "hpon"]))
@@ -239,6 +241,10 @@ def measures_stage(vdd, vcore):
         m.append(f"meas tran m_s2sf{k} when v(hsaen)={hv} fall=1 td={edge(k):.1f}n")
         m.append(f"meas tran m_s2df{k} when v(hsadone)={hv} fall=1 td={edge(k):.1f}n")
         m.append(f"meas tran m_s2q8{k} find v(q8) at={edge(k) + 15:.1f}n")
+    # the bitline's slope on the read of a 1 (blb6 falls): 90 % to 70 % of the half's swing
+    k = min(READS)
+    for n, f in (("b90", 0.9), ("b70", 0.7)):
+        m.append(f"meas tran m_s2{n} when v(xh.blb6)={vdd / 2 * (1 + f):.4f} fall=1 td={edge(k):.1f}n")
     # S3: t pulses at 30 and 70 ns, f pulse at 50 ns
     for h in ("top", "bot"):
         th = f"{vdd * 3 / 4:.4f}" if h == "top" else f"{vdd / 4:.4f}"
@@ -256,7 +262,7 @@ def measures_stage(vdd, vcore):
     for h in ("top", "bot"):
         for s in ("t", "f"):
             names += [f"s3{x}{h}{s}" for x in ("i", "o", "q", "v")]
-    names.append("s4i")
+    names += ["s2b90", "s2b70", "s4i"]
     m += [f'echo "{n} = $&m_{n}"' for n in names]
     m += [".endc", ".end", ""]
     return "\n".join(m)

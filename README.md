@@ -117,7 +117,7 @@ the MIM capacitance low and high are not run (tool, pending list).
 
 The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
 half's shifted clock with a wire estimate of 0.2 pF in place of 8 fF in `dss_core`) moves the
-model's figure: access_err_pct 12.62 % with it (run fm1) against 1.66 % without (run m7), so
+model's figure: access_err_pct 12.62 % with it (run fm1) against 1.66 % without (run m9), so
 model_access fails. The planted logic fault `fault_logic` (tests/faults/wake_skip_force.patch:
 the controller leaves STANDBY straight for SETTLE) fails ctrl_bench: 56 failures.
 
@@ -142,7 +142,7 @@ and writes: the top half's charge into VMID less the bottom half's out of it, ea
 its own half's voltage, over the split decoupling's capacitance (20.17 pF at tt, from its own
 block run; the halves' own rail capacitance and the well junctions are left out).
 
-Run m7 (tt, schematic with the extracted slice; 570 s of CPU, 419 of it the core deck):
+Run m9 (tt, schematic with the extracted slice; 605 s of CPU, 422 of it the core deck):
 
 | figure | model | core (transistors) |
 |---|---|---|
@@ -152,7 +152,7 @@ Run m7 (tt, schematic with the extracted slice; 570 s of CPU, 419 of it the core
 | bits 9-15 | 3.143 ns | 3.200 ns |
 | access_err_pct (model_access, 10 %: **met**) | 1.66 % | |
 
-| stage at tt (run m7) | ns |
+| stage at tt (run m9) | ns |
 |---|---|
 | CLK pin to a half's clock (gate, up-shifter) | 0.460 |
 | half's clock to wordline (timer, decoder, wordline) | 1.010 |
@@ -161,16 +161,34 @@ Run m7 (tt, schematic with the extracted slice; 570 s of CPU, 419 of it the core
 | down-shifter | 0.222 |
 | output latch to Q | 0.251 |
 
-Predicted over the 256 bits with the kit's mismatch (run m7, model): access mean 3.261 ns, sigma
+Predicted over the 256 bits with the kit's mismatch (run m9, model): access mean 3.261 ns, sigma
 347 ps (the spread is bits 7 and 8 against the inner columns), worst 4.504 ns, 0 bits wrong. The
 bitline split at the strobe is 1,739 mV (the full swing of the design failures' "Read bitlines
-swing full rail"), against a sense-amplifier offset sigma of 17.82 mV (17.94 mV with the present
-sweep, run satest; run m7 swept -60 to 60 mV in 4 mV steps) and a cell read-current
+swing full rail"), against a sense-amplifier offset sigma of 17.94 mV and a cell read-current
 sigma of 9.67 %: mismatch moves no bit's access. Mid-rail over a million random accesses
 (model_midrail_1m, stretch, 10 %: **met**): 2.718 % at most, VMID ending at 1.6847 V; the
 transistors' midrail bench gives 1.910 % from 1 us after wake (run ci6). The charges per access
 at tt: read 1.970 pC into VMID from the top half against 1.856 pC out of it to the bottom half;
-write 1.415 against 1.287 pC.
+write 1.415 against 1.287 pC; with VMID 0.1 V higher, a read's charge moves by 3.23 pC/V (top)
+and 3.93 pC/V (bottom). A bitline holds 21.1 fF (its slope on a read against the cell's current).
+
+The model at the other corners (runs mc_ff and mc_sf swept the sense amplifier from -60 to 60 mV
+in 4 mV steps; runs mc2_ss and mc2_fs have the present sweep and bit 8's FORCE in the stage deck):
+
+| corner (run) | model access | core access | error | mid-rail, 1M accesses | CPU |
+|---|---|---|---|---|---|
+| tt (m9) | 4.504 ns | 4.580 ns | 1.66 % | 2.718 % | 605 s |
+| ss (mc2_ss) | 6.047 ns | 6.224 ns | 2.84 % | 2.790 % | 679 s |
+| ff (mc_ff) | 3.636 ns | 3.691 ns | 1.50 % | 3.019 % | 520 s |
+| sf (mc_sf) | 5.139 ns | 5.228 ns | 1.71 % | 2.485 % | 645 s |
+| fs (mc2_fs) | 4.567 ns | 4.687 ns | 2.56 % | 3.597 % | 512 s |
+
+The specification's later work, by the model (run m9, tt): with the present timer a 64-word
+bitline still splits by 709 mV at the strobe; the mid-rail's largest deviation over a million
+accesses is 2.730 % for two levels of 64 words and 3.820 % for four levels (of 8 bits each) of 16
+or of 64 words. These take each level's charge from the measured halves (the bottom level as the
+bottom half, every level above it as the top half), the bitline's share scaled by its length and
+the slopes as measured; the 64-word decoder's extra level is not modelled.
 
 ## CI
 
@@ -180,7 +198,7 @@ project's budget of 45 minutes and 200 CPU-minutes (design review L4). It exited
 **SIGNOFF OPEN** for dilstacksram (access at ss and model_access failed under their pending rows;
 fault_circuit caught) and **SIGNOFF PASS** for dss_slice. The time limits are 80 minutes for
 pattern and midrail, 30 for standby and the model bench, and 25 for powerup. The model bench (not
-in run ci6) took 570 s of CPU at tt (run m7).
+in run ci6) took 512-679 s of CPU a corner (runs m9, mc_ff, mc_sf, mc2_ss, mc2_fs).
 
 Each macro run's wall time in run ci6 (one ngspice thread, five runs sharing the 8 cores), and
 minutes per simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is
@@ -208,7 +226,7 @@ make test       # signoff run on every configuration in signoff/ (the project's 
 | target | what |
 |---|---|
 | `make sim`, `make model` | the pattern bench at typical; the model bench at typical |
-| `make plots`, `make slice-png` | the datasheet's curves; the slice's layout picture |
+| `make plots`, `make model-plots`, `make slice-png` | the datasheet's curves from the benches and from the model; the slice's layout picture |
 | `make ctrl-sim`, `make ctrl-flow` | the controller's bench in Icarus; the kit's OpenROAD flow on it |
 | `make half-leak` | one half at rest at ff, its current by block |
 | `make pgate-devices`, `make pgate-wake`, `make pgate-sleep` | the gate's devices alone; a half's gated rail opening and closing; closing from READY and opening from a part-charged rail |

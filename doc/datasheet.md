@@ -50,12 +50,25 @@ ss (6.583 ns, bit 8, against 6 ns); the list is `signoff/pending`.
 
 ## Model figures
 
-From the model (`model/`), its parameters from block runs at tt (run m7; the README's model
-section gives the stages): read access 4.504 ns at the worst bit (bit 8) against 4.580 ns on the
-core's transistors with VMID held (1.66 %); over the 256 bits with the kit's mismatch, mean 3.261
-ns, sigma 347 ps, worst 4.504 ns, 0 bits wrong; sense-amplifier offset sigma 17.82 mV against a
-bitline split of 1,739 mV at the strobe; mid-rail within 2.718 % of VSTACK/2 over a million random
-reads and writes. The model's other corners are in the CI log.
+From the model (`model/`), its parameters from block runs at the corner (run m9 at tt; the
+README's model section gives the stages and the other corners):
+
+| figure (model, tt) | value |
+|---|---|
+| read access, worst bit (bit 8) | 4.504 ns (4.580 ns on the core's transistors, VMID held: 1.66 %) |
+| access over the 256 bits with the kit's mismatch | mean 3.261 ns, sigma 347 ps, worst 4.504 ns, 0 bits wrong |
+| sense-amplifier offset, untrimmed | sigma 17.94 mV, against a bitline split of 1,739 mV at the strobe |
+| mid-rail over a million random reads and writes | within 2.718 % of VSTACK/2 |
+| later work: 64 words, split at the strobe | 709 mV with the present timer |
+| later work: mid-rail, 2 levels of 64 words | within 2.730 % |
+| later work: mid-rail, 4 levels of 16 or 64 words | within 3.820 % (worst of the three mid-rails) |
+
+![access over the 256 bits](img/access_spread.png)
+![mid-rail over a million accesses](img/midrail_1m.png)
+
+`img/access_spread.png` and `img/midrail_1m.png` are made by `tools/model_plots.py` (`make model`,
+then `make model-plots`; generated files, committed with their generator) from run m9's fitted
+parameters.
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 
