@@ -1,5 +1,4 @@
-# dilstacksram build. `make` builds the leaf netlists and the controller's simulation model;
-# `make sim` runs the pattern bench at typical; `make test` runs signoff on every configuration.
+# dilstacksram build
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -10,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout slice-png sim model model-plots plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
+.PHONY: all netlists layout slice-png sim model model-plots stack-ratio plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
 all: netlists rtl layout
 
 include rtl/rtl.mk
@@ -48,6 +47,10 @@ sim: all
 
 model: all
 	signoff sim signoff/dilstacksram.toml model --corner tt --samples 0 --out build/signoff/s_model
+
+# The technique itself at tt: the core stacked against its halves on one rail (benches/stack_ratio.py).
+stack-ratio: all
+	signoff sim signoff/dilstacksram.toml stack_ratio --corner tt --samples 0 --out build/signoff/s_stack_ratio
 
 # The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model.
 model-plots:

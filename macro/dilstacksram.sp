@@ -1,10 +1,4 @@
-* dilstacksram: 256-bit (16 x 16) voltage-stacked SRAM macro on SKY130. The IP: dss_core with its
-* wake controller (rtl/dss_wake.sv, run in ngspice through d_cosim by dss_wake_x). A bench includes
-* this one file.
-*
-* Pins on the core rail VCORE: CLK, CEN, WEN, A0-A3, D0-D15 (in), Q0-Q15 (out), SLEEP, RST_N (in),
-* READY (out). Supplies: VSTACK (3.3 V stack rail), VCORE (1.8 V), VSS. VMID: the mid-rail, a
-* monitor only; nothing drives it.
+* dilstacksram: 256-bit voltage-stacked SRAM macro
 .include dss_array.sp
 .include dss_half.sp
 .include dss_slice.sp

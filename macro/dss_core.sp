@@ -1,18 +1,10 @@
-* dss_core: the macro without its controller. Two halves in series across VSTACK (top half,
-* bits 8-15, on VSTACK/VMID; bottom half, bits 0-7, on VMID/VSS), the stack-boundary slice, the
-* core-rail pin registers and gates, every shifter, the output latches, the split decoupling and
-* the well junctions. VMID is a port only to be probed: nothing here drives it.
-*
-* Core-rail ports (VCORE/VSS): clk, the pins (a0-a3, wen, d0-d15), from the controller cen_g (CEN
-* gated by READY), wr_d (a write is accepted), run (half-facing enable), frc (the FORCE pulse),
-* rst_dn (down-shifters and output latches to rest), pon (the halves' standby gate); q0-q15 to the
-* pins.
+* dss_core: the macro without its controller
 .subckt dss_core clk cen_g wen wr_d a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + run frc rst_dn pon vstack vmid vcore vss
 
-* ---- pin registers on the core rail (no latch in a half: design review R3)
+* pin registers
 xra0  a0 aq0 clk vcore vss dss_dff
 xra1  a1 aq1 clk vcore vss dss_dff
 xra2  a2 aq2 clk vcore vss dss_dff
@@ -37,8 +29,7 @@ xrd13 d13 dq13 clk vcore vss dss_dff
 xrd14 d14 dq14 clk vcore vss dss_dff
 xrd15 d15 dq15 clk vcore vss dss_dff
 
-* ---- half-facing gates: y = d.run + frc (rest low in STANDBY, high then low in FORCE). Address
-* and controls are the same in both halves: one gate drives both halves' up-shifters.
+* half-facing gates, one for both halves
 xgck  clk  run frc ckc  vcore vss dss_fgate
 xga0  aq0  run frc ac0  vcore vss dss_fgate
 xga1  aq1  run frc ac1  vcore vss dss_fgate
@@ -47,7 +38,7 @@ xga3  aq3  run frc ac3  vcore vss dss_fgate
 xgcen cenq run frc cenc vcore vss dss_fgate
 xgwen wenq run frc wenc vcore vss dss_fgate
 
-* ---- dual-rail return-to-zero write data: exactly one of dt/df pulses per bit per write
+* write pulses
 xws0 dq0 wrq clk frc dtc0 dfc0 vcore vss dss_wsplit
 xws1 dq1 wrq clk frc dtc1 dfc1 vcore vss dss_wsplit
 xws2 dq2 wrq clk frc dtc2 dfc2 vcore vss dss_wsplit
@@ -65,8 +56,8 @@ xws13 dq13 wrq clk frc dtc13 dfc13 vcore vss dss_wsplit
 xws14 dq14 wrq clk frc dtc14 dfc14 vcore vss dss_wsplit
 xws15 dq15 wrq clk frc dtc15 dfc15 vcore vss dss_wsplit
 
-* ---- up-shifters (ports: in out rst sh sl dh dl; rst tied to dl where the destination is a half)
-* bottom half: core rail up to VMID/VSS (the mirror: the same cell, so its charge matches the top's)
+* up-shifters
+* bottom half
 xub_ckb ckc ckb vss vcore vss vmid vss dss_lsh
 xub_ab0 ac0 ab0 vss vcore vss vmid vss dss_lsh
 xub_ab1 ac1 ab1 vss vcore vss vmid vss dss_lsh
@@ -90,7 +81,7 @@ xubt6 dtc6 dtb6 vss vcore vss vmid vss dss_lsh
 xubf6 dfc6 dfb6 vss vcore vss vmid vss dss_lsh
 xubt7 dtc7 dtb7 vss vcore vss vmid vss dss_lsh
 xubf7 dfc7 dfb7 vss vcore vss vmid vss dss_lsh
-* top half: core rail up to VSTACK/VMID; inner column i holds bit 9+i
+* top half, inner column i is bit 9+i
 xut_ckt ckc ckt vmid vcore vss vstack vmid dss_lsh
 xut_at0 ac0 at0 vmid vcore vss vstack vmid dss_lsh
 xut_at1 ac1 at1 vmid vcore vss vstack vmid dss_lsh
@@ -112,13 +103,12 @@ xutt5 dtc14 dtt5 vmid vcore vss vstack vmid dss_lsh
 xutf5 dfc14 dft5 vmid vcore vss vstack vmid dss_lsh
 xutt6 dtc15 dtt6 vmid vcore vss vstack vmid dss_lsh
 xutf6 dfc15 dft6 vmid vcore vss vstack vmid dss_lsh
-* the standby gate, straight from the controller (not forced: its own rising edge sets the keeper)
+* top half's standby gate, its keeper set by pon's own rising edge
 xut_pon pon pont vmid vcore vss vstack vmid dss_lsh
-* the bottom half's standby gate, static: that half shares VSS with the core rail, and a keeper
-* there powered up on at fs and held the half's timer in an access through the supply ramp
+* bottom half's standby gate, static, because a keeper there powered up on at fs
 xlb_pon pon ponb vcore vmid vss dss_lsdc
 
-* Wire estimates of the shifted lines across a half (about 40 um of metal 2 each): 8 fF.
+* shifted lines, 40 um each
 cw_ckb ckb vss 8f
 cw_ab0 ab0 vss 8f
 cw_ab1 ab1 vss 8f
@@ -136,7 +126,7 @@ cw_webt webt vmid 8f
 cw_ponb ponb vss 8f
 cw_pont pont vmid 8f
 
-* ---- the two halves (one subcircuit: the mirror)
+* halves
 xhb vmid vss ckb cenbb webb ab0 ab1 ab2 ab3
 + dtb0 dfb0 dtb1 dfb1 dtb2 dfb2 dtb3 dfb3 dtb4 dfb4 dtb5 dfb5 dtb6 dfb6
 + otnb0 ofnb0 otnb1 ofnb1 otnb2 ofnb2 otnb3 ofnb3 otnb4 ofnb4 otnb5 ofnb5 otnb6 ofnb6
@@ -146,15 +136,15 @@ xht vstack vmid ckt cenbt webt at0 at1 at2 at3
 + otnt0 ofnt0 otnt1 ofnt1 otnt2 ofnt2 otnt3 ofnt3 otnt4 ofnt4 otnt5 ofnt5 otnt6 ofnt6
 + ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t pont dss_half
 
-* ---- the stack-boundary slice: bit 7 (bottom edge column) and bit 8 (top edge column, its shifters)
+* stack-boundary slice
 xslice vstack vmid vss vcore rst_dn
 + ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dtb7 dfb7 otnb7 ofnb7
 + ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dtc8 dfc8 s8n r8n dss_slice
-* bit 7's write pulses from its shifters to the slice (20 um of metal 2)
+* bit 7's write pulses, 20 um
 cws_t7 dtb7 vss 4f
 cws_f7 dfb7 vss 4f
 
-* ---- down-shifters of the inner columns, to the core rail (rst = rst_dn: keepers to rest)
+* down-shifters of the inner columns
 xdbt0 otnb0 s0n rst_dn vmid vss vcore vss dss_lsh
 xdbf0 ofnb0 r0n rst_dn vmid vss vcore vss dss_lsh
 xdbt1 otnb1 s1n rst_dn vmid vss vcore vss dss_lsh
@@ -186,7 +176,7 @@ xdtf5 ofnt5 r14n rst_dn vstack vmid vcore vss dss_lsh
 xdtt6 otnt6 s15n rst_dn vstack vmid vcore vss dss_lsh
 xdtf6 ofnt6 r15n rst_dn vstack vmid vcore vss dss_lsh
 
-* ---- output latches on the core rail: Q holds until the next read
+* output latches
 xol0 s0n r0n rst_dn q0 vcore vss dss_outlat
 xol1 s1n r1n rst_dn q1 vcore vss dss_outlat
 xol2 s2n r2n rst_dn q2 vcore vss dss_outlat
@@ -204,27 +194,17 @@ xol13 s13n r13n rst_dn q13 vcore vss dss_outlat
 xol14 s14n r14n rst_dn q14 vcore vss dss_outlat
 xol15 s15n r15n rst_dn q15 vcore vss dss_outlat
 
-* ---- split decoupling: one block across each half
+* split decoupling
 xdct vstack vmid dss_decap
 xdcb vmid vss dss_decap
 
-* ---- well junctions (drawn-area estimates: areas in um2, perimeters in um)
-* The junctions are linear capacitors of the kit's own junction capacitance, read from its
-* parasitic diode models at typical (an op of each model at the bias given). The kit's diode models
-* themselves are not used in the transient: their series resistance (under 1 ohm at these areas)
-* leaves a node of sub-picosecond time constant that ngspice integrates wrongly at nanosecond
-* steps, and the model alone on 20 pF pumped 40 uA into a reverse junction (design failures,
-* "VMID collapses in standby"; the deck tests/cases/kit_diode_drift.sp). Their DC
-* leakage is a few pA at these biases, against 0.2 uA for a half at rest: left out.
-* Top half: its p-well (VMID) sits in deep n-well (VSTACK) over the substrate (VSS). The deep
-* n-well holds the top half, its share of the slice and its decap: about 60 x 85 um.
-*   pw2dn, area 5100, perim 290: 1.32 pF at 1.65 V reverse (1.38 pF at 1.35 V, 1.26 pF at 1.95 V)
+* well junctions
+* linear capacitors of the kit's junction models at typical, because ngspice integrates the models'
+* sub-ohm series resistance wrongly at nanosecond steps
+* pw2dn, top half's p-well in deep n-well, 5100 um2, 290 um
 cjpw vmid vstack 1.32p
-*   ps2dn (deep n-well to substrate), area 5100, perim 290: 0.31 pF at 3.3 V
+* ps2dn, deep n-well on the substrate, 5100 um2, 290 um
 cjdn vstack vss 0.31p
-* Bottom half: its PMOS n-wells (VMID) on the substrate, about 40 % of the half's 2,600 um2 in
-* strips. The combined models hold no n-well-to-substrate diode; the deep-n-well-to-substrate
-* junction, of like doping on the substrate side, stands in for it.
-*   ps2dn, area 1050, perim 420: 0.30 pF at 1.65 V
+* ps2dn for the bottom half's n-wells on the substrate, 1050 um2, 420 um
 cjnw vmid vss 0.30p
 .ends dss_core

@@ -1,22 +1,10 @@
-* dss_half: one half of dilstacksram, on its own rails vh/vl (top half: VSTACK/VMID, bottom half:
-* VMID/VSS; NMOS bodies on vl, PMOS bodies on vh). The same subcircuit serves both halves, so their
-* charge per cycle matches by construction (the mirror of the architecture, section 1).
-*
-* Holds: the cell array (dss_array: 7 full columns and 15 cells of the edge column), the row
-* decoder with its wordline drivers, the timer, and the periphery (precharge, write driver, sense
-* amplifier) of the 7 inner columns. The edge column's periphery and its row-15 cell are in
-* dss_slice, the unit that is drawn at the deep n-well edge; its bitlines, wordline 15 and the
-* timer's pulses leave the half on the ports named *e and on pre_n saen sadone wen.
-*
-* Inputs (all on the half's rails, from up-shifters): clk, cenb, web, a0-a3 levels; dt<i>/df<i>
-* dual-rail write pulses of inner column i; pon, the standby gate (high: decoder and timer
-* powered). Outputs: otn<i>/ofn<i>, the strobed read pulses.
+* dss_half: one half, the same subcircuit for both (the mirror)
 .subckt dss_half vh vl clk cenb web a0 a1 a2 a3
 + dt0 df0 dt1 df1 dt2 df2 dt3 df3 dt4 df4 dt5 df5 dt6 df6
 + otn0 ofn0 otn1 ofn1 otn2 ofn2 otn3 ofn3 otn4 ofn4 otn5 ofn5 otn6 ofn6
 + ble blbe wle pre_n saen sadone wen pon
 
-* the decoder and the timer on the gated rail vhg; in STANDBY the gate holds their outputs low
+* decoder and timer on the gated rail
 xtim clk cenb web pre_n wlen saen sadone wen vhg vl dss_timer
 xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wle
 + vhg vl dss_rowdec
@@ -25,7 +13,7 @@ xpg pon vhg wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wle
 xarr bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 ble blbe
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wle vh vl dss_array
 
-* inner column periphery, columns 0..6
+* inner columns' periphery
 xpre0 bl0 blb0 pre_n vh dss_pre
 xwd0  bl0 blb0 dt0 df0 wen vl dss_wdrv
 xsa0  bl0 blb0 saen sadone otn0 ofn0 vh vl dss_sa
@@ -48,8 +36,7 @@ xpre6 bl6 blb6 pre_n vh dss_pre
 xwd6  bl6 blb6 dt6 df6 wen vl dss_wdrv
 xsa6  bl6 blb6 saen sadone otn6 ofn6 vh vl dss_sa
 
-* Wire estimates of the timer's lines, which run the width of the half (8 columns x 3.8 um of
-* metal 2, about 0.2 fF/um, with vias): the edge column's share is in dss_slice's own load.
+* timer lines across the half, 30 um
 cwpre pre_n vl 6f
 cwsae saen  vl 6f
 cwsad sadone vl 6f

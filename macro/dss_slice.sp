@@ -1,8 +1,4 @@
-* dss_slice: the stack boundary, the unit that is drawn (layout/dss_slice.tcl). Bit 7 (bottom
-* half, VMID/VSS) and bit 8 (top half, VSTACK/VMID) side by side across the deep n-well edge: each
-* column's periphery (precharge, write driver, sense amplifier) and its row-15 cell, and bit 8's
-* four shifters (dt/df up from the core rail, ot_n/of_n down to it). Bit 7's shifters sit in
-* dss_core with the other bottom-half shifters. Kit devices only: the wires are in the extraction.
+* dss_slice: the stack boundary, the unit that is drawn
 .subckt dss_slice vstack vmid vss vcore rst
 + bl7 blb7 wl7 pre7_n saen7 sadone7 wen7 wt7 wf7 ot7_n of7_n
 + bl8 blb8 wl8 pre8_n saen8 sadone8 wen8 dt8 df8 s8_n r8_n

@@ -1,17 +1,7 @@
-* dss_wake_x: the wake controller (rtl/dss_wake.sv) in ngspice's d_cosim with Verilator, on the core
-* rail. Inputs cross through adc_bridge at half of vcore (above vss); outputs leave through
-* dac_bridge onto two kit-device inverters on vcore, sized for about 100 fF each.
-* The compiled model is build/dss_wake_cosim.so (make rtl), top dss_wake_cosim: one input vector
-* {clk rst_n sleep cen wen} and one output vector {ready cen_g wr_d run frc rst_dn pon}, MSB
-* first.
-* signoff inlines this file into the deck and then turns $ROOT into the project's root (also
-* here), so a deck needs `.include` of this file, the model dss_wake_vlog (benches/inc/wake.sp
-* or wake_pu4.sp) and one instance. Verilator, not Icarus:
-* an Icarus model cannot run a second analysis in the same process ("This VVP simulation has
-* already run"), and the benches step operating points before their transients.
+* dss_wake_x: the wake controller through d_cosim
+* Verilator, because an Icarus model cannot run a second analysis in one process
 
-* Output driver: two inverters; the first (1 um / 2 um) loads the bridge node lightly, the
-* second (3 um / 6 um, PMOS twice for equal edges) gives about 0.1 ns into 100 fF at 1.6 V, ss.
+* output driver, about 0.1 ns into 100 fF at 1.6 V, ss
 .subckt dss_wake_drv a y vcore vss
 xmn1 m a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmp1 m a vcore vcore sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

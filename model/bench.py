@@ -4,9 +4,9 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import decks  # noqa: E402
@@ -31,7 +31,8 @@ def run(name, text, work):
     log = os.path.join(work, name + ".log")
     with open(deck, "w") as f:
         f.write(text)
-    t0 = time.time()
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = ru.ru_utime + ru.ru_stime
     with open(log, "w") as f:
         rc = subprocess.run(["ngspice", "-b", deck], cwd=work, stdout=f, stderr=subprocess.STDOUT,
                             timeout=1800).returncode
@@ -44,7 +45,8 @@ def run(name, text, work):
             vals[m.group(1)] = [float(x) for x in m.group(2).split()]
         except ValueError:
             fail(f"{name}: unparsed value {m.group(0)!r}; see {log}")
-    print(f"model_{name}_cpu_s = {time.time() - t0:.0f}")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_{name}_cpu_s = {ru.ru_utime + ru.ru_stime - t0:.0f}")
     return vals
 
 

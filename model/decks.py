@@ -4,7 +4,7 @@ T0 = 2.0      # ns, first rising edge of the clock (the FORCE cycle)
 TCK = 20.0    # ns, 50 MHz
 EDGE = 0.1    # ns, source edges before the kit drivers
 
-# cycle k (1..7) after FORCE: (kind, word, data); data is the value written to every bit of a half
+# cycle k (1..6) after FORCE: (kind, word, data); data is the value written to every bit
 SEQ = [("w", 5, 1), ("w", 5, 1), ("w", 10, 0), ("r", 5, None), ("r", 10, None), ("w", 5, 0)]
 READS = {4: 1, 5: 0}          # cycle: value read on every bit
 CHARGE = {"w_same": 2, "w_flip": 6, "r": (4, 5), "r_hi": 8, "w_hi": 9}

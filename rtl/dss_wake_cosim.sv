@@ -1,8 +1,5 @@
-// dss_wake_cosim: dss_wake with one input vector and one output vector, the top of the Verilator
-// model that ngspice's d_cosim runs (macro/dss_wake.sp). Not synthesised.
-// d_cosim lists a vector's bits from the most significant down:
-//   in  [4:0] = {clk, rst_n, sleep, cen, wen}
-//   out [6:0] = {ready, cen_g, wr_d, run, frc, rst_dn, pon}
+// dss_wake_cosim: dss_wake with one input and one output vector, for d_cosim
+// d_cosim lists a vector's bits from the most significant down
 `timescale 1ns/1ps
 
 module dss_wake_cosim #(

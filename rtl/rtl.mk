@@ -1,11 +1,4 @@
-# Wake controller: included by the main Makefile (include rtl/rtl.mk).
-#   make rtl        Verilator models of dss_wake for ngspice's d_cosim: build/dss_wake_cosim.so
-#                   and build/dss_wake_cosim_pu4.so
-#                   (Verilator, not Icarus: an Icarus model runs one analysis a process, and the
-#                   macro benches run several operating points and transients in one deck)
-#   make ctrl-sim   controller bench (Icarus); prints failures = N and x_outputs = N
-#   make ctrl-sim-verilator   the same bench under Verilator (two-state: no unknowns to count)
-#   make ctrl-flow  ORFS on dss_wake (sky130hd, slow and fast corners); prints slacks, violations
+# wake controller rules
 IVERILOG   ?= iverilog
 VVP        ?= vvp
 VERILATOR  ?= verilator

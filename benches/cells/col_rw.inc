@@ -1,5 +1,4 @@
-* col_rw netlist: one half's column periphery, row decoder, timer and standby gate (included by col_rw.sp, col_rw13.sp)
-* Half on vh/vl = {vhalf}/0; bench drivers and the SA output loads on vhd (same level, not counted).
+* col_rw netlist
 VH vh 0 {vhalf}
 VL vl 0 0
 VHD vhd 0 {vhalf}

@@ -1,7 +1,4 @@
-* col_rw: one half's column periphery (8 columns), row decoder and timer, a half at vdd/2
-* 20 ns cycles: write 1, read, write 0, read to words 0 and 9; prints errors (wrong reads),
-* disturb (other cells flipped), t_sa_ns (clk rise to the SA output's fall), restore_ns
-* (pre_n fall to a written bitline within 50 mV of vh), q_vh_pc (charge from vh per cycle)
+* col_rw: one half's columns, decoder and timer at vdd/2
 .param vhalf={vdd/2}
 .include col_rw.inc
 .end

@@ -1,12 +1,4 @@
-* core_cells: dss_dff, dss_fgate, dss_wsplit and dss_outlat on the core rail at {vcore}.
-* Two pin registers take d and wr; dss_fgate gates the registered d with en (and frc); dss_wsplit
-* splits the registered d by the registered wr into dt/df pulses; every output drives its real next
-* stage (dss_lsh inputs into the top and bottom halves, or a 20 fF inverter for the latch).
-* Clock: 20 ns, rising at 10 + 20k ns. Per cycle k = 0..8 (values sampled at the edge):
-*   d  1 1 0 1 1 0 1 0 0      wr 1 1 1 0 0 1 1 0 0      en 1 1 1 1 1 1 0 0 0
-* cycle 3: wr falls and d rises at the same edge (no pulse may appear on dt or df); cycle 8: frc.
-* Output latch: rst 0..6 ns, set at 190, clear at 210, set at 230, set inside rst at 250.
-* Prints clock-to-q, clk to dt, s_n and r_n to q, and errors (missed level or glitch checks).
+* core_cells: the core-rail cells
 
 .subckt binv a y vh vl wn=0.42 wp=0.84
 * kit-device inverter for drivers and loads, standard Vt, junction areas as the xschem symbols give

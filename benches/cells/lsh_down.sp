@@ -1,10 +1,4 @@
-* lsh_down: dss_lsh from a half down to the core rail, two copies: from the top half
-* (vdd/2..vdd) and from a bottom half held at the 1.3 V floor (0..1.3 V). The input rests high
-* (a strobed SA output) with 10 ns low pulses at 15, 35, 55, 75 ns, then is held high and low for
-* 200 ns each while VMID and the core rail step by +-100 mV. Keepers start opposite their input;
-* rst (core rail) is high for the first 8 ns and must force out high. Load: an output latch input.
-* Prints fall and rise delays (input at its half's mid-swing to out at vcore/2), the charge drawn
-* from the core rail per edge, and errors (level checks missed).
+* lsh_down: dss_lsh from a half to the core rail
 
 .subckt binv a y vh vl wn=0.42 wp=0.84
 * kit-device inverter for drivers and loads, standard Vt, junction areas as the xschem symbols give

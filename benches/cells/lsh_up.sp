@@ -1,10 +1,4 @@
-* lsh_up: dss_lsh from the core rail up into a half, four copies sharing one input:
-* top half (vdd/2..vdd), a half held at the 1.3 V floor (vdd-1.3..vdd), bottom half (0..vdd/2),
-* and a half at the 1.95 V ceiling (vdd-1.95..vdd: a 1.6 V core edge into a 1.95 V keeper at fs).
-* 10 ns pulses at 50 MHz, then the input held low and high for 200 ns each while the moving rail
-* (VMID, or the floor half's low rail) steps by +-100 mV. Keepers start opposite their input.
-* Prints rise and fall delays (input at vcore/2 to out at the half's mid-swing), the charge drawn
-* from each copy's dh per edge, the load seen by the top copy, and errors (level checks missed).
+* lsh_up: dss_lsh from the core rail into a half
 
 .subckt binv a y vh vl wn=0.84 wp=1.68
 * kit-device inverter for drivers and loads, standard Vt, junction areas as the xschem symbols give

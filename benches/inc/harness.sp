@@ -1,13 +1,8 @@
-* Bench harness shared by the macro benches: the macro (xdut), its supplies, its pins played
-* from the deck's `stim` d_source through bridges and pin drivers (inc/pins.sp), and its Q loads.
-* The deck defines .model stim (the vector file), and VSTACK's source `vstk` (its ramp or level).
-* KLU: on the whole macro an operating point takes about 30 s with KLU and several minutes with
-* Sparse 1.3 (standby bench at tt).
+* macro bench harness
 .options klu
-* no device bypass (ngspice's default): with bypass on, one time step at ff flipped every
-* bottom-half cell that held the other value, with no wordline open
+* no device bypass, because with it one time step at ff flipped bottom-half cells
 .options bypass=0
-* more newton iterations for the operating point before gmin stepping
+* operating point iterations before gmin stepping
 .options itl1=1000
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.

@@ -1,8 +1,4 @@
-* Bench-side pin drivers and loads of dilstacksram (not part of the IP).
-* Every pin is played from tests/cases/NAME.vec by a d_source, turned into a VCORE-level edge by a
-* dac bridge (explicit 100 ps edges, no delay), and reaches the macro through two kit-device
-* inverters on VCORE: the chip's own driver, with its source impedance. Each Q output drives a
-* next stage: a kit-device inverter and 10 fF of wire.
+* pin drivers and loads, bench equipment
 .subckt pindrv in out vcore vss
 * first stage: minimum inverter seen by the bridge
 xn1 m in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88

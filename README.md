@@ -88,8 +88,7 @@ after wake 1.910 % at tt, 1.925 % at ss, 1.896 % at ff, 2.066 % at sf and 1.793 
 Standby (standby, run ci6): stack current at ff 0.908 uA (standby_current, 2 uA: **met**);
 lowest half voltage 1.6477 V at tt, 1.5661 V at ss, 1.7293 V at ff, 1.5660 V at sf and 1.7280 V
 at fs (standby_half, 1.3 V: **met** at every corner). The bench holds all zeros, the worst of
-three patterns at ff (0.1241 / 0.1195 / 0.1255 uA for all zeros / checkerboard / split halves,
-runs sb_ff_zeros, sb_ff, sb_ff_split, with the 4.5 um MIMs and before the static pon shifter).
+three patterns at ff (the design notes, "Standby bench").
 One half at rest at ff (`make half-leak`): 49 nA, before the present shifter.
 
 The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area
@@ -142,7 +141,7 @@ and writes: the top half's charge into VMID less the bottom half's out of it, ea
 its own half's voltage, over the split decoupling's capacitance (20.17 pF at tt, from its own
 block run; the halves' own rail capacitance and the well junctions are left out).
 
-Run m9 (tt, schematic with the extracted slice; 605 s of CPU, 422 of it the core deck):
+Run m9 (tt, schematic with the extracted slice; run m10, the same bench with its CPU counted, took 550 s of CPU, 408 of it the core deck):
 
 | figure | model | core (transistors) |
 |---|---|---|
@@ -175,7 +174,7 @@ and 3.93 pC/V (bottom). A bitline holds 21.1 fF (its slope on a read against the
 The model at the other corners (runs mc_ff and mc_sf swept the sense amplifier from -60 to 60 mV
 in 4 mV steps; runs mc2_ss and mc2_fs have the present sweep and bit 8's FORCE in the stage deck):
 
-| corner (run) | model access | core access | error | mid-rail, 1M accesses | CPU |
+| corner (run) | model access | core access | error | mid-rail, 1M accesses | wall, one thread |
 |---|---|---|---|---|---|
 | tt (m9) | 4.504 ns | 4.580 ns | 1.66 % | 2.718 % | 605 s |
 | ss (mc2_ss) | 6.047 ns | 6.224 ns | 2.84 % | 2.790 % | 679 s |
@@ -190,6 +189,13 @@ or of 64 words. These take each level's charge from the measured halves (the bot
 bottom half, every level above it as the top half), the bitline's share scaled by its length and
 the slopes as measured; the 64-word decoder's extra level is not modelled.
 
+The technique itself (`make stack-ratio`, run sr1, tt, schematic slice in both): the core with
+its halves stacked across 3.3 V, VMID free, against the same halves on one 1.65 V rail
+(`tools/unstack.py` writes that netlist from the macro's own), reads and writes alternating at
+50 MHz for 12 accesses, means from the third: 70.07 uA from VSTACK stacked against 139.66 uA from
+the 1.65 V rail unstacked, a current ratio of 1.993 and a power ratio of 0.997; the core rail
+draws 166.90 and 167.25 uA (VMID's mean 1.6415 V stacked).
+
 ## CI
 
 The clean-clone `.ci/run` of commit c2d97c8 (run ci6: empty HOME, 8 cores, five simulations at a
@@ -198,7 +204,7 @@ project's budget of 45 minutes and 200 CPU-minutes (design review L4). It exited
 **SIGNOFF OPEN** for dilstacksram (access at ss and model_access failed under their pending rows;
 fault_circuit caught) and **SIGNOFF PASS** for dss_slice. The time limits are 80 minutes for
 pattern and midrail, 30 for standby and the model bench, and 25 for powerup. The model bench (not
-in run ci6) took 512-679 s of CPU a corner (runs m9, mc_ff, mc_sf, mc2_ss, mc2_fs).
+in run ci6) took 512-679 s of wall time a corner, one thread each (runs m9, mc_ff, mc_sf, mc2_ss, mc2_fs), and 550 s of CPU at tt (run m10).
 
 Each macro run's wall time in run ci6 (one ngspice thread, five runs sharing the 8 cores), and
 minutes per simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is
@@ -225,9 +231,9 @@ make test       # signoff run on every configuration in signoff/ (the project's 
 
 | target | what |
 |---|---|
-| `make sim`, `make model` | the pattern bench at typical; the model bench at typical |
+| `make sim`, `make model`, `make stack-ratio` | the pattern bench, the model bench, and the core stacked against unstacked, at typical |
 | `make plots`, `make model-plots`, `make slice-png` | the datasheet's curves from the benches and from the model; the slice's layout picture |
-| `make ctrl-sim`, `make ctrl-flow` | the controller's bench in Icarus; the kit's OpenROAD flow on it |
+| `make ctrl-sim`, `make ctrl-sim-verilator`, `make ctrl-flow` | the controller's bench in Icarus, and under Verilator (two-state); the kit's OpenROAD flow on it |
 | `make half-leak` | one half at rest at ff, its current by block |
 | `make pgate-devices`, `make pgate-wake`, `make pgate-sleep` | the gate's devices alone; a half's gated rail opening and closing; closing from READY and opening from a part-charged rail |
 | `make pattern-mc20` | pattern at tt with 20 mismatch samples, outside CI |

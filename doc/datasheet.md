@@ -63,6 +63,9 @@ README's model section gives the stages and the other corners):
 | later work: mid-rail, 2 levels of 64 words | within 2.730 % |
 | later work: mid-rail, 4 levels of 16 or 64 words | within 3.820 % (worst of the three mid-rails) |
 
+Stacking, measured on the core at tt (run sr1, schematic): 70.07 uA from VSTACK at 3.3 V against
+139.66 uA for the same halves on one 1.65 V rail, a ratio of 1.993 at equal power.
+
 ![access over the 256 bits](img/access_spread.png)
 ![mid-rail over a million accesses](img/midrail_1m.png)
 

@@ -173,3 +173,140 @@ under those names. The slice alone is judged by `signoff/dss_slice.toml`: DRC, L
 `slice` bench (bits 7 and 8 written both ways and read back through bit 8's shifters, each
 bitline loaded as by its other 15 cells, the timer's pulses from kit-device drivers, VMID from a
 bench source at VSTACK/2), at every corner.
+
+## Pattern bench
+
+`benches/pattern.sp` runs one transient with two wakes; its sequence is written by
+`tools/stim.py` (`tests/cases/pattern.vec`, and the bench switch's source and control in
+`benches/inc/pattern_force.sp`). The checkerboard is held in standby with the bottom half low,
+VMID = max(1.3 V, VSTACK - 1.95 V) (design review R8): every cell is held by a bench switch at its
+half's rails through the transient's operating point only (`benches/inc/ic_checker.sp`), and VMID
+by `.ic` and a bench switch on the mid-rail (500 ohm on its 22 pF, 1e14 ohm open), closed through
+the preamble and the first standby. The controller, built with 4 power-up settling cycles for this
+bench (`benches/inc/wake_pu4.sp`), is brought to STANDBY by a fast-clocked preamble that the halves
+do not see. Then, at 50 MHz: STANDBY with pin activity (a write that must reach no half); wake,
+with SLEEP falling 0.5 ns after an edge; a write that READY low must refuse; read all words; write
+the inverse; read words 1-4, each changing all 16 bits at Q (the access reads). A second STANDBY
+follows, in which the switch takes VMID to the window's other edge, the top half low (VMID =
+min(VSTACK - 1.3 V, 1.95 V)), and opens before SLEEP falls; the second wake reads every word back
+(the second review, case 2). The switch stands for a long standby that ended at that edge; it is
+bench equipment, not part of the IP. At 55 ns, in STANDBY and before SLEEP falls, two cells of each
+half must still hold their start values (q - qb beyond 0.5 V), else the run fails.
+
+The figures (`benches/post/macro.py`): bit_errors, both wakes' reads summed; t_access_ns, the
+last bit at Q over the access reads, 0.64 us after the first read (the worst bit named, and
+VMID's distance from VSTACK/2 printed with it); wake_ns, from SLEEP's fall to the first read valid
+at Q, the longer of the two wakes; v_half_max_v. Left out for the CI budget (design review R12):
+the architecture's read of all words after the inverse is written (the second wake's read covers
+every word) and its closing write and read of the checkerboard.
+
+## Wake controller
+
+`rtl/dss_wake.sv`, on the core rail (architecture, section 4; design review R6, R9, R10):
+
+| sequence | states |
+|---|---|
+| power-up | RESET (rst_n low), SETTLE (N_PU cycles, 60), FORCE (1 cycle), READY |
+| standby | READY to STANDBY on sleep = 1 registered at a CLK rise |
+| wake | STANDBY, FORCE, SETTLE (N_WAKE cycles, 1), READY on sleep = 0 registered |
+
+SETTLE comes first at power-up, so FORCE lands in powered keepers however early rst_n is released
+during the stack-supply ramp (R6). rst_n is released through one register ahead of the state
+register, so the power-up sequence starts at the second rise after the release and ready rises
+N_PU + 1 cycles after it.
+
+| output | side | meaning |
+|---|---|---|
+| ready | core, combinational | 1 when the next state is READY, so the first access launches on the edge that ends SETTLE (wake) or FORCE (power-up) (R10) |
+| cen_g | core, combinational | cen or not ready: the CEN pin register's input; rst_n low gates it at once |
+| wr_d | core, combinational | ready and not cen and not wen: a write is accepted at this edge |
+| run | half-facing, at a CLK fall | enable of the clock, address and control gates; set at the fall inside the cycle before the first accepted edge, cleared at the first fall after leaving READY |
+| frc | half-facing | FORCE: high for the CLK-high half of the FORCE cycle, from a rise-launched and a fall-launched register, one always low where the other moves |
+| rst_dn | half-facing, at a CLK fall | rest of the down-shifter keepers and output latches: through RESET and power-up SETTLE until the fall inside FORCE; after standby from the fall inside FORCE to the fall inside SETTLE; rst_n low asserts it at once |
+| pon | half-facing, at a CLK fall | the halves' standby gate (the table under "pon" above) |
+
+The half-facing outputs change only at a CLK fall, so an access in flight completes (R9); their
+registers have no asynchronous reset and take their reset values at the first CLK fall (or rise,
+for FORCE's) with rst_n low.
+
+## Standby bench
+
+`benches/standby.sp` holds retention standby with the worst of three data patterns. The
+controller is held in reset, which drives every half-facing signal to the same rest as STANDBY
+(half clocks low, every up-shifter input low, pon low); CLK runs and the pins write, which must
+reach no half (`tests/cases/standby.vec`). VMID's balance is set by the two halves' leakage, about
+0.2 uA each, through a fraction of a microsiemens: on the mid-rail's 20 pF its time constant is
+tens of microseconds, so the balance is found by operating points (design review R8). An
+operating point with VMID free needed gmin stepping and more than 25 minutes a step at tt (design
+failures), so VMID is held by a bench source through a switch (10 ohm closed, 1e14 ohm open),
+and each held point gives the current the macro draws from VMID there:
+
+1. held at VSTACK/2 and 0.2 V above (gmin 1e-12): the balance, where the line through the two
+   currents crosses zero, and its slope, which must be positive (a stable balance);
+2. gmin lowered a decade at a time, held at the last balance, which moves by current over slope,
+   until it moves less than 1 mV; none by gmin 1e-18 fails the bench;
+3. 200 ns of transient from the balance with the switch open.
+
+Each cell and up-shifter keeper, the core rail's bistables and each half's gated rail are held by
+bench switches through each operating point only, at the node whose rail does not depend on VMID
+(`benches/inc/ic_standby.sp`; holding both nodes forced 90 uA into VMID). Figures: i_stack_ua
+(mean over the last 100 ns), v_half_min_v and v_half_max_v (the balance and the transient),
+vmid_bal_v, g_bal_us.
+
+The patterns, at ff (`tools/gen_array.py` writes `benches/inc/ic_standby_NAME.sp`):
+
+| pattern | i_stack_ua | v_half_min_v | v_half_max_v |
+|---|---|---|---|
+| all zeros (held) | 0.1241 | 1.7182 | 1.7468 |
+| checkerboard | 0.1195 | 1.7309 | 1.7339 |
+| split halves (bits 0-7 0, bits 8-15 1) | 0.1255 | 1.7307 | 1.7341 |
+
+All three settle at the same balance (1.73245 V, 0.24 uS); all zeros gives the lowest half, 12 mV
+below the others in the free transient, with a current within 1.2 % of the highest (runs
+sb_ff_zeros, sb_ff, sb_ff_split, schematic, with the 4.5 um MIMs and before the static pon shifter).
+
+## Midrail bench
+
+`benches/midrail.sp` holds the checkerboard in standby with VMID at the standby window's other
+edge, the top half low: VMID = min(VSTACK - 1.3 V, 1.95 V) (design review R8), cells held by bench
+switches through the operating point only, and VMID by `.ic` and a bench switch (500 ohm closed)
+open from the edge before SLEEP falls (`benches/inc/midrail_force.sp`): with VMID free there, the
+released cells drew it from 1.95 V to 1.83 V before the wake. After the preamble and wake, reads
+and writes alternate at 50 MHz for 1.6 us (`tools/stim.py`, midrail). Every write inverts one byte
+of the word it writes, so cells flip on every write: the low byte (bottom half) for the first
+1.2 us, with D[7:0] toggling on every cycle, reads included, and D[15:8] static (design review
+R2); then the high byte (top half) for 0.4 us (the second review, case 1). The window from wake +
+1 us holds 0.2 us of the first and 0.4 us of the second, about four time constants of the
+mid-rail at tt (design review R12 sets the lengths; the architecture plans 2 us or more). The
+start state is checked as in pattern. Figures (`benches/post/macro.py`): vmid_dev_pct, the largest
+deviation of VMID from VSTACK/2 from wake + 1 us to the end (and for each flipping half);
+i_stack_ua, the mean stack-rail current over whole read/write pairs in that window; bit_errors;
+v_half_max_v.
+
+## Powerup bench
+
+`benches/powerup.sp` is the cold power-up of the self-biased mid-rail (design review R6): VSTACK
+ramps from 0 to its corner's value in 1 us, VMID starts at 0 and finds its own level, VCORE is
+up, CLK runs at 50 MHz from the start and RST_N is released at the ramp's start. The core-rail
+keepers of the down-shifters and the output latches start opposite their rest
+(`benches/inc/ic_powerup.sp`, held by bench switches until 50 ps). After READY it writes words 0
+and 15 with complementary data and reads both (`tools/stim.py`, powerup; 1.382 us). Figures:
+ready_ok (1 when READY rose and both reads returned what was written), t_ready_us (READY's rise
+after the ramp's start), v_half_max_v.
+
+## Block benches
+
+| bench | what it holds and does | prints |
+|---|---|---|
+| `core_cells` | two pin registers (`dss_dff`) on d and wr, `dss_fgate` gating the registered d with en and frc, `dss_wsplit` splitting it by the registered wr, `dss_outlat`; each output drives its real next stage (up-shifter inputs, or a 20 fF inverter for the latch). 20 ns clock rising at 10 + 20k ns; cycles 0-8: d 1 1 0 1 1 0 1 0 0, wr 1 1 1 0 0 1 1 0 0, en 1 1 1 1 1 1 0 0 0; at cycle 3 wr falls as d rises (no pulse may appear); cycle 8 is FORCE. The latch: rst to 6 ns, set at 190, clear at 210, set at 230, set inside rst at 250 ns | clock-to-q, clk to dt, s_n and r_n to q, errors |
+| `lsh_up` | `dss_lsh` from the core rail into a half, four copies on one input: top half, a half at the 1.3 V floor, bottom half, and a half at the 1.95 V ceiling (a 1.6 V core edge into a 1.95 V keeper at fs). 10 ns pulses at 50 MHz, then the input held low and high for 200 ns each while the moving rail steps by 100 mV either way; keepers start opposite their input | rise and fall delays (vcore/2 to the half's mid-swing), charge per edge, the top copy's load, errors |
+| `lsh_down` | `dss_lsh` from a half to the core rail, from the top half and from a bottom half at the 1.3 V floor. The input rests high with 10 ns low pulses at 15, 35, 55 and 75 ns, then is held high and low for 200 ns each while VMID and the core rail step by 100 mV; rst is high for the first 8 ns and must force out high; the load is an output latch's input | fall and rise delays, charge per edge, errors |
+| `col_rw`, `col_rw13` | one half's eight columns, decoder, timer and standby gate (`col_rw.inc`), the half at vdd/2 or at the standby floor max(1.3 V, vdd - 1.95 V); 20 ns cycles write 1, read, write 0, read to words 0 and 9; drivers and SA loads on a separate rail of the same level | errors, disturb (other cells flipped), t_sa_ns (clk rise to the SA output's fall), restore_ns, q_vh_pc (charge from the half's rail a cycle) |
+
+The macro benches share `benches/inc/harness.sp` (the macro, its supplies, pins played from the
+deck's vector file through bridges and the pin drivers of `benches/inc/pins.sp`, Q loads) and KLU,
+with which a whole-macro operating point takes about 30 s against several minutes with Sparse 1.3.
+The pin drivers stand for the chip's: two kit-device inverters on VCORE after a dac bridge with
+100 ps edges; each Q drives a kit-device inverter and 10 fF of wire. The controller's model
+(`benches/inc/wake.sp`, or `wake_pu4.sp` with 4 power-up settling cycles for the benches that
+start from standby, whose preamble is then 14 cycles) puts its outputs 1.1 ns after their events.
