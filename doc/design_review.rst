@@ -74,7 +74,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - CI did not fit: 18 long transients.
      - Minutes per simulated microsecond measured; the benches cut to the budget (design failures, "The macro benches are slow; CI did not finish"); the benches that start from standby run the controller built with 4 power-up settling cycles, so their preamble is 14 cycles, not 74; fault_circuit is aimed at standby at ff (design failures, "CI did not finish within 7,200 s").
      - every macro bench at tt, one ngspice thread; the clean-clone CI run
-     - Clean-clone CI run ci6 (commit c2d97c8): 5,816 s wall, 460 CPU-minutes on 8 cores; every macro run's time in the README, CI. Not met: 45 minutes and 200 CPU-minutes (L4).
+     - Clean-clone CI runs ci6 (commit c2d97c8): 5,816 s wall, 460 CPU-minutes, and ci9 (commit 3b31c7a, with the model bench at five corners, 50 CPU-minutes): 6,086 s wall, 451 CPU-minutes, on 8 cores; every macro run's time in the README, CI. Not met: 45 minutes and 200 CPU-minutes (L4).
    * - S1
      - (second review, case 1) The midrail bench's writes repeat what the cells hold, and only the bottom half's data toggle.
      - Each write inverts one byte of the word it writes; first the low byte with D[7:0] toggling, then the high byte; the deviation of each phase is printed and the worse one is vmid_dev_pct.

@@ -52,7 +52,7 @@ Figures from the schematic, with the drawn slice as its extraction (capacitance 
 line says otherwise. Corners: tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V,
 1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C.
 
-Run ci6 is the clean-clone CI run of commit c2d97c8 (see CI below). The benches that start from
+Runs ci6 and ci9 are the clean-clone CI runs of commits c2d97c8 and 3b31c7a (see CI below), whose macro figures are the same. The benches that start from
 standby (pattern, midrail) run the controller built with 4 power-up settling cycles in place of
 60, so that its preamble is short; powerup and standby run the product's controller.
 
@@ -198,13 +198,16 @@ draws 166.90 and 167.25 uA (VMID's mean 1.6415 V stacked).
 
 ## CI
 
-The clean-clone `.ci/run` of commit c2d97c8 (run ci6: empty HOME, 8 cores, five simulations at a
-time) took 5,816 s of wall time (97 minutes) and 460 minutes of CPU (user and system), over this
-project's budget of 45 minutes and 200 CPU-minutes (design review L4). It exited 0:
-**SIGNOFF OPEN** for dilstacksram (access at ss and model_access failed under their pending rows;
-fault_circuit caught) and **SIGNOFF PASS** for dss_slice. The time limits are 80 minutes for
-pattern and midrail, 30 for standby and the model bench, and 25 for powerup. The model bench (not
-in run ci6) took 512-679 s of wall time a corner, one thread each (runs m9, mc_ff, mc_sf, mc2_ss, mc2_fs), and 550 s of CPU at tt (run m10).
+| clean-clone `.ci/run` | commit | wall | CPU (user and system) | dilstacksram | dss_slice |
+|---|---|---|---|---|---|
+| run ci9 | 3b31c7a | 6,086 s (101 min) | 451 min | **SIGNOFF OPEN** (access at ss, on the pending list; faults 3 of 3 caught) | **SIGNOFF PASS** |
+| run ci6 | c2d97c8 | 5,816 s (97 min) | 460 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
+
+Both ran with an empty HOME on 8 cores, five simulations at a time, over this project's budget of
+45 minutes and 200 CPU-minutes (design review L4). The macro benches' figures are the same in
+both. The time limits are 80 minutes for pattern and midrail, 30 for standby and the model bench,
+and 25 for powerup. The model bench in run ci9 took 579, 676, 548, 701 and 523 s of CPU at tt,
+ss, ff, sf and fs (its core deck 376-528 s of that).
 
 Each macro run's wall time in run ci6 (one ngspice thread, five runs sharing the 8 cores), and
 minutes per simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is

@@ -37,6 +37,20 @@ at the corner named, except those marked as the model's. Limits are the specific
   standard-Vt header, their outputs clamped to rest, from the first CLK fall in STANDBY until the
   fall inside FORCE at wake (the controller's pon); the gated rail is back within 7.4 ns at ss.
 
+Timing of a read and of a wake (50 MHz; t_acc is the read access, 3.2-4.6 ns at tt by bit, the
+model's stages in the README):
+
+```
+          E0        E1        E2        E3
+CLK      _|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____
+A, WEN   =X=======X=========X=========X===   set up before each edge
+Q (read at E1)      ---------<  t_acc  >Q valid until the next read
+
+SLEEP    ‾‾|_________________________________   registered at E0
+state    STANDBY | FORCE   | SETTLE  | READY
+READY    _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾   first access accepted at E2
+```
+
 ## Characteristics
 
 The characteristics, each with its run and its source (schematic or extracted slice), are the
