@@ -85,7 +85,7 @@ def run(name, text, work):
         rc = subprocess.run(["ngspice", "-b", path], cwd=work, stdout=f, stderr=subprocess.STDOUT,
                             timeout=3000).returncode
     out = open(log).read()
-    if rc != 0 or re.search(r"^Error", out, re.M):
+    if rc != 0 or re.search(r"^(Error|.*error:)", out, re.M | re.I):
         fail(f"{name}: ngspice failed (exit {rc}); see {log}")
     vals = {}
     for m in re.finditer(r"^(rail|reads) = (.*)$", out, re.M):
