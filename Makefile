@@ -1,6 +1,8 @@
 # dilstacksram build
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
+# each ngspice run holds its instances' models in 4 GB of small blocks: malloc on transparent huge pages
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem; CI runs with an empty HOME, so give it one of its own under build/.
 XHOME      := $(CURDIR)/build/xhome
@@ -64,10 +66,12 @@ plots:
 	python3 tools/plots.py build/signoff $(PLOTS)
 
 # The project's test: signoff, whole, on every configuration; the last line of each is its verdict.
-# A whole-macro ngspice run holds about 3.95 GB, so the parallel runs are set by memory as well as
-# cores: one run per 4.5 GiB of the machine's memory, at most one per core (SIGNOFF_JOBS overrides).
+# A whole-macro ngspice run holds about 4.3 GB, so the parallel runs are set by memory as well as
+# cores: one run per 4.5 GiB of the machine's memory, at most one per core, where a container's CPU
+# quota counts as its cores (SIGNOFF_JOBS overrides).
 MEM_JOBS    := $(shell awk '/MemTotal/ {n = int($$2 / 4718592); print (n < 1 ? 1 : n)}' /proc/meminfo)
-CPU_JOBS    := $(shell nproc)
+CPU_JOBS    := $(shell n=$$(nproc); set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
+                 if [ "$${1:-max}" != max ]; then q=$$(( ($$1 + $$2 - 1) / $$2 )); [ $$q -lt $$n ] && n=$$q; fi; echo $$n)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEM_JOBS) < $(CPU_JOBS) ? $(MEM_JOBS) : $(CPU_JOBS) )))
 test: all
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \

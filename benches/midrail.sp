@@ -8,6 +8,7 @@ vstk VSTACK_S 0 {vdd}
 * standby point, and the bench switch on VMID
 .param vmid0 = {min(vdd - 1.3, 1.95)}
 .ic v(VMID)={vmid0}
+.options itl1=1000
 sforce VMID vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=500 roff=1e14
 .include inc/midrail_force.sp

@@ -9,6 +9,9 @@ vstk VSTACK_S 0 {vdd}
 .param vmid0 = {max(1.3, vdd - 1.95)}
 .param vmid_top_low = {min(vdd - 1.3, 1.95)}
 .ic v(VMID)={vmid0}
+* the .ic and 1,000 iterations as the figures were taken, because without them the same start
+* leads pattern at sf onto time steps of which one flips word 4 back (design failures)
+.options itl1=1000
 * bench switch on VMID
 sforce VMID vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=500 roff=1e14

@@ -7,6 +7,7 @@
 vstk VSTACK_S 0 {vdd}
 .param vmid0 = {vdd/2}
 .ic v(VMID)={vmid0}
+.options itl1=1000
 * bench switch: VMID held at the middle until the edge before SLEEP falls
 sforce VMID vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=500 roff=1e14

@@ -55,7 +55,6 @@ HEAD = """* {title}
 .param vhalf={{vdd/2}}
 .options klu
 .options bypass=0
-.options itl1=1000
 """
 
 def rails(h):
@@ -130,7 +129,7 @@ def core_deck(header, netlist, root, vdd, vcore):
 
 
 def measures_core(vcore):
-    m = [".control", "tran 50p {:.1f}n".format(T_END_CORE)]
+    m = [".control", "tran 0.2n {:.1f}n".format(T_END_CORE)]
     for k in READS:
         m.append(f"meas tran m_tclk{k} when v(clk)={vcore / 2:.4f} rise=1 td={edge(k) - 1:.1f}n")
         for b in range(16):
@@ -218,7 +217,7 @@ def stage_deck(header, netlist, root, vdd, vcore):
 
 def measures_stage(vdd, vcore):
     hv = f"{vdd * 3 / 4:.4f}"
-    m = [".control", "tran 50p {:.1f}n".format(T_END)]
+    m = [".control", "tran 0.2n {:.1f}n".format(T_END)]
     # S1
     m.append(f"meas tran m_s1clk when v(clk)={vcore / 2:.4f} rise=1 td={edge(4) - 1:.1f}n")
     m.append(f"meas tran m_s1t when v(s1t)={hv} rise=1 td={edge(4) - 1:.1f}n")

@@ -2,8 +2,6 @@
 .options klu
 * no device bypass, because with it one time step at ff flipped bottom-half cells
 .options bypass=0
-* operating point iterations before gmin stepping
-.options itl1=1000
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.
 vcor vcore_s 0 {vcore}
