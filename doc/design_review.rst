@@ -102,9 +102,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - mc_keep (keepers held by .ic, before the standby gate): samples 1 and 2 read 0 bit errors. pattern_mc with the switch-held start: the clean-clone CI run (README, results). make pattern-mc20: not run yet.
    * - L3
      - The sf runs cost four times tt; the operating point at sf fell into gmin stepping.
-     - The start state is held by bench switches from one node of every bistable to its rail and from each gated rail to its half's low rail, with no .ic or .nodeset but VMID's, and 1,000 Newton iterations allowed (tools/gen_array.py, benches/inc/harness.sp); the cause is in the design failures, "The operating point at sf fell into gmin stepping".
+     - The start state is held by bench switches from one node of every bistable to its rail and from each gated rail to its half's low rail, with no .ic or .nodeset but VMID's in pattern, midrail and r9, which also allow 1,000 Newton iterations before gmin stepping; the other macro benches and the model's decks keep ngspice's default of 100 (tools/gen_array.py, benches/pattern.sp); the cause is in the design failures, "The operating point at sf fell into gmin stepping", and the cost of the .ic in "The operating point spent most of its time on the VMID .ic".
      - op tests at sf, tt and fs (Newton only); pattern, midrail and standby at sf in CI
-     - Op tests: direct convergence at sf, tt and fs, 71-105 s a run (that circuit; with the present one the operating point needs dynamic gmin stepping, which completes: design failures, "The operating point needs gmin stepping again"). The operating point is no longer the cost at sf: pattern at sf finished in about 41 minutes under CI's load (clean-clone CI run of commit d178e64; its limit is now 80), and standby's held points at sf still need gmin stepping and end off the held VMID (README, results; pending).
+     - Op tests: direct convergence at sf, tt and fs, 71-105 s a run (that circuit; with the present one the operating point needs dynamic gmin stepping, which completes at every corner: design failures, "The operating point spent most of its time on the VMID .ic"). The operating point is no longer the cost at sf: pattern at sf finished in about 41 minutes under CI's load (clean-clone CI run of commit d178e64; its limit is now 80), and standby's held points at sf still need gmin stepping and end off the held VMID (README, results; pending).
    * - L4
      - CI cost 349 CPU-minutes and 78 minutes on 8 cores.
      - Not met. The preamble of pattern and midrail is cut from 74 to 14 cycles and fault_circuit runs standby at ff in place of pattern at tt (R12); looser time-step control (trtol 20 and 40) read bits wrong and was not taken (design failures, "Looser time-step control read bits wrong").

@@ -1,13 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the regular parts of dilstacksram's SPICE that are one line per bit cell.
-
-  macro/dss_array.sp          one half's cell array (7 full columns, the edge column's 15 cells)
-  benches/inc/ic_*.sp         bench switches that start every cell of the macro in a
-                              pattern, for the pattern, midrail, standby and powerup benches
-
-Run from the project's root: python3 tools/gen_array.py. The files it writes say so in their
-first line; edit this script, not them.
-"""
+"""The regular parts of dilstacksram's SPICE, one line per bit cell: macro/dss_array.sp and
+benches/inc/ic_*.sp (python3 tools/gen_array.py, from the project's root)."""
 ROWS, COLS = 16, 8          # a half: 16 words x 8 bits
 EDGE = COLS - 1             # array column 7 is the edge column (bit 7 below, bit 8 above); its
                             # row 15 cell sits in dss_slice, at the deep n-well edge

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
-"""Sum the currents of `make half-leak` by block: reads build/half_leak_devices.txt (ngspice's
-`show m : id vgs vds` of one half at rest at ff) and prints, for each block of dss_half, the sum
-of |id| over its devices with |vds| above 0.5 V (the devices off across the rail), and the ten
-largest devices. Also writes the .ic lines of the half's cells when called with --ic V: the
-bottom half's checkerboard from tools/gen_array.py's own cell walk, renamed to this deck's `xh`;
-with --flips V, the control lines that count the cells no longer holding it at the run's end."""
+"""Currents of one half at rest at ff, by block, from make half-leak's device listing; --ic V and
+--flips V write the deck's cell start and its count of flipped cells."""
 import collections
 import os
 import re

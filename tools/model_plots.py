@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's model curves: access over the 256 bits, and VMID over a million accesses.
-
-    python3 tools/model_plots.py RUN_DIR
-
-RUN_DIR is the model bench's run folder at tt (spec/model/tt of `make model`), whose model.json
-holds the parameters that the bench fitted. Writes doc/img/access_spread.png and
-doc/img/midrail_1m.png. Needs matplotlib.
-"""
+"""The datasheet's model curves (python3 tools/model_plots.py RUN_DIR, the model bench's folder at tt)."""
 import json
 import os
 import sys

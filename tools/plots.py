@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, from the waveforms that the macro benches wrote.
-
-    python3 tools/plots.py RUN_ROOT [wake] [midrail] [powerup]    (default: all three)
-
-RUN_ROOT holds the runs of `signoff sim ... --corner tt --out RUN_ROOT/s_BENCH` for pattern, midrail
-and powerup (each run's folder spec/BENCH/tt/ with the .dat files the deck wrote). Writes
-doc/img/{wake,midrail,powerup}.png; each plot's title names the bench and corner and says that
-the figures come from the schematic. Needs matplotlib.
-"""
+"""The datasheet's bench curves (python3 tools/plots.py RUN_ROOT [wake] [midrail] [powerup])."""
 import os
 import sys
 

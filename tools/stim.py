@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Pin sequences of dilstacksram's macro benches, in one place for the stimulus and the check.
-
-`python3 tools/stim.py` writes tests/cases/NAME.vec, the digital vectors that each bench's
-d_source plays into the macro's pins (through dac bridges and kit-device pin drivers). The bench's
-post script imports this module to know what each read must return and when it was launched.
-
-Timing: CLK rises at every cycle's start and falls half-way; every other pin changes at CLK's fall
-before the edge that registers it. A preamble at a fast clock brings the controller from reset
-through power-up to READY and then STANDBY, so that the measured wake starts from the controller's
-STANDBY state; the halves see nothing of it but the FORCE pulse. The benches that start from
-standby run the controller built with 4 power-up settling cycles (benches/inc/wake_pu4.sp).
-"""
+"""Pin sequences of the macro benches, for the stimulus (python3 tools/stim.py) and the check."""
 import os
 
 PINS = ["CLK", "RST_N", "SLEEP", "CEN", "WEN", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)]

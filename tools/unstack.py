@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""The core unstacked: both halves on one rail, from macro/dss_core.sp and macro/dss_slice.sp.
-
-    python3 tools/unstack.py OUT.sp
-
-Writes dss_core_u and dss_slice_u, the same subcircuits with every top-half element moved from
-VSTACK/VMID to VSTACK/VSS; the bench then ties VSTACK and VMID to one 1.65 V rail, so that both
-halves sit between it and VSS. Generated into build/; the technique's bench (stack_ratio) reads it.
-"""
+"""The core with both halves on one rail, for stack_ratio (python3 tools/unstack.py OUT.sp)."""
 import re
 import sys
 

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of dilstacksram's macro benches, from the waveforms that the deck wrote.
-
-Usage (signoff's `post`, from the project's root): python3 benches/post/macro.py BENCH
-It reads $SIGNOFF_DIR/BENCH.dat (ngspice wrdata: one time column, named vectors) and the run's
-own log, takes the sequence from tools/stim.py, and prints `name = value` lines. It exits non-zero,
-printing nothing to judge, when the waveforms are missing or short of the sequence's end, or when
-the log holds a message of d_cosim's that the controller and ngspice parted; for standby it reads
-the log alone.
-"""
+"""Figures of the macro benches (python3 benches/post/macro.py BENCH, as signoff's post)."""
 import os
 import sys
 

@@ -351,13 +351,50 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   The benches' access figures at trtol 7 are therefore late by about 0.1-0.17 ns at tt (on the
   side of the limit), not corrected. With trtol 7, Q10, Q12 and Q14 also rose at 23 ns in the
   preamble's FORCE and fell at the wake's (READY low throughout); with 3 and 1 they stayed low.
-- **The operating point needs gmin stepping again (open).** With the present circuit the
-  transient's operating point of pattern does not converge by Newton alone within the harness's
-  1,000 iterations: at tt, ss and sf dynamic gmin stepping follows and completes (2,344, 2,729
-  and 3,561 iterations; 87, 89 and 102 s; runs O1, OP1000_ss, OP1000_sf, 2 ns copies of the
-  run ci6 decks). With ngspice's default of 100 the same points take 1,505, 1,829 and 2,463
-  iterations (54, 58 and 69 s; runs O2, OP100_ss, OP100_sf; at sf dynamic gmin stepping failed
-  and true gmin stepping completed). Not changed yet: about 30 s a run.
+- **The operating point spent most of its time on the VMID .ic.** With `.ic v(VMID)` ngspice
+  clears that node's matrix row against every node of the circuit at each Newton iteration of a
+  transient's operating point, and Newton alone does not converge within the 1,000 iterations
+  that the harness allowed, so dynamic gmin stepping followed: 2,546 iterations and 82 s at tt
+  (run opA, a 2 ns copy of pattern). Without the .ic (the bench switch already holds VMID through
+  the operating point) and with ngspice's default of 100 iterations before gmin stepping, the
+  same point took 669 iterations and 13 s (run opC), and every macro deck converged at every
+  corner in 467-1,996 iterations (runs gen, 2 ns copies of pattern, midrail and powerup). Fix:
+  the harness and the model's decks keep ngspice's default; standby at ff took 2.4 CPU-minutes
+  against 4.8 (run v1_standby_ff, 0.908 uA). Pattern, midrail and r9 keep the .ic and 1,000
+  iterations, see the next item.
+- **A time step flipped a written word back (open).** From the start reached without the .ic,
+  which matches the one with it to 0.1 mV on all 19,294 vectors (runs op_sfold, op_sfnothp),
+  pattern at sf read word 4's bits 0-6 wrong after both wakes, 14 bits (runs v1_pattern_sf,
+  sfnothp, sfdiag). The inverse write of word 4 had taken: its cells held the new value for
+  2 ns with the wordline high. One accepted step of 0.55 ns over the wordline's fall (521.27 to
+  521.83 ns, run dnew) then ended with the cells flipped back, while the write driver still held
+  the bitlines at the written value, a state that no path of the circuit can reach; with the .ic
+  (run dold) the steps there were shorter and the cells kept the value. The time-step control
+  of the macro benches (trtol 7, largest step 1 ns) can thus land a latch on the wrong side in a
+  single step, the same weakness as in the two items above on trtol. Pattern, midrail and r9
+  keep the start with which their figures were taken; a tighter step control costs the CPU that
+  the budget lacks (pending: timestep_flip).
+- **CI over its budget (open).** Nearly all of CI's time is the macro benches, and the kit's
+  device model sets their cost: each kit MOSFET costs about 3.4 us of CPU per Newton iteration
+  (run chain: a 1,000-stage inverter chain of the kit's devices, 84 s of matrix load for 12,325
+  iterations), each instance carries its own copy of the model's 48 size bins (770 KB; a macro
+  bench holds 4.3 GB), and a 20 ns access cycle takes 110-145 accepted time points and about 40
+  rejected ones at 5.3 Newton iterations each (run T0, a 300 ns copy of pattern at tt: 2,741
+  points, 14,488 iterations, 322 s of transient). That is about 18 CPU-minutes per simulated
+  microsecond at tt and 24 at sf. The locked rows run pattern eight times (five corners, three
+  mismatch samples) over 1.34 us and midrail five times over 1.74 us: about 19 simulated
+  microseconds, over 300 CPU-minutes, before powerup, standby and the model. Looser tolerances
+  (abstol 1e-10 and vntol 1e-5, runs T3 and T4), trapezoidal damping (xmu 0.4, run X) and a
+  longer Newton limit per step (itl4 30, run I) changed the work by under 2 %; device bypass
+  saves 11 % (run B) and stays off; malloc on transparent huge pages saves 8 % at the same
+  iterations and time points (run H against run C0) and is on (Makefile).
+- **The model's block decks ran at a 50 ps step.** The stage and core decks took 161 and 489 s
+  of CPU at tt (run model_tt). At the macro benches' 1 ns step the core's charge per access moved
+  by up to 26 % and the mid-rail slopes by a factor of two (run model_tt2); at 0.2 ns the read
+  charges are within 1.1 % of the 50 ps run, the write charges within 10 %, and the decks take
+  79 and 236 s (run model_tt3; access error 1.81 % against 1.66 %, mid-rail over a million
+  accesses 2.997 % against 2.718 %). Fix: 0.2 ns. The slopes of charge against VMID (from one
+  cycle each) stay noisy at any step.
 
 ## Model
 
