@@ -74,7 +74,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - CI did not fit: 18 long transients.
      - Minutes per simulated microsecond measured; the benches cut to the budget (design failures, "The macro benches are slow; CI did not finish"); the benches that start from standby run the controller built with 4 power-up settling cycles, so their preamble is 14 cycles, not 74; fault_circuit is aimed at standby at ff (design failures, "CI did not finish within 7,200 s").
      - every macro bench at tt, one ngspice thread; the clean-clone CI run
-     - Clean-clone CI runs ci6 (commit c2d97c8): 5,816 s wall, 460 CPU-minutes, and ci9 (commit 3b31c7a, with the model bench at five corners, 50 CPU-minutes): 6,086 s wall, 451 CPU-minutes, on 8 cores; every macro run's time in the README, CI. Not met: 45 minutes and 200 CPU-minutes (L4).
+     - Clean-clone CI run ci11 (commit 970ac08): 95 minutes, 425 CPU-minutes on 8 cores; every macro run's time in the README, CI. Not met: 45 minutes and 200 CPU-minutes (L4).
    * - S1
      - (second review, case 1) The midrail bench's writes repeat what the cells hold, and only the bottom half's data toggle.
      - Each write inverts one byte of the word it writes; first the low byte with D[7:0] toggling, then the high byte; the deviation of each phase is printed and the worse one is vmid_dev_pct.
@@ -107,9 +107,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Op tests: direct convergence at sf, tt and fs, 71-105 s a run (that circuit; with the present one the operating point needs dynamic gmin stepping, which completes at every corner: design failures, "The operating point spent most of its time on the VMID .ic"). The operating point is no longer the cost at sf: pattern at sf finished in about 41 minutes under CI's load (clean-clone CI run of commit d178e64; its limit is now 80), and standby's held points at sf still need gmin stepping and end off the held VMID (README, results; pending).
    * - L4
      - CI cost 349 CPU-minutes and 78 minutes on 8 cores.
-     - Not met. The preamble of pattern and midrail is cut from 74 to 14 cycles and fault_circuit runs standby at ff in place of pattern at tt (R12); looser time-step control (trtol 20 and 40) read bits wrong and was not taken (design failures, "Looser time-step control read bits wrong").
+     - Not met. The preamble of pattern and midrail is cut from 74 to 14 cycles and fault_circuit runs standby at ff in place of pattern at tt (R12); looser time-step control (trtol 20 and 40) read bits wrong and was not taken (design failures, "Looser time-step control read bits wrong"); standby, powerup and the model's decks reach their operating points without the harness's 1,000 Newton iterations, the model's decks step at 0.2 ns in place of 50 ps, and malloc uses transparent huge pages (design failures, "The operating point spent most of its time on the VMID .ic", "The model's block decks ran at a 50 ps step", "CI over its budget").
      - the clean-clone CI run
-     - Not met: run ci6 took 97 minutes and 460 CPU-minutes (535 in run ci4, 349 in the run of commit 55c190c before the extracted slice and the standby gate).
+     - Not met: run ci11 took 95 minutes and 425 CPU-minutes (run ci6 97 minutes and 460, run ci9 101 and 451); the runs that the locked rows need take over 300 CPU-minutes at the kit's cost per device (design failures, "CI over its budget"; pending: ci_budget).
    * - L5
      - The standby bench held only the checkerboard.
      - The three patterns run at ff; the bench holds the worst (all zeros, the lowest half).

@@ -52,7 +52,8 @@ Figures from the schematic, with the drawn slice as its extraction (capacitance 
 line says otherwise. Corners: tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V,
 1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C.
 
-Runs ci6 and ci9 are the clean-clone CI runs of commits c2d97c8 and 3b31c7a (see CI below), whose macro figures are the same. The benches that start from
+Runs ci6, ci9 and ci11 are the clean-clone CI runs of commits c2d97c8, 3b31c7a and 970ac08 (see CI below),
+whose macro benches' figures are the same. The benches that start from
 standby (pattern, midrail) run the controller built with 4 power-up settling cycles in place of
 60, so that its preamble is short; powerup and standby run the product's controller.
 
@@ -116,7 +117,7 @@ the MIM capacitance low and high are not run (tool, pending list).
 
 The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
 half's shifted clock with a wire estimate of 0.2 pF in place of 8 fF in `dss_core`) moves the
-model's figure: access_err_pct 12.62 % with it (run fm1) against 1.66 % without (run m9), so
+model's figure: access_err_pct 12.62 % with it (run fm1) against 1.66 % without (run m9, the model decks at a 50 ps step; 1.81 % in run ci11), so
 model_access fails. The planted logic fault `fault_logic` (tests/faults/wake_skip_force.patch:
 the controller leaves STANDBY straight for SETTLE) fails ctrl_bench: 56 failures.
 
@@ -141,51 +142,50 @@ and writes: the top half's charge into VMID less the bottom half's out of it, ea
 its own half's voltage, over the split decoupling's capacitance (20.17 pF at tt, from its own
 block run; the halves' own rail capacitance and the well junctions are left out).
 
-Run m9 (tt, schematic with the extracted slice; run m10, the same bench with its CPU counted, took 550 s of CPU, 408 of it the core deck):
+Run ci11 (tt, schematic with the extracted slice; the clean-clone CI run, its ngspice runs 354 s of CPU, 247 of it the core deck):
 
 | figure | model | core (transistors) |
 |---|---|---|
-| read access, worst bit (bit 8) | 4.504 ns | 4.580 ns |
-| bits 0-6 | 3.143 ns | 3.199 ns |
-| bit 7 | 3.681 ns | 3.804 ns |
-| bits 9-15 | 3.143 ns | 3.200 ns |
-| access_err_pct (model_access, 10 %: **met**) | 1.66 % | |
+| read access, worst bit (bit 8) | 4.580 ns | 4.664 ns |
+| bits 0-6 | 3.229 ns | 3.290 ns |
+| bit 7 | 3.745 ns | 3.866 ns |
+| bits 9-15 | 3.229 ns | 3.290 ns |
+| access_err_pct (model_access, 10 %: **met**) | 1.81 % | |
 
-| stage at tt (run m9) | ns |
+| stage at tt (run ci11) | ns |
 |---|---|
-| CLK pin to a half's clock (gate, up-shifter) | 0.460 |
-| half's clock to wordline (timer, decoder, wordline) | 1.010 |
-| wordline to sense enable (bitline split) | 0.542 |
-| sense enable to the strobed pulse (sense amplifier) | 0.657 |
-| down-shifter | 0.222 |
-| output latch to Q | 0.251 |
+| CLK pin to a half's clock (gate, up-shifter) | 0.476 |
+| half's clock to wordline (timer, decoder, wordline) | 1.031 |
+| wordline to sense enable (bitline split) | 0.561 |
+| sense enable to the strobed pulse (sense amplifier) | 0.682 |
+| down-shifter | 0.217 |
+| output latch to Q | 0.270 |
 
-Predicted over the 256 bits with the kit's mismatch (run m9, model): access mean 3.261 ns, sigma
-347 ps (the spread is bits 7 and 8 against the inner columns), worst 4.504 ns, 0 bits wrong. The
-bitline split at the strobe is 1,739 mV (the full swing of the design failures' "Read bitlines
-swing full rail"), against a sense-amplifier offset sigma of 17.94 mV and a cell read-current
+Predicted over the 256 bits with the kit's mismatch (run ci11, model): access mean 3.345 ns, sigma
+343 ps (the spread is bits 7 and 8 against the inner columns), worst 4.580 ns, 0 bits wrong. The
+bitline split at the strobe is 1,725 mV (the full swing of the design failures' "Read bitlines
+swing full rail"), against a sense-amplifier offset sigma of 18.20 mV and a cell read-current
 sigma of 9.67 %: mismatch moves no bit's access. Mid-rail over a million random accesses
-(model_midrail_1m, stretch, 10 %: **met**): 2.718 % at most, VMID ending at 1.6847 V; the
-transistors' midrail bench gives 1.910 % from 1 us after wake (run ci6). The charges per access
-at tt: read 1.970 pC into VMID from the top half against 1.856 pC out of it to the bottom half;
-write 1.415 against 1.287 pC; with VMID 0.1 V higher, a read's charge moves by 3.23 pC/V (top)
-and 3.93 pC/V (bottom). A bitline holds 21.1 fF (its slope on a read against the cell's current).
+(model_midrail_1m, stretch, 10 %: **met**): 2.997 % at most, VMID ending at 1.6880 V; the
+transistors' midrail bench gives 1.910 % from 1 us after wake (run ci11). The charges per access
+at tt: read 1.973 pC into VMID from the top half against 1.836 pC out of it to the bottom half;
+write 1.321 against 1.159 pC; with VMID 0.1 V higher, a read's charge moves by 3.24 pC/V (top)
+and 4.23 pC/V (bottom). A bitline holds 23.1 fF (its slope on a read against the cell's current).
 
-The model at the other corners (runs mc_ff and mc_sf swept the sense amplifier from -60 to 60 mV
-in 4 mV steps; runs mc2_ss and mc2_fs have the present sweep and bit 8's FORCE in the stage deck):
+The model at every corner (run ci11):
 
-| corner (run) | model access | core access | error | mid-rail, 1M accesses | wall, one thread |
+| corner | model access | core access | error | mid-rail, 1M accesses | CPU, its ngspice runs |
 |---|---|---|---|---|---|
-| tt (m9) | 4.504 ns | 4.580 ns | 1.66 % | 2.718 % | 605 s |
-| ss (mc2_ss) | 6.047 ns | 6.224 ns | 2.84 % | 2.790 % | 679 s |
-| ff (mc_ff) | 3.636 ns | 3.691 ns | 1.50 % | 3.019 % | 520 s |
-| sf (mc_sf) | 5.139 ns | 5.228 ns | 1.71 % | 2.485 % | 645 s |
-| fs (mc2_fs) | 4.567 ns | 4.687 ns | 2.56 % | 3.597 % | 512 s |
+| tt | 4.580 ns | 4.664 ns | 1.81 % | 2.997 % | 354 s |
+| ss | 6.118 ns | 6.357 ns | 3.76 % | 2.772 % | 393 s |
+| ff | 3.684 ns | 3.763 ns | 2.09 % | 2.623 % | 323 s |
+| sf | 5.219 ns | 5.308 ns | 1.68 % | 2.590 % | 415 s |
+| fs | 4.627 ns | 4.762 ns | 2.84 % | 3.549 % | 247 s |
 
-The specification's later work, by the model (run m9, tt): with the present timer a 64-word
-bitline still splits by 709 mV at the strobe; the mid-rail's largest deviation over a million
-accesses is 2.730 % for two levels of 64 words and 3.820 % for four levels (of 8 bits each) of 16
-or of 64 words. These take each level's charge from the measured halves (the bottom level as the
+The specification's later work, by the model (run ci11, tt): with the present timer a 64-word
+bitline still splits by 670 mV at the strobe; the mid-rail's largest deviation over a million
+accesses is 3.060 % for two levels of 64 words and 3.686 % and 3.686 % for four levels (of 8 bits each) of 16
+and of 64 words. These take each level's charge from the measured halves (the bottom level as the
 bottom half, every level above it as the top half), the bitline's share scaled by its length and
 the slopes as measured; the 64-word decoder's extra level is not modelled.
 
@@ -200,29 +200,28 @@ draws 166.90 and 167.25 uA (VMID's mean 1.6415 V stacked).
 
 | clean-clone `.ci/run` | commit | wall | CPU (user and system) | dilstacksram | dss_slice |
 |---|---|---|---|---|---|
-| run ci9 | 3b31c7a | 6,086 s (101 min) | 451 min | **SIGNOFF OPEN** (access at ss, on the pending list; faults 3 of 3 caught) | **SIGNOFF PASS** |
+| run ci11 | 970ac08 | 5,715 s (95 min) | 425 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
+| run ci9 | 3b31c7a | 6,086 s (101 min) | 451 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 | run ci6 | c2d97c8 | 5,816 s (97 min) | 460 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 
-Both ran with an empty HOME on 8 cores, five simulations at a time, over this project's budget of
-45 minutes and 200 CPU-minutes (design review L4). The macro benches' figures are the same in
-both. The time limits are 80 minutes for pattern and midrail, 30 for standby and the model bench,
-and 25 for powerup. The model bench in run ci9 took 579, 676, 548, 701 and 523 s of CPU at tt,
-ss, ff, sf and fs (its core deck 376-528 s of that).
+Each ran with an empty HOME on 8 cores, five simulations at a time. The budget is 45 minutes of
+wall time and 200 CPU-minutes; neither is met (pending: ci_budget). The macro benches hold nearly
+all of it, and the kit's cost per device puts the runs that the locked rows need above 300
+CPU-minutes (design failures, "CI over its budget"). The time limits are 80 minutes for pattern
+and midrail, 30 for standby and the model bench, and 25 for powerup.
 
-Each macro run's wall time in run ci6 (one ngspice thread, five runs sharing the 8 cores), and
-minutes per simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is
-mostly operating points and 0.2 us of transient):
+Each macro run in run ci11 (one ngspice thread, five runs sharing the 8 cores), with minutes per
+simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is mostly
+operating points and 0.2 us of transient; the model bench's CPU is its ngspice runs'):
 
 | bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| pattern | 24.8 min (18.5/us) | 25.7 min (19.2/us) | 23.9 min (17.8/us) | 32.7 min (24.4/us) | 22.1 min (16.5/us) |
-| pattern_mc, samples 1-3 | 26.2, 25.0, 25.6 min | | | | |
-| midrail | 33.5 min (19.2/us) | 34.6 min (19.9/us) | 31.8 min (18.3/us) | 43.1 min (24.7/us) | 29.8 min (17.1/us) |
-| powerup | 9.9 min (7.2/us) | 9.2 min (6.7/us) | 9.5 min (6.9/us) | 11.4 min (8.2/us) | 8.2 min (5.9/us) |
-| standby | 3.8 min | 5.0 min | 4.8 min | 6.8 min | 4.5 min |
-
-The 23 macro runs hold 452 of the 460 CPU-minutes. What was cut and what was tried is in the
-design failures ("CI did not finish within 7,200 s", "Looser time-step control read bits wrong").
+| pattern | 21.9 min (16.3/us) | 22.6 min (16.9/us) | 21.0 min (15.7/us) | 28.1 min (20.9/us) | 19.6 min (14.6/us) |
+| midrail | 31.5 min (18.1/us) | 35.7 min (20.5/us) | 33.2 min (19.1/us) | 43.9 min (25.2/us) | 30.3 min (17.4/us) |
+| powerup | 8.7 min (6.3/us) | 8.2 min (5.9/us) | 7.8 min (5.6/us) | 10.1 min (7.3/us) | 7.3 min (5.2/us) |
+| standby | 2.5 min | 2.5 min | 3.6 min | 3.8 min | 1.9 min |
+| pattern_mc, samples 1-3 | 21.4, 21.0, 23.1 min | | | | |
+| model (its ngspice runs) | 5.9 min | 6.5 min | 5.4 min | 6.9 min | 4.1 min |
 
 ## Set-up
 
@@ -251,6 +250,6 @@ Netgen, KLayout, Python 3 with NumPy, the sky130A kit in `$PDK_ROOT`, and **`sig
 machine's tested sign-off command. `signoff` is the project's sign-off: its last line is its
 verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that failed
 is on the pending list). `.ci/run` installs what is missing, builds everything from source,
-prints `signoff/pending` and runs `make test`. A whole-macro ngspice run holds about 4 GB, so
-`make test` runs one simulation per 4.5 GiB of memory, at most one per core (`SIGNOFF_JOBS=N`
-overrides).
+prints `signoff/pending` and runs `make test`. A whole-macro ngspice run holds about 4.3 GB, so
+`make test` runs one simulation per 4.5 GiB of memory, at most one per core or per CPU of a
+container's quota (`SIGNOFF_JOBS=N` overrides).

@@ -54,7 +54,7 @@ READY    _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾   first a
 ## Characteristics
 
 The characteristics, each with its run and its source (schematic or extracted slice), are the
-README's results; the figures here are from run ci6, the schematic with the extracted slice. Met
+README's results; the figures here are from runs ci6 and ci11 (the same), the schematic with the extracted slice. Met
 at every corner: bit errors (0), wake (63.7-67.8 ns against 100 ns), mid-rail deviation
 (1.79-2.07 % against 10 %), standby's lowest half (1.566 V or more against 1.3 V), power-up time
 (1.2435-1.2437 us against 5 us) and the first write and read after power-up; met where the
@@ -64,18 +64,18 @@ ss (6.583 ns, bit 8, against 6 ns); the list is `signoff/pending`.
 
 ## Model figures
 
-From the model (`model/`), its parameters from block runs at the corner (run m9 at tt; the
+From the model (`model/`), its parameters from block runs at the corner (run ci11 at tt; the
 README's model section gives the stages and the other corners):
 
 | figure (model, tt) | value |
 |---|---|
-| read access, worst bit (bit 8) | 4.504 ns (4.580 ns on the core's transistors, VMID held: 1.66 %) |
-| access over the 256 bits with the kit's mismatch | mean 3.261 ns, sigma 347 ps, worst 4.504 ns, 0 bits wrong |
-| sense-amplifier offset, untrimmed | sigma 17.94 mV, against a bitline split of 1,739 mV at the strobe |
-| mid-rail over a million random reads and writes | within 2.718 % of VSTACK/2 |
-| later work: 64 words, split at the strobe | 709 mV with the present timer |
-| later work: mid-rail, 2 levels of 64 words | within 2.730 % |
-| later work: mid-rail, 4 levels of 16 or 64 words | within 3.820 % (worst of the three mid-rails) |
+| read access, worst bit (bit 8) | 4.580 ns (4.664 ns on the core's transistors, VMID held: 1.81 %) |
+| access over the 256 bits with the kit's mismatch | mean 3.345 ns, sigma 343 ps, worst 4.580 ns, 0 bits wrong |
+| sense-amplifier offset, untrimmed | sigma 18.20 mV, against a bitline split of 1,725 mV at the strobe |
+| mid-rail over a million random reads and writes | within 2.997 % of VSTACK/2 |
+| later work: 64 words, split at the strobe | 670 mV with the present timer |
+| later work: mid-rail, 2 levels of 64 words | within 3.060 % |
+| later work: mid-rail, 4 levels of 16 or 64 words | within 3.686 % and 3.686 % (worst of the three mid-rails) |
 
 Stacking, measured on the core at tt (run sr1, schematic): 70.07 uA from VSTACK at 3.3 V against
 139.66 uA for the same halves on one 1.65 V rail, a ratio of 1.993 at equal power.
@@ -84,7 +84,7 @@ Stacking, measured on the core at tt (run sr1, schematic): 70.07 uA from VSTACK 
 ![mid-rail over a million accesses](img/midrail_1m.png)
 
 `img/access_spread.png` and `img/midrail_1m.png` are made by `tools/model_plots.py` (`make model`,
-then `make model-plots`; generated files, committed with their generator) from run m9's fitted
+then `make model-plots`; generated files, committed with their generator) from run ci11's fitted
 parameters.
 
 ## Changes from the published design ("SRAM Voltage Stacking")
