@@ -129,6 +129,7 @@ def core_deck(header, netlist, root, vdd, vcore):
 
 
 def measures_core(vcore):
+    # largest step 0.2 ns, because at 1 ns the charges per access moved by up to 26 % (design failures)
     m = [".control", "tran 0.2n {:.1f}n".format(T_END_CORE)]
     for k in READS:
         m.append(f"meas tran m_tclk{k} when v(clk)={vcore / 2:.4f} rise=1 td={edge(k) - 1:.1f}n")

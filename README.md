@@ -117,7 +117,7 @@ the MIM capacitance low and high are not run (tool, pending list).
 
 The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
 half's shifted clock with a wire estimate of 0.2 pF in place of 8 fF in `dss_core`) moves the
-model's figure: access_err_pct 12.62 % with it (run fm1) against 1.66 % without (run m9, the model decks at a 50 ps step; 1.81 % in run ci11), so
+model's figure: access_err_pct 12.31 % with it against 1.81 % without (run ci11), so
 model_access fails. The planted logic fault `fault_logic` (tests/faults/wake_skip_force.patch:
 the controller leaves STANDBY straight for SETTLE) fails ctrl_bench: 56 failures.
 
