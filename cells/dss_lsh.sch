@@ -37,12 +37,12 @@ C {lab_pin.sym} 1420 -130 0 1 {name=l13 lab=sh}
 C {lab_pin.sym} 1380 -100 0 0 {name=l14 lab=inb}
 C {lab_pin.sym} 1420 -70 0 1 {name=l15 lab=ind}
 C {lab_pin.sym} 1420 -100 0 1 {name=l16 lab=sh}
-T {coupling to x: 4.5 x 12.5 um, about 115 fF, 4x the keeper node as drawn (25 fF of wiring and its devices), so a 1.3 V half's edge moves x past the middle of a 1.95 V core rail} 240 120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=CA model=cap_mim_m3_1 W=4.5 L=12.5 MF=1 spiceprefix=X}
+T {coupling to x: 7.7 x 7.7 um, about 123 fF, 8x the keeper node (11.6 fF of devices with x low at fs, 3.7 fF of its tile's wiring), so a 1.3 V half's edge moves x well past the middle of a 1.95 V core rail} 240 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 160 0 0 {name=CA model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 130 0 1 {name=l17 lab=x}
 C {lab_pin.sym} 200 190 0 1 {name=l18 lab=ind}
-T {coupling to xb, the opposite edge: the keeper sees both, differential} 640 120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 160 0 0 {name=CB model=cap_mim_m3_1 W=4.5 L=12.5 MF=1 spiceprefix=X}
+T {coupling to xb, the opposite edge: the keeper sees both, differential; the same plate, 13x its lighter node} 640 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 160 0 0 {name=CB model=cap_mim_m3_1 W=7.7 L=7.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 130 0 1 {name=l19 lab=xb}
 C {lab_pin.sym} 600 190 0 1 {name=l20 lab=inb}
 T {keeper: minimum, standard Vt (leakage); loses to the coupled edge} 1040 120 0 0 0.15 0.15 {}
@@ -123,8 +123,8 @@ C {lab_pin.sym} 1020 910 0 1 {name=l69 lab=dh}
 C {lab_pin.sym} 980 940 0 0 {name=l70 lab=rst}
 C {lab_pin.sym} 1020 970 0 1 {name=l71 lab=rb}
 C {lab_pin.sym} 1020 940 0 1 {name=l72 lab=dh}
-T {rest: pulls x high, since the keeper's tail-limited p side takes 15 ns through the MIM at ss; 1 um puts out high 1.45 ns after rst at ss; off across a half in an up-shifter, where L 0.15 leaks 35 nA/um at ff (design failures, open)} 1440 900 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 940 0 0 {name=MRP W=1 L=0.15 model=pfet_01v8}
+T {rest: pulls x high, since the keeper's tail-limited p side takes 15 ns through the MIM at ss; 1 um puts out high 1.45 ns after rst at ss; off across a half in an up-shifter: L 0.2 for its leakage at rest (L 0.15 leaked 35 nA/um at ff)} 1440 900 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 940 0 0 {name=MRP W=1 L=0.2 model=pfet_01v8}
 C {lab_pin.sym} 1420 910 0 1 {name=l73 lab=dh}
 C {lab_pin.sym} 1380 940 0 0 {name=l74 lab=rb}
 C {lab_pin.sym} 1420 970 0 1 {name=l75 lab=x}

@@ -81,7 +81,7 @@ C {lab_pin.sym} 1820 270 0 1 {name=l41 lab=vh}
 C {lab_pin.sym} 1780 300 0 0 {name=l42 lab=saen}
 C {lab_pin.sym} 1820 330 0 1 {name=l43 lab=nx2}
 C {lab_pin.sym} 1820 300 0 1 {name=l44 lab=vh}
-T {o1 sense: weak pfet, strong nfet, trips only near vl so the loser's dip is ignored (R1)} 2240 240 0 0 0.15 0.15 {}
+T {o1 sense: weak pfet, strong nfet, trips only near vl so the loser's dip is ignored (R1); kept small, o1's load sets the read at a 1.3 V half} 2240 240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=MPST W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 2220 270 0 1 {name=l45 lab=vh}
 C {lab_pin.sym} 2180 300 0 0 {name=l46 lab=o1}
@@ -105,51 +105,45 @@ C {lab_pin.sym} 1020 470 0 1 {name=l57 lab=f}
 C {lab_pin.sym} 980 500 0 0 {name=l58 lab=o2}
 C {lab_pin.sym} 1020 530 0 1 {name=l59 lab=vl}
 C {lab_pin.sym} 1020 500 0 1 {name=l60 lab=vl}
-T {strobe: ot_n low only while sadone is high and o1 has fallen; drives about 3 fF} 1440 440 0 0 0.15 0.15 {}
+T {strobe pull-up, t side: minimum, off the active edge, so t drives 2.4 um of gate (fan-out 2)} 1440 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MPOT0 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1420 470 0 1 {name=l61 lab=vh}
 C {lab_pin.sym} 1380 500 0 0 {name=l62 lab=t}
 C {lab_pin.sym} 1420 530 0 1 {name=l63 lab=ot_n}
 C {lab_pin.sym} 1420 500 0 1 {name=l64 lab=vh}
-T {strobe: ot_n low only while sadone is high and o1 has fallen; drives about 3 fF} 1840 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 500 0 0 {name=MPOT1 W=0.42 L=0.15 model=pfet_01v8}
+T {strobe pull-up, sadone side: 1.0 restores ot_n when sadone falls} 1840 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 500 0 0 {name=MPOT1 W=1.0 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1820 470 0 1 {name=l65 lab=vh}
 C {lab_pin.sym} 1780 500 0 0 {name=l66 lab=sadone}
 C {lab_pin.sym} 1820 530 0 1 {name=l67 lab=ot_n}
 C {lab_pin.sym} 1820 500 0 1 {name=l68 lab=vh}
-T {strobe: ot_n low only while sadone is high and o1 has fallen; drives about 3 fF} 2240 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=MNOT0 W=0.84 L=0.15 model=nfet_01v8}
+T {strobe: ot_n low only while sadone is high and o1 has fallen; 2.0 with the foot for a sharp fall into the down-shifter's first driver, about 20 fF} 2240 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=MNOT0 W=2.0 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 2220 470 0 1 {name=l69 lab=ot_n}
 C {lab_pin.sym} 2180 500 0 0 {name=l70 lab=t}
-C {lab_pin.sym} 2220 530 0 1 {name=l71 lab=OT_s0}
+C {lab_pin.sym} 2220 530 0 1 {name=l71 lab=s0}
 C {lab_pin.sym} 2220 500 0 1 {name=l72 lab=vl}
-T {strobe: ot_n low only while sadone is high and o1 has fallen; drives about 3 fF} 240 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNOT1 W=0.84 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 220 670 0 1 {name=l73 lab=OT_s0}
+T {strobe foot on sadone, shared by both nands since only one of t and f rises: 2.0, a third less load on sadone than a foot each} 240 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNS W=2.0 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 220 670 0 1 {name=l73 lab=s0}
 C {lab_pin.sym} 180 700 0 0 {name=l74 lab=sadone}
 C {lab_pin.sym} 220 730 0 1 {name=l75 lab=vl}
 C {lab_pin.sym} 220 700 0 1 {name=l76 lab=vl}
-T {strobe: of_n, twin} 640 640 0 0 0.15 0.15 {}
+T {strobe pull-up: of_n, twin, t side minimum} 640 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MPOF0 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 620 670 0 1 {name=l77 lab=vh}
 C {lab_pin.sym} 580 700 0 0 {name=l78 lab=f}
 C {lab_pin.sym} 620 730 0 1 {name=l79 lab=of_n}
 C {lab_pin.sym} 620 700 0 1 {name=l80 lab=vh}
-T {strobe: of_n, twin} 1040 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MPOF1 W=0.42 L=0.15 model=pfet_01v8}
+T {strobe pull-up: of_n, twin, sadone side 1.0} 1040 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MPOF1 W=1.0 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1020 670 0 1 {name=l81 lab=vh}
 C {lab_pin.sym} 980 700 0 0 {name=l82 lab=sadone}
 C {lab_pin.sym} 1020 730 0 1 {name=l83 lab=of_n}
 C {lab_pin.sym} 1020 700 0 1 {name=l84 lab=vh}
-T {strobe: of_n, twin} 1440 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MNOF0 W=0.84 L=0.15 model=nfet_01v8}
+T {strobe: of_n, twin, 2.0} 1440 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MNOF0 W=2.0 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1420 670 0 1 {name=l85 lab=of_n}
 C {lab_pin.sym} 1380 700 0 0 {name=l86 lab=f}
-C {lab_pin.sym} 1420 730 0 1 {name=l87 lab=OF_s0}
+C {lab_pin.sym} 1420 730 0 1 {name=l87 lab=s0}
 C {lab_pin.sym} 1420 700 0 1 {name=l88 lab=vl}
-T {strobe: of_n, twin} 1840 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MNOF1 W=0.84 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 1820 670 0 1 {name=l89 lab=OF_s0}
-C {lab_pin.sym} 1780 700 0 0 {name=l90 lab=sadone}
-C {lab_pin.sym} 1820 730 0 1 {name=l91 lab=vl}
-C {lab_pin.sym} 1820 700 0 1 {name=l92 lab=vl}
