@@ -8,11 +8,13 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XHOME      := $(CURDIR)/build/xhome
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=build/%.spice)
+# the leaves with their wire loads (tools/wires.py, classes in macro/dss_wires.sp), as simulated
+ANN        := $(CELLS:%=build/ann/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout slice-png sim model model-plots stack-ratio plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
-all: netlists rtl layout
+.PHONY: all netlists ann wire-classes layout slice-png sim model model-plots stack-ratio plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
+all: netlists rtl layout ann
 
 include rtl/rtl.mk
 
@@ -25,6 +27,25 @@ build/%.spice: cells/%.sch | build/xhome/.xschem
 
 build/xhome/.xschem:
 	mkdir -p $@
+
+# Wire loads: each leaf with a capacitor on every inner net, and the slice flattened with its nets'
+# loads (the models configuration's reference for the slice), from the class table.
+ann: $(ANN) build/ann/dss_slice.spice
+
+build/ann/%.spice: build/%.spice macro/dss_wires.sp tools/wires.py
+	@mkdir -p build/ann
+	python3 tools/wires.py leaf macro/dss_wires.sp $< $@
+
+build/ann/dss_slice.spice: build/dss_slice.spice macro/dss_wires.sp tools/wires.py
+	@mkdir -p build/ann
+	python3 tools/wires.py slice macro/dss_wires.sp $< $@
+
+# The class table from the drawn slice's extraction, named by its run: make wire-classes RUN=x1
+wire-classes: build/layout/dss_slice.gds build/dss_slice.spice
+	$(if $(RUN),,$(error name the extraction's run: make wire-classes RUN=NAME))
+	signoff extract signoff/dss_slice.toml dss_slice
+	python3 tools/wires.py table build/extracted/dss_slice.spice build/dss_slice.spice $(RUN) >build/dss_wires.sp
+	mv build/dss_wires.sp macro/dss_wires.sp
 
 # The drawn slice: its GDS from the Magic script, and its LVS reference (dss_slice and its leaf cells).
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -110,11 +131,11 @@ FF_INCS := continuous/parameters_fet_ff continuous/parameters_res_low continuous
   continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
   continuous/models_resistors continuous/models_capacitors corners/ff corners/ff/specialized_cells \
   rescap/res_low__cap_low rescap/res_low__cap_low__lin
-half-leak: netlists
+half-leak: ann
 	@{ echo "* half_leak at ff (written by make half-leak)"; \
 	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
 	  for f in $(FF_INCS); do echo ".include $(KIT_COMBINED)/$$f.spice"; done; \
-	  echo ".temp 85"; cat $(NETLISTS) macro/dss_array.sp macro/dss_half.sp; \
+	  echo ".temp 85"; cat $(ANN) macro/dss_wires.sp macro/dss_array.sp macro/dss_half.sp; \
 	  python3 tools/half_leak.py --ic 1.7325; sed 1d tests/cases/half_leak.sp; } >build/half_leak.sp
 	cd build && ngspice -b half_leak.sp 2>&1 | grep -E '^(i_half|v_gated) *='
 	python3 tools/half_leak.py
@@ -130,11 +151,11 @@ pgate-devices: | build/xhome/.xschem
 
 # One half's standby gate opening and closing (tests/cases/pgate_wake.sp): the gated rail's return
 # time and the gated outputs' highest level, at ss, -40 C, a 1.3 V half and at ff, 85 C, 1.95 V.
-pgate-wake: netlists
+pgate-wake: ann
 	@for c in "ss -40 1.3" "ff 85 1.95"; do set -- $$c; \
 	  { echo "* pgate_wake at $$1, $$2 C, half at $$3 V (written by make pgate-wake)"; \
 	    echo ".lib $(KIT_COMBINED)/sky130.lib.spice $$1"; echo ".temp $$2"; echo ".param vhalf=$$3"; \
-	    cat $(NETLISTS) macro/dss_array.sp macro/dss_half.sp; python3 tools/half_leak.py --ic $$3; \
+	    cat $(ANN) macro/dss_wires.sp macro/dss_array.sp macro/dss_half.sp; python3 tools/half_leak.py --ic $$3; \
 	    sed 1d tests/cases/pgate_wake.sp; } >build/pgate_wake_$$1.sp; \
 	  echo "$$1, $$2 C:"; (cd build && ngspice -b pgate_wake_$$1.sp 2>&1 | grep -E '^[a-z_0-9]+ = '); done
 
@@ -144,13 +165,13 @@ pgate-wake: netlists
 # one thread each.
 PGS_CASES := close_0 short_0.25 short_0.5 short_0.75
 PGS_JOBS ?= 8
-pgate-sleep: netlists
+pgate-sleep: ann
 	@for c in "ss -40 1.3" "ff 85 1.95"; do for k in $(PGS_CASES); do set -- $$c; \
 	  d=$${k%_*}; f=$${k#*_}; \
 	  { echo "* pgate_$$k at $$1, $$2 C, half at $$3 V (written by make pgate-sleep)"; \
 	    echo ".lib $(KIT_COMBINED)/sky130.lib.spice $$1"; echo ".temp $$2"; \
 	    echo ".param vhalf=$$3 frac=$$f"; \
-	    cat $(NETLISTS) macro/dss_array.sp macro/dss_half.sp; python3 tools/half_leak.py --ic $$3; \
+	    cat $(ANN) macro/dss_wires.sp macro/dss_array.sp macro/dss_half.sp; python3 tools/half_leak.py --ic $$3; \
 	    sed 1d tests/cases/pgate_$$d.sp; python3 tools/half_leak.py --flips $$3; echo .endc; echo .end; \
 	  } >build/pgate_$${k}_$$1.sp; done; done
 	@for c in ss ff; do for k in $(PGS_CASES); do echo "$$k $$c"; done; done | \

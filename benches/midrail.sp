@@ -10,7 +10,7 @@ vstk VSTACK_S 0 {vdd}
 .ic v(VMID)={vmid0}
 .options itl1=1000
 sforce VMID vf fctl 0 swforce
-.model swforce sw vt=0.5 vh=0 ron=500 roff=1e14
+.model swforce sw vt=0.5 vh=0 ron=100 roff=1e14
 .include inc/midrail_force.sp
 .save v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)

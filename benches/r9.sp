@@ -10,7 +10,7 @@ vstk VSTACK_S 0 {vdd}
 .options itl1=1000
 * bench switch: VMID held at the middle until the edge before SLEEP falls
 sforce VMID vf fctl 0 swforce
-.model swforce sw vt=0.5 vh=0 ron=500 roff=1e14
+.model swforce sw vt=0.5 vh=0 ron=100 roff=1e14
 .include inc/r9_force.sp
 .save v(CLK) v(RST_N) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE)
 .include inc/r9_save.sp

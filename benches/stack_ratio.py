@@ -41,8 +41,9 @@ def deck(stacked, header, netlist, root, vcore):
         pins[f"d{b}"] = lv([(d >> b) & 1 for _, _, d in seq], 0)
     t = [f"* stack_ratio: the core {'stacked' if stacked else 'unstacked'}\n",
          f".include {header}\n.include {netlist}\n",
-         "".join(f".include {root}/{f}\n" for f in ("macro/dss_array.sp", "macro/dss_half.sp",
-                                                     "macro/dss_decap.sp", "benches/inc/pins.sp")),
+         "".join(f".include {root}/{f}\n" for f in ("macro/dss_wires.sp", "macro/dss_array.sp",
+                                                     "macro/dss_half.sp", "macro/dss_decap.sp",
+                                                     "benches/inc/pins.sp")),
          ".options klu\n.options bypass=0\n.options itl1=1000\n"]
     if stacked:
         t.append(f".include {root}/macro/dss_slice.sp\n.include {root}/macro/dss_core.sp\n"

@@ -2,7 +2,8 @@ dilstacksram: design review table
 =================================
 
 Each finding of the design review of the architecture (R1-R12), of its second review (S1-S3), of
-the review of the first landing (L1-L6) and of the review of the standby gate (V1-V8), with the
+the review of the first landing (L1-L6), of the review of the standby gate (V1-V8) and of the
+review of the third landing (M1-M8), with the
 answer in the design, the test or run that shows it, and its result. Figures come from the
 schematic unless a row names the extracted slice; the corner figures are in the README's results.
 
@@ -160,3 +161,43 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - As for run and rst_dn: fall-launched registers take their reset values at the first fall with RST_N low (R9).
      - ctrl_sim (x_outputs counts outputs unknown after reset)
      - ctrl_sim in the clean-clone CI run.
+   * - M1
+     - The drawn slice gives each net its own metal-3 track and places the MIMs after the rows: 15-37 fF of wiring on every inner node, the MIM 3.4 times its keeper node, bit 8 at 6.58 ns at ss.
+     - A memory layout: a column tile (cell, precharge, write driver, sense amplifier at a 4.42 um pitch) and a shifter tile (both MIMs over the keeper, keeper nodes on local interconnect and metal 1), explicit geometry, only true long lines between them. MIMs 7.7 um, eight times the keeper node with its devices and wiring; the strobe NAND sized for the down-shifter's input; the rest pfet at L 0.2.
+     - signoff run on dss_slice (DRC, LVS, slice at every corner); the slice's extraction by net class (run x1); the slice bench's down-shifter keepers at ss and sf with the top half at 1.3 V; access by bit at every corner
+     - dss_slice: 3,310 um2 (16,147 before), DRC 0, LVS matched, slice 0 errors at every corner. Wiring (fF, run x1 against x0): storage nodes 0.88 / 15.83, sense amplifier o1 o2 1.77 / 20.27, keepers 3.34 / 23.67, plates 5.44 / 27.97. At sf, 1.3 V: split +0.20 V (-0.25 V before), x at half the core rail 0.46 ns after the input (1.66 ns). Access: the README's results.
+   * - M2
+     - The undrawn columns carry no wiring on the sense amplifier's nodes, the shifters' keepers and plates, the down-shifter outputs or the write pulses.
+     - A wire load of its class on every undrawn net, from the drawn slice's extraction (``macro/dss_wires.sp``, written by ``tools/wires.py``; annotated leaf copies in ``build/ann``); the model's decks use the same classes.
+     - every macro bench at every corner with the annotated core; model_access
+     - The clean-clone CI run (README, results). With run x0's classes the timer failed (design failures); with run x1's, the results.
+   * - M3
+     - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
+     - Open: the next issue.
+     - powerup with that keeper started high and low; a disturbance in READY
+     - Open.
+   * - M4
+     - During the 1 us power-up ramp a half reaches 2.05 V at tt and 2.37 V at fs.
+     - Open: the next issue.
+     - powerup v_half_max_v at every corner
+     - Open.
+   * - M5
+     - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
+     - Open: the next issue.
+     - one column at sf with tight step control and a write-trip sweep; chgtol
+     - Open.
+   * - M6
+     - The MIM crossings at sf and fs can be run from a design-time configuration.
+     - Open: the next issue.
+     - the crossings table
+     - Open.
+   * - M7
+     - CI costs 425 CPU-minutes; on a 2-core machine it would not land.
+     - Open: the next issue.
+     - the clean-clone run's wall and CPU time
+     - Open.
+   * - M8
+     - The project's own measurements have no test.
+     - Open: the next issue.
+     - tests run by make test
+     - Open.

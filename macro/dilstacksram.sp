@@ -1,4 +1,5 @@
 * dilstacksram: 256-bit voltage-stacked SRAM macro
+.include dss_wires.sp
 .include dss_array.sp
 .include dss_half.sp
 .include dss_slice.sp

@@ -108,23 +108,23 @@ xut_pon pon pont vmid vcore vss vstack vmid dss_lsh
 * bottom half's standby gate, static, because a keeper there powered up on at fs
 xlb_pon pon ponb vcore vmid vss dss_lsdc
 
-* shifted lines, 40 um each
-cw_ckb ckb vss 8f
-cw_ab0 ab0 vss 8f
-cw_ab1 ab1 vss 8f
-cw_ab2 ab2 vss 8f
-cw_ab3 ab3 vss 8f
-cw_cenbb cenbb vss 8f
-cw_webb webb vss 8f
-cw_ckt ckt vmid 8f
-cw_at0 at0 vmid 8f
-cw_at1 at1 vmid 8f
-cw_at2 at2 vmid 8f
-cw_at3 at3 vmid 8f
-cw_cenbt cenbt vmid 8f
-cw_webt webt vmid 8f
-cw_ponb ponb vss 8f
-cw_pont pont vmid 8f
+* shifted lines
+cw_ckb ckb vss {w_up_out}
+cw_ab0 ab0 vss {w_up_out}
+cw_ab1 ab1 vss {w_up_out}
+cw_ab2 ab2 vss {w_up_out}
+cw_ab3 ab3 vss {w_up_out}
+cw_cenbb cenbb vss {w_up_out}
+cw_webb webb vss {w_up_out}
+cw_ckt ckt vmid {w_up_out}
+cw_at0 at0 vmid {w_up_out}
+cw_at1 at1 vmid {w_up_out}
+cw_at2 at2 vmid {w_up_out}
+cw_at3 at3 vmid {w_up_out}
+cw_cenbt cenbt vmid {w_up_out}
+cw_webt webt vmid {w_up_out}
+cw_ponb ponb vss {w_up_out}
+cw_pont pont vmid {w_up_out}
 
 * halves
 xhb vmid vss ckb cenbb webb ab0 ab1 ab2 ab3
@@ -140,9 +140,11 @@ xht vstack vmid ckt cenbt webt at0 at1 at2 at3
 xslice vstack vmid vss vcore rst_dn
 + ble_b blbe_b wle_b pre_b saen_b sadone_b wen_b dtb7 dfb7 otnb7 ofnb7
 + ble_t blbe_t wle_t pre_t saen_t sadone_t wen_t dtc8 dfc8 s8n r8n dss_slice
-* bit 7's write pulses, 20 um
-cws_t7 dtb7 vss 4f
-cws_f7 dfb7 vss 4f
+* bit 7's write pulses and sense amplifier outputs outside the slice
+cws_t7 dtb7 vss {w_wp_rest}
+cws_f7 dfb7 vss {w_wp_rest}
+cwo_t7 otnb7 vss {w_sa_out_rest}
+cwo_f7 ofnb7 vss {w_sa_out_rest}
 
 * down-shifters of the inner columns
 xdbt0 otnb0 s0n rst_dn vmid vss vcore vss dss_lsh
@@ -193,6 +195,102 @@ xol12 s12n r12n rst_dn q12 vcore vss dss_outlat
 xol13 s13n r13n rst_dn q13 vcore vss dss_outlat
 xol14 s14n r14n rst_dn q14 vcore vss dss_outlat
 xol15 s15n r15n rst_dn q15 vcore vss dss_outlat
+
+* wiring of the core rail, by class (macro/dss_wires.sp)
+* pin registers' outputs
+cwr_aq0 aq0 vss {w_gate}
+cwr_aq1 aq1 vss {w_gate}
+cwr_aq2 aq2 vss {w_gate}
+cwr_aq3 aq3 vss {w_gate}
+cwr_cenq cenq vss {w_gate}
+cwr_wenq wenq vss {w_gate}
+cwr_wrq wrq vss {w_gate}
+cwr_dq0 dq0 vss {w_gate}
+cwr_dq1 dq1 vss {w_gate}
+cwr_dq2 dq2 vss {w_gate}
+cwr_dq3 dq3 vss {w_gate}
+cwr_dq4 dq4 vss {w_gate}
+cwr_dq5 dq5 vss {w_gate}
+cwr_dq6 dq6 vss {w_gate}
+cwr_dq7 dq7 vss {w_gate}
+cwr_dq8 dq8 vss {w_gate}
+cwr_dq9 dq9 vss {w_gate}
+cwr_dq10 dq10 vss {w_gate}
+cwr_dq11 dq11 vss {w_gate}
+cwr_dq12 dq12 vss {w_gate}
+cwr_dq13 dq13 vss {w_gate}
+cwr_dq14 dq14 vss {w_gate}
+cwr_dq15 dq15 vss {w_gate}
+* gates' outputs, each into two up-shifters
+cwg_ckc ckc vss {2*w_wp_core}
+cwg_ac0 ac0 vss {2*w_wp_core}
+cwg_ac1 ac1 vss {2*w_wp_core}
+cwg_ac2 ac2 vss {2*w_wp_core}
+cwg_ac3 ac3 vss {2*w_wp_core}
+cwg_cenc cenc vss {2*w_wp_core}
+cwg_wenc wenc vss {2*w_wp_core}
+* write pulses into the up-shifters; bit 8's are in the slice
+cwc_t0 dtc0 vss {w_wp_core}
+cwc_f0 dfc0 vss {w_wp_core}
+cwc_t1 dtc1 vss {w_wp_core}
+cwc_f1 dfc1 vss {w_wp_core}
+cwc_t2 dtc2 vss {w_wp_core}
+cwc_f2 dfc2 vss {w_wp_core}
+cwc_t3 dtc3 vss {w_wp_core}
+cwc_f3 dfc3 vss {w_wp_core}
+cwc_t4 dtc4 vss {w_wp_core}
+cwc_f4 dfc4 vss {w_wp_core}
+cwc_t5 dtc5 vss {w_wp_core}
+cwc_f5 dfc5 vss {w_wp_core}
+cwc_t6 dtc6 vss {w_wp_core}
+cwc_f6 dfc6 vss {w_wp_core}
+cwc_t7 dtc7 vss {w_wp_core}
+cwc_f7 dfc7 vss {w_wp_core}
+cwc_t9 dtc9 vss {w_wp_core}
+cwc_f9 dfc9 vss {w_wp_core}
+cwc_t10 dtc10 vss {w_wp_core}
+cwc_f10 dfc10 vss {w_wp_core}
+cwc_t11 dtc11 vss {w_wp_core}
+cwc_f11 dfc11 vss {w_wp_core}
+cwc_t12 dtc12 vss {w_wp_core}
+cwc_f12 dfc12 vss {w_wp_core}
+cwc_t13 dtc13 vss {w_wp_core}
+cwc_f13 dfc13 vss {w_wp_core}
+cwc_t14 dtc14 vss {w_wp_core}
+cwc_f14 dfc14 vss {w_wp_core}
+cwc_t15 dtc15 vss {w_wp_core}
+cwc_f15 dfc15 vss {w_wp_core}
+* down-shifters' outputs; bit 8's are in the slice
+cwd_s0 s0n vss {w_dn_out}
+cwd_r0 r0n vss {w_dn_out}
+cwd_s1 s1n vss {w_dn_out}
+cwd_r1 r1n vss {w_dn_out}
+cwd_s2 s2n vss {w_dn_out}
+cwd_r2 r2n vss {w_dn_out}
+cwd_s3 s3n vss {w_dn_out}
+cwd_r3 r3n vss {w_dn_out}
+cwd_s4 s4n vss {w_dn_out}
+cwd_r4 r4n vss {w_dn_out}
+cwd_s5 s5n vss {w_dn_out}
+cwd_r5 r5n vss {w_dn_out}
+cwd_s6 s6n vss {w_dn_out}
+cwd_r6 r6n vss {w_dn_out}
+cwd_s7 s7n vss {w_dn_out}
+cwd_r7 r7n vss {w_dn_out}
+cwd_s9 s9n vss {w_dn_out}
+cwd_r9 r9n vss {w_dn_out}
+cwd_s10 s10n vss {w_dn_out}
+cwd_r10 r10n vss {w_dn_out}
+cwd_s11 s11n vss {w_dn_out}
+cwd_r11 r11n vss {w_dn_out}
+cwd_s12 s12n vss {w_dn_out}
+cwd_r12 r12n vss {w_dn_out}
+cwd_s13 s13n vss {w_dn_out}
+cwd_r13 r13n vss {w_dn_out}
+cwd_s14 s14n vss {w_dn_out}
+cwd_r14 r14n vss {w_dn_out}
+cwd_s15 s15n vss {w_dn_out}
+cwd_r15 r15n vss {w_dn_out}
 
 * split decoupling
 xdct vstack vmid dss_decap

@@ -36,9 +36,54 @@ xpre6 bl6 blb6 pre_n vh dss_pre
 xwd6  bl6 blb6 dt6 df6 wen vl dss_wdrv
 xsa6  bl6 blb6 saen sadone otn6 ofn6 vh vl dss_sa
 
-* timer lines across the half, 30 um
-cwpre pre_n vl 6f
-cwsae saen  vl 6f
-cwsad sadone vl 6f
-cwwen wen   vl 6f
+* wiring, by class (macro/dss_wires.sp)
+* timer lines across the inner columns
+cwpre pre_n vl {7*w_pre_col}
+cwsae saen  vl {7*w_saen_col}
+cwsad sadone vl {7*w_sadone_col}
+cwwen wen   vl {7*w_wen_col}
+cwlen wlen  vl {w_gate}
+* inner columns: bitlines' periphery, write pulses, sense amplifier outputs
+cwbl0 bl0 vl {w_bl_col}
+cwblb0 blb0 vl {w_bl_col}
+cwdt0 dt0 vl {w_up_out}
+cwdf0 df0 vl {w_up_out}
+cwot0 otn0 vl {w_sa_out}
+cwof0 ofn0 vl {w_sa_out}
+cwbl1 bl1 vl {w_bl_col}
+cwblb1 blb1 vl {w_bl_col}
+cwdt1 dt1 vl {w_up_out}
+cwdf1 df1 vl {w_up_out}
+cwot1 otn1 vl {w_sa_out}
+cwof1 ofn1 vl {w_sa_out}
+cwbl2 bl2 vl {w_bl_col}
+cwblb2 blb2 vl {w_bl_col}
+cwdt2 dt2 vl {w_up_out}
+cwdf2 df2 vl {w_up_out}
+cwot2 otn2 vl {w_sa_out}
+cwof2 ofn2 vl {w_sa_out}
+cwbl3 bl3 vl {w_bl_col}
+cwblb3 blb3 vl {w_bl_col}
+cwdt3 dt3 vl {w_up_out}
+cwdf3 df3 vl {w_up_out}
+cwot3 otn3 vl {w_sa_out}
+cwof3 ofn3 vl {w_sa_out}
+cwbl4 bl4 vl {w_bl_col}
+cwblb4 blb4 vl {w_bl_col}
+cwdt4 dt4 vl {w_up_out}
+cwdf4 df4 vl {w_up_out}
+cwot4 otn4 vl {w_sa_out}
+cwof4 ofn4 vl {w_sa_out}
+cwbl5 bl5 vl {w_bl_col}
+cwblb5 blb5 vl {w_bl_col}
+cwdt5 dt5 vl {w_up_out}
+cwdf5 df5 vl {w_up_out}
+cwot5 otn5 vl {w_sa_out}
+cwof5 ofn5 vl {w_sa_out}
+cwbl6 bl6 vl {w_bl_col}
+cwblb6 blb6 vl {w_bl_col}
+cwdt6 dt6 vl {w_up_out}
+cwdf6 df6 vl {w_up_out}
+cwot6 otn6 vl {w_sa_out}
+cwof6 ofn6 vl {w_sa_out}
 .ends dss_half

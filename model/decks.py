@@ -48,6 +48,7 @@ def clock(seq=SEQ):
 HEAD = """* {title}
 .include {header}
 .include {netlist}
+.include {root}/macro/dss_wires.sp
 .include {root}/macro/dss_array.sp
 .include {root}/macro/dss_half.sp
 .include {root}/macro/dss_decap.sp
@@ -70,6 +71,7 @@ def down_chain(h, cols):
         out.append(f"xdt{c} otn{c} sn{c} rst_dn {vh} {vl} vcore vss dss_lsh")
         out.append(f"xdf{c} ofn{c} rn{c} rst_dn {vh} {vl} vcore vss dss_lsh")
         out.append(f"xol{c} sn{c} rn{c} rst_dn q{c} vcore vss dss_outlat")
+        out.append(f"cws{c} sn{c} vss {{w_dn_out}}\ncwr{c} rn{c} vss {{w_dn_out}}")
         out.append(f"xql{c} q{c} vcore vss qload")
     return "\n".join(out) + "\n"
 
@@ -160,9 +162,10 @@ def stage_deck(header, netlist, root, vdd, vcore):
              "xpd_frc s_frc frc vcore vss pindrv\n")
     t.append("".join(f"xrl{i} vss rl{i} clk vcore vss dss_dff\n" for i in range(8)))
     t.append("xgck clk vcore frc ckc vcore vss dss_fgate\n")
-    t.append("xu_t ckc s1t vmid vcore vss vstack vmid dss_lsh\ncw_t s1t vmid 8f\n"
+    t.append("cw_ck ckc vss {2*w_wp_core}\n")
+    t.append("xu_t ckc s1t vmid vcore vss vstack vmid dss_lsh\ncw_t s1t vmid {w_up_out}\n"
              "xtim_t s1t vstack vmid tp1 tw1 ts1 td1 te1 vstack vmid dss_timer\n")
-    t.append("xu_b ckc s1b vss vcore vss vmid vss dss_lsh\ncw_b s1b vss 8f\n"
+    t.append("xu_b ckc s1b vss vcore vss vmid vss dss_lsh\ncw_b s1b vss {w_up_out}\n"
              "xtim_b s1b vmid vss tp2 tw2 ts2 td2 te2 vmid vss dss_timer\n")
     # S2: the top half alone, its inputs from kit drivers on its own rails
     words = [w for _, w, _ in SEQ]
@@ -189,7 +192,7 @@ def stage_deck(header, netlist, root, vdd, vcore):
         lv = [(0.0, 0), (edge(0), 1), (edge(0) + TCK / 2, 0)] + hp[nm + "0"][1:]
         t.append(f"vs_{nm}8 s_{nm}8 0 {pwl(lv, 0, 'vcore')}\n"
                  f"xpd_{nm}8 s_{nm}8 {nm}8 vcore vss pindrv\n")
-    t.append("".join(f"cw_{n} {n} vmid 8f\n" for n in
+    t.append("".join(f"cw_{n} {n} vmid {{w_up_out}}\n" for n in
                      ["hclk", "hcenb", "hweb", "ha0", "ha1", "ha2", "ha3", "hpon"]))
     t.append(half_inst())
     # S3: down-shifters and latches of each half, driven like a sense amplifier's output stage
@@ -200,9 +203,11 @@ def stage_deck(header, netlist, root, vdd, vcore):
         for s, lv in pulses.items():
             t.append(f"vs3{h}{s} u3{h}{s} {vl} {pwl(lv, 0, 'vhalf')}\n")
             t.append(f"xi3{h}{s} u3{h}{s} m3{h}{s} {vh} {vl} s3inv wn=0.42 wp=0.84\n")
-            t.append(f"xo3{h}{s} m3{h}{s} o3{h}{s} {vh} {vl} s3inv wn=0.42 wp=0.42\n")
+            t.append(f"xo3{h}{s} m3{h}{s} o3{h}{s} {vh} {vl} s3inv wn=0.42 wp=0.42\n"
+                     f"cw3{h}{s} o3{h}{s} {vl} {{w_sa_out}}\n")
         t.append(f"xd3{h}t o3{h}t s3{h}s rst_dn {vh} {vl} vcore vss dss_lsh\n"
                  f"xd3{h}f o3{h}f s3{h}r rst_dn {vh} {vl} vcore vss dss_lsh\n"
+                 f"cw3{h}s s3{h}s vss {{w_dn_out}}\ncw3{h}r s3{h}r vss {{w_dn_out}}\n"
                  f"xl3{h} s3{h}s s3{h}r rst_dn q3{h} vcore vss dss_outlat\n"
                  f"xq3{h} q3{h} vcore vss qload\n")
     t.append(".subckt s3inv a y vh vl wn=0.42 wp=0.84\n"
@@ -290,8 +295,10 @@ def slice7_deck(header, netlist, root, vdd, vcore, tim):
              " bl8 blb8 vmid vmid vmid vmid vmid vss vss s8_n r8_n dss_slice\n")
     t.append("xr0 bl7 blb7 wl0 vmid vss dss_bit6t\nxr1 bl7 blb7 wl1 vmid vss dss_bit6t\n")
     t.append("".join(f"xr{r} bl7 blb7 vss vmid vss dss_bit6t\n" for r in range(2, 15)))
-    t.append("cwbl7 bl7 vss 8f\ncwblb7 blb7 vss 8f\ncwwl0 wl0 vss 6f\ncwwl1 wl1 vss 6f\n")
+    t.append("cwbl7 bl7 vss {15*w_bl_cell}\ncwblb7 blb7 vss {15*w_bl_cell}\n"
+             "cwwl0 wl0 vss {8*w_wl_cell}\ncwwl1 wl1 vss {8*w_wl_cell}\n")
     t.append(down_chain("bot", [7]).replace("otn7", "ot7_n").replace("ofn7", "of7_n"))
+    t.append("cwo_t7 ot7_n vss {w_sa_out_rest}\ncwo_f7 of7_n vss {w_sa_out_rest}\n")
     t.append(".ic v(xr0.q)={vhalf} v(xr0.qb)=0 v(xr1.q)=0 v(xr1.qb)={vhalf}\n")
     th = f"{vdd / 4:.4f}"
     m = [".control", "tran 50p 50n"]

@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
 import stim  # noqa: E402
+import holds  # noqa: E402
 
 import numpy as np  # noqa: E402
 
@@ -68,10 +69,11 @@ def powerup(seq, t, w, q, edge, vcore, half):
 
 def reads_check(seq, t, q, edge, vcore, half, k_wakes, window=None, before=None):
     """Bit errors over the reads (those launched before cycle `before`, if given), the worst access
-    over the reads that start inside `window` (t_from, t_to) in ns, and for each wake (the cycle of
-    its first read) the time that read is valid at Q."""
+    over the reads that start inside `window` (t_from, t_to) in ns and each bit's, and for each wake
+    (the cycle of its first read) the time that read is valid at Q."""
     errors = 0
     worst = (0.0, None)
+    by_bit = {}
     prev = None
     first_valid = {}
     for k, word, expect in seq.reads:
@@ -99,8 +101,9 @@ def reads_check(seq, t, q, edge, vcore, half, k_wakes, window=None, before=None)
             for d in done:
                 if d[0] > worst[0]:
                     worst = d
+                by_bit[d[1]] = max(by_bit.get(d[1], 0.0), d[0])
         prev = expect
-    return errors, worst, first_valid
+    return errors, worst, first_valid, by_bit
 
 
 class Run:
@@ -157,10 +160,23 @@ def cosim_check(run_dir):
                 fail(f"d_cosim: {line.strip()} {' '.join(x.strip() for x in lines[i + 1:i + 3])}")
 
 
+def hold_check(run_dir):
+    """Every bench switch of the start state on a node that the circuit has: one on a name that the
+    netlist lacks makes a new, floating node and holds nothing."""
+    try:
+        n, missing = holds.check(run_dir)
+    except holds.Unread as e:
+        fail(f"the hold switches could not be checked: {e}")
+    if missing:
+        fail(f"{len(missing)} hold switches on no node of the circuit: {' '.join(missing[:6])}")
+    print(f"holds = {n}")
+
+
 def main():
     bench = sys.argv[1]
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     cosim_check(run_dir)
+    hold_check(run_dir)
     if bench == "standby":
         return
     seq = stim.SEQUENCES[bench]()
@@ -196,9 +212,9 @@ def main():
               f"{(value_at(r.t, vm, t_acc) - value_at(r.t, vs, t_acc) / 2) / value_at(r.t, vs, t_acc) * 200:.3f}")
         print(f"vmid_over_access_reads_pct = "
               f"{np.max(np.abs(vm[sel] - vs[sel] / 2) / (vs[sel] / 2)) * 100:.3f}")
-        errors, worst, first = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half,
-                                           {k_wake, k_wake2}, window)
-        e_b, _, _ = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, {k_wake},
+        errors, worst, first, by_bit = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half,
+                                                   {k_wake, k_wake2}, window)
+        e_b, _, _, _ = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, {k_wake},
                                 before=k_wake2)
         print(f"bit_errors_bottom_low = {e_b}")
         print(f"bit_errors_top_low = {errors - e_b}")
@@ -212,6 +228,10 @@ def main():
             fail("no read in the access window changed a bit: no access time measured")
         print(f"t_access_ns = {worst[0]:.3f}")
         print(f"t_access_worst_bit = {worst[1]}")
+        for b in range(16):
+            if b not in by_bit:
+                fail(f"bit {b} changed in no read of the access window: no access time measured")
+            print(f"t_access_b{b}_ns = {by_bit[b]:.3f}")
         print(f"wake_bottom_low_ns = {w1:.2f}")
         print(f"wake_top_low_ns = {w2:.2f}")
         print(f"wake_ns = {max(w1, w2):.2f}")
@@ -220,7 +240,7 @@ def main():
         cost(run_dir, r.t)
         return
 
-    errors, _, _ = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, {k_wake})
+    errors, _, _, _ = reads_check(seq, r.t, r.q, r.edge, r.vcore, r.half, {k_wake})
     print(f"bit_errors = {errors}")
     print(f"v_half_max_v = {r.v_half_max(r.edge(k_wake)):.4f}")
 

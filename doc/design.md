@@ -161,11 +161,33 @@ as in STANDBY, and starts the top half's pon keeper at rest (low) like the other
 `build/layout/dss_slice.gds`): bit 7's periphery (precharge, write driver, sense amplifier) and its
 row-15 cell on the substrate, bit 8's periphery and row-15 cell in a p-well inside deep n-well on
 VMID, ringed by n-well on VSTACK, and bit 8's four shifters. Bit 7's shifters sit with the other
-bottom-half shifters in `dss_core`. The shifters' core side lies outside the deep n-well and their
-half side inside it; the well's edge crosses the row of MIMs. Each shifter is one tile with its
-two MIMs over its keeper, the keeper's tracks nearest the devices and apart. Both columns are the
-same rows, translated; the sense amplifiers' input pair and both latch pairs are mirrored pairs
-with dummies at the ends. Every port is labelled on metal 4.
+bottom-half shifters in `dss_core`. The script is two tiles of explicit geometry and the slice
+that places them.
+
+The column tile (`dss_col`) is one column at a pitch of 4.42 um, 20.2 um tall: the 6T cell at the
+top (4.0 um; storage nodes on local interconnect and poly only), precharge (2.2 um), write driver
+(3.05 um) and sense amplifier (10.95 um) below it, each a band of diffusion rows with vertical
+gates and shared diffusion. The bitlines run the whole column on metal 2; the wordline, the
+timer's pulses and the write pulses cross it on metal 3; the rails are metal-1 straps tied to
+metal-3 straps at the tile's edges. The sense amplifier's input pair and both latch pairs are
+mirrored about the column's centre with dummy gates at the row ends. Bit 8's column is bit 7's,
+translated by 9.85 um: the gap holds the deep n-well's edge, its ring, and 4.5 um from bit 7's
+n-well.
+
+The shifter tile (`lsh_tile`) is 20.0 x 14.34 um: a driver band on the source rails, a gap band
+through which the deep n-well's edge runs, and a keeper band on the destination rails, with both
+MIMs (7.7 x 7.7 um) over the keeper and gap bands. The keeper nodes x and xb stay on local
+interconnect and metal 1 and rise by via stacks between the MIMs onto the top plates; the plate
+drivers reach the bottom plates on metal 2. Down-shifters are the tile mirrored in y, so that one
+straight deep n-well edge crosses all four tiles: the up-shifters' keepers and the
+down-shifters' drivers lie inside it.
+
+The slice places the four shifters in a row (dt, df, ut, uf), bit 8's column above dt inside the
+deep n-well, whose outline is the row's upper band and the column, and bit 7's column to its
+left. Only true long lines leave the tiles: bit 8's sense amplifier outputs down to the
+down-shifters, the up-shifters' outputs up to bit 8's write driver, the down-shifters' reset,
+and the rails (VSS, VMID and VSTACK on metal-4 straps, VCORE on the row's metal-1 rail). Area
+3,310 um2; DRC clean in KLayout and Magic, LVS matched.
 
 The macro benches simulate the slice's extraction (capacitance only), so its nets are named
 `xslice.inst_net` there; `tools/gen_array.py` writes the slice cells' and shifters' start states
@@ -173,6 +195,68 @@ under those names. The slice alone is judged by `signoff/dss_slice.toml`: DRC, L
 `slice` bench (bits 7 and 8 written both ways and read back through bit 8's shifters, each
 bitline loaded as by its other 15 cells, the timer's pulses from kit-device drivers, VMID from a
 bench source at VSTACK/2), at every corner.
+
+## Wire loads
+
+Every net that is not drawn carries a wire load of its net class, lumped to the local low rail of
+the block that holds it. The classes are one table, `macro/dss_wires.sp` (`.param w_CLASS`),
+written by `tools/wires.py table` from the drawn slice's extraction (`make wire-classes RUN=NAME`
+runs `signoff extract signoff/dss_slice.toml dss_slice` and rewrites the table, which names the
+run). A net's wiring is the sum of the extraction's capacitors on it, and a class is the mean over
+the slice's nets of its kind. A bitline's wiring is shared among the device terminals on it: a
+cell takes its own pass gate's share (bl_cell), the precharge, write driver and sense amplifier
+the rest (bl_col); the wordline's all goes to its cell (wl_cell); each timer line's crossing of a
+column is one column's share (pre_col, saen_col, sadone_col, wen_col). A shifter's inner nets go
+to the low rail of the side whose rails they couple to most in the extraction (the keeper's for
+x, xb, y, kn, kp, rb; the driver's for the MIM bottom plates ind, inb).
+
+| where | nets | class |
+|---|---|---|
+| each leaf (`build/ann/dss_*.spice`, `make ann`) | bit cell q, qb | cell_q |
+| | sense amplifier o1 o2, t f, ns, nx1 nx2, output NANDs' series node | sa_o, sa_tf, sa_ns, sa_nx, sa_s |
+| | write driver nw | wd_nw |
+| | shifter x xb, ind inb, y, kn kp, rb | lsh_x, lsh_plate, lsh_y, lsh_k, lsh_rb |
+| | timer's replica bitline, replica wordline, replica cells | bl_column, wl_row (less the schematic's MIM), cell_q |
+| | inner nets of the undrawn blocks (timer, decoder, standby gate, registers, gates, write split, latches, static shifter) | gate (as sa_tf), stack (as sa_s, a node on channels only) |
+| dss_array | bitlines, wordlines | 16 (edge column 15) bl_cell; 8 (row 15: 7) wl_cell |
+| dss_half | inner columns' bitlines, write pulses, sense amplifier outputs; timer lines; wlen | bl_col; up_out; sa_out; 7 x pre_col, saen_col, sadone_col, wen_col; gate |
+| dss_core | shifted lines (clock, address, enables, standby gate) | up_out |
+| | write pulses into the up-shifters, gates' outputs (two up-shifters each), registers' outputs | wp_core, 2 x wp_core, gate |
+| | down-shifters' outputs | dn_out |
+| | bit 7's write pulses and sense amplifier outputs outside the slice | wp_rest, sa_out_rest |
+
+The annotated copies are written at build time from the leaves' xschem netlists, which stay the
+slice's LVS reference (`build/dss_slice.spice`). In the models configuration the slice's reference
+is `build/ann/dss_slice.spice`: the LVS reference flattened (nets named instance_net, as the
+extraction names them) with the class loads on every net. Its extraction there is the same file,
+byte for byte, as the LVS configuration's; under `--schematic` it is simulated as this flat
+schematic, so the start state's holds (`xdut.xcore.xslice.xcb_q`, ...) name one node in both, and
+each leaf subcircuit reaches a deck once. Each macro bench's figures script first checks that every
+hold switch of the deck lands on a node of the flattened circuit (`benches/post/holds.py`), and
+fails the run if one does not or the deck cannot be read.
+
+Not loaded: the nets of the macro's pins and the controller's outputs (clk, cen_g, wen, wr_d, a, d,
+run, frc, rst_dn, pon, q), which have no drawn kind.
+
+The classes from run x1 (the extraction of the slice as now drawn; `make wire-classes RUN=x1`), in
+fF, and the aims of the redraw beside the first drawing's (run x0):
+
+| class | nets | x1 | x0 |
+|---|---|---|---|
+| cell_q | a cell's storage nodes | 0.88 | 15.83 |
+| bl_cell, bl_col | a bitline per cell; its periphery | 0.69; 2.76 | 3.12; 12.48 |
+| wl_cell | a wordline per cell | 1.54 | 3.50 |
+| sa_o, sa_tf, sa_ns, sa_nx, sa_s | sense amplifier o1 o2; t f; ns; nx1 nx2; the strobe's series node | 1.77, 0.84, 0.37, 1.00, 0.66 | 20.27, 15.14, 8.14, 11.18, 4.82 |
+| sa_out | a sense amplifier's output to its down-shifter | 3.68 | 27.11 |
+| wd_nw | the write driver's footer | 0.72 | 8.42 |
+| lsh_x, lsh_plate, lsh_y, lsh_k, lsh_rb | shifter x xb; ind inb; y; kn kp; rb | 3.34, 5.44, 2.04, 1.13, 1.54 | 23.67, 27.97, 21.75, 8.72, 15.46 |
+| up_out, wp_core, dn_out | an up-shifter's output; a write pulse into an up-shifter; a down-shifter's output | 7.39, 1.88, 1.23 | 26.64, 11.99, 15.98 |
+| pre_col, saen_col, sadone_col, wen_col | the timer's pulses, per column | 1.77, 3.13, 1.40, 1.73 | 4.37, 13.70, 13.46, 2.26 |
+| gate, stack | an undrawn logic block's inner gate node; series node | 0 (not loaded yet: as 0.84, 0.66 they flip cells at wake; design failures) | 15.14, 4.82 |
+
+The capacitance that the extraction puts between a MIM's own plates (metal 4 over metal 3 across
+the capacitor, about 5.4 fF) lies in parallel with the MIM and is left out of the plate and keeper
+classes.
 
 ## Pattern bench
 

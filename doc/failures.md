@@ -408,3 +408,45 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   and column are the drawn slice's, whose strobe-to-pulse is slower than an inner column's. Fix: a
   stage of its own, bit 7's side of the extracted slice driven at the times of the half's own
   timer (the slice7 deck); 3.681 against 3.804 ns (run m5).
+
+## Memory layout of the slice and wire loads by class
+
+- **The first drawing's wiring made bit 8 the slowest bit.** Bit 8 read in 6.583 ns at ss against
+  4.16-4.39 ns for the inner columns (run ci6). Cause: the first script gave every net its own
+  metal-3 track across rows of single-finger devices and placed the MIMs after the rows; its
+  extraction (run x0) put 15-17 fF on the cells' storage nodes, 15-21 fF on the sense amplifier's
+  internals, 22-25 fF on the shifter keepers and 20-37 fF on the MIM plates, so the MIM was 3.4
+  times its keeper node. At sf with the top half at 1.3 V the plate's edge left x 0.25 V on the
+  wrong side of xb and x reached only 0.87 V against a 0.975 V middle (slice bench, run sl_sf).
+  Fix: the column and shifter tiles (design notes, "Drawn slice"); run x1 puts 0.9 fF on the
+  storage nodes and 3.3 fF on the keepers, and the same bench shows a split of +0.20 V and x at
+  half the core rail 0.46 ns after the input (run n_sf13).
+- **The first drawing's wire loads on every undrawn net stopped the timer.** With each inner net
+  of the timer loaded as run x0's t and f (15.1 fF), its write extension (trip and four L 1
+  inverters) ended a write after CLK fell, and the next read strobed with no wordline: col_rw at
+  tt read 18 outputs wrong and pattern at tt 160 bits (run pat_tt). Loading part of the chain
+  left col_rw right. Fix: the classes of the memory layout (run x1: 0.84 fF); the timer is not
+  resized.
+- **A down-shifter at the 1.3 V floor failed with run x0's wiring.** lsh_down at sf read 8
+  levels wrong on its 1.3 V copy with the annotated cell of run x0, with the old MIMs and with
+  the new. Fix: the keeper's wiring of run x1 (3.3 fF); 0 errors.
+- **Sense amplifier strobe sized up at the inverters lost time at a 1.3 V half.** Raising t's
+  and f's pull-ups to 0.84 um to drive a larger strobe NAND slowed a read at a 1.3 V half by
+  0.5 ns: there t arrives after sadone, so o1's load sets the read; with a 2.0 um foot on each
+  NAND col_rw13 at ss read 16 levels wrong. Fix: t and f as they were, the NANDs' t-side
+  pull-downs at 2.0 um over one shared 2.0 um foot on sadone, sadone's pull-ups at 1.0 um; the
+  output's falling edge into a down-shifter is 35-40 % sharper (0.085 ns against 0.138 ns at ss).
+- **The bench's VMID switch did not reach the window's edge with the loads added.** pattern's own
+  check read VMID 1.923 V at the end of the second standby against 1.950 V (run pat_tt_c): VMID
+  settled through the 500 ohm switch with a time constant of about 24 ns over the 58 ns that the
+  switch is closed, with no DC leak after it opened. Fix: the bench switch at 100 ohm in pattern,
+  midrail and r9.
+- **Wire loads on the logic blocks flipped cells at wake (open).** With the sense amplifier's t/f
+  class (0.84 fF) on every gate node and the series-node class (0.66 fF) on every stacked node of
+  the undrawn logic blocks (timer, decoder, standby gate, registers, gates, write split, latches),
+  r9 at tt flipped 17 bottom-half cells of rows 3, 7, 11 and 15 at one instant during the wake
+  (run r9_tt), and pattern read 147 bits wrong at tt and 26 at ff while ss and sf read none (runs
+  p1_tt, p1_ff, p1_ss, p1_sf). The same run with those two classes at zero changed no cell (run
+  v1_r9_tt). Cause: not found yet; the rows hit share address bits a0 and a1, which points at the
+  bottom half's decoder or gated rail on the wake. Those two classes stand at zero until it is
+  mended (pending: wires_logic).
