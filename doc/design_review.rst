@@ -165,12 +165,12 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The drawn slice gives each net its own metal-3 track and places the MIMs after the rows: 15-37 fF of wiring on every inner node, the MIM 3.4 times its keeper node, bit 8 at 6.58 ns at ss.
      - A memory layout: a column tile (cell, precharge, write driver, sense amplifier at a 4.42 um pitch) and a shifter tile (both MIMs over the keeper, keeper nodes on local interconnect and metal 1), explicit geometry, only true long lines between them. MIMs 7.7 um, eight times the keeper node with its devices and wiring; the strobe NAND sized for the down-shifter's input; the rest pfet at L 0.2.
      - signoff run on dss_slice (DRC, LVS, slice at every corner); the slice's extraction by net class (run x1); the slice bench's down-shifter keepers at ss and sf with the top half at 1.3 V; access by bit at every corner
-     - dss_slice: 3,310 um2 (16,147 before), DRC 0, LVS matched, slice 0 errors at every corner. Wiring (fF, run x1 against x0): storage nodes 0.88 / 15.83, sense amplifier o1 o2 1.77 / 20.27, keepers 3.34 / 23.67, plates 5.44 / 27.97. At sf, 1.3 V: split +0.20 V (-0.25 V before), x at half the core rail 0.46 ns after the input (1.66 ns). Access: the README's results.
+     - dss_slice: 3,310 um2 (16,147 before), DRC 0, LVS matched, slice 0 errors at every corner. Wiring (fF, run x1 against x0): storage nodes 0.88 / 15.83, sense amplifier o1 o2 1.77 / 20.27, keepers 3.34 / 23.67, plates 5.44 / 27.97. At sf, 1.3 V: split +0.20 V (-0.25 V before), x at half the core rail 0.46 ns after the input (1.66 ns). Access by bit at every corner: the README's results (run ci13).
    * - M2
      - The undrawn columns carry no wiring on the sense amplifier's nodes, the shifters' keepers and plates, the down-shifter outputs or the write pulses.
      - A wire load of its class on every undrawn net, from the drawn slice's extraction (``macro/dss_wires.sp``, written by ``tools/wires.py``; annotated leaf copies in ``build/ann``); the model's decks use the same classes.
      - every macro bench at every corner with the annotated core; model_access
-     - The clean-clone CI run (README, results). With run x0's classes the timer failed (design failures); with run x1's, the results.
+     - Run ci13 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), standby at ss and sf (operating point), the logic blocks' inner nets unloaded (pending). With run x0's classes the timer failed (design failures).
    * - M3
      - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
      - Open: the next issue.

@@ -39,6 +39,7 @@ built is listed in `signoff/pending`.
 | half | `macro/dss_half.sp` | 16 x 7 cells and 15 edge-column cells, gated decoder and timer, 7 column peripheries |
 | slice | `macro/dss_slice.sp`, `layout/dss_slice.tcl` | bits 7 and 8 at the stack boundary: peripheries, row-15 cells, bit 8's shifters |
 | core | `macro/dss_core.sp` | two halves, the slice, pin registers, all other shifters, latches, decap, well junctions |
+| wires | `macro/dss_wires.sp`, `tools/wires.py` | wire load per net class from the slice's extraction; annotated leaf copies in `build/ann` |
 | IP | `macro/dilstacksram.sp` | `dss_core` with the wake controller (`rtl/dss_wake.sv` through d_cosim) |
 | model | `model/dss_model.py`, `model/decks.py`, `model/bench.py` | the model's equations, the block decks that feed it, its bench |
 
@@ -48,78 +49,94 @@ their fixes: `doc/failures.md`.
 
 ## Results
 
-Figures from the schematic, with the drawn slice as its extraction (capacitance only), unless a
-line says otherwise. Corners: tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V,
-1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C.
+Figures from the schematic with wire loads by net class (design notes, "Wire loads") and the drawn
+slice as its extraction (capacitance only), unless a line says otherwise. Corners: tt 3.3 V, 1.8 V
+core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V, 1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs
+3.465 V, 1.6 V, 85 C. Run ci13 is the clean-clone CI run of commit 5f063af (see CI below). The
+benches that start from standby (pattern, midrail) run the controller built with 4 power-up
+settling cycles in place of 60, so that its preamble is short; powerup and standby run the
+product's controller.
 
-Runs ci6, ci9 and ci11 are the clean-clone CI runs of commits c2d97c8, 3b31c7a and 970ac08 (see CI below),
-whose macro benches' figures are the same. The benches that start from
-standby (pattern, midrail) run the controller built with 4 power-up settling cycles in place of
-60, so that its preamble is short; powerup and standby run the product's controller.
-
-Pattern bench, run ci6:
+Pattern bench, run ci13:
 
 | figure | tt | ss | ff | sf | fs | row, limit |
 |---|---|---|---|---|---|---|
-| bit errors, both wakes | **0** | 0 | 0 | 0 | 0 | pattern_tt, pattern: **met** |
-| read access, CLK to the last bit at Q (worst bit) | 4.788 ns (8) | 6.583 ns (8) | 3.807 ns (8) | 5.432 ns (8) | 4.893 ns (8) | access, 6 ns: **not met** at ss |
-| wake, SLEEP falling to the first read at Q | 65.19 ns | 67.75 ns | 63.69 ns | 66.52 ns | 64.77 ns | wake, 100 ns: **met** |
+| bit errors, both wakes | **0** | 0 | **29** | 0 | **16** | pattern_tt: **met**; pattern: **not met** at ff and fs |
+| read access, CLK to the last bit at Q (worst bit) | 3.523 ns (0) | 4.667 ns (0) | 2.930 ns (9) | 3.778 ns (1) | 3.789 ns (10) | access, 6 ns: **met** |
+| wake, SLEEP falling to the first read at Q | 63.70 ns | 65.32 ns | 62.75 ns | 64.19 ns | 63.70 ns | wake, 100 ns: **met** |
 
-Bit 8, whose column, sense amplifier and shifters are the drawn slice, is the slowest bit at every
-corner; at ss the inner columns take 4.16-4.39 ns and bit 7 (drawn column, schematic shifters)
-5.13 ns (run ci6; design failures, "Bit 8's read is slow at ss"). The benches run ngspice at
-trtol 7; on the first 500 ns of pattern at tt, trtol 1 put every Q edge 0.07-0.17 ns earlier
-(design failures, "Time-step control: how far trtol 7 is from converged").
+Read access by bit (ns, run ci13; bits 0-7 the bottom half, 8-15 the top; bits 7 and 8 are the
+drawn slice's columns):
 
-Mismatch (pattern_mc, run ci6): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
-4.847, 4.795 and 4.843 ns.
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.523 | 3.520 | 3.523 | 3.520 | 3.523 | 3.520 | 3.523 | 3.515 | 3.513 | 3.518 | 3.523 | 3.518 | 3.523 | 3.518 | 3.523 | 3.518 |
+| ss | 4.667 | 4.640 | 4.667 | 4.640 | 4.667 | 4.640 | 4.667 | 4.640 | 4.614 | 4.640 | 4.614 | 4.640 | 4.614 | 4.640 | 4.614 | 4.640 |
+| ff | 2.899 | 2.926 | 2.899 | 2.926 | 2.899 | 2.926 | 2.899 | 2.925 | 2.891 | 2.930 | 2.900 | 2.930 | 2.900 | 2.930 | 2.900 | 2.930 |
+| sf | 3.760 | 3.778 | 3.760 | 3.778 | 3.760 | 3.778 | 3.760 | 3.771 | 3.750 | 3.778 | 3.759 | 3.778 | 3.759 | 3.778 | 3.759 | 3.778 |
+| fs | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.778 | 3.773 | 3.778 | 3.789 | 3.778 | 3.789 | 3.778 | 3.789 | 3.778 |
 
-Power-up (powerup, run ci6): READY at 1.2435-1.2437 us at every corner (powerup_time, 5 us:
+The drawn columns now read as fast as the others: at ss the slowest bit is 4.667 ns against
+6.583 ns for bit 8 with the first drawing (run ci11). The errors at ff and fs are open (pending;
+design failures, "Pattern at ff and fs after the redraw"); access and wake are measured there on
+the reads that came out right.
+
+Mismatch (pattern_mc, run ci13): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
+3.535, 3.562 and 3.547 ns.
+
+Power-up (powerup, run ci13): READY at 1.2435-1.2436 us at every corner (powerup_time, 5 us:
 **met**) and both words read right at every corner (startup: **met**). Highest half voltage during
-the ramp: 2.052 V at tt, 1.951 V at ss, 2.275 V at ff, 1.933 V at sf and 2.372 V at fs (1.821,
-1.708, 2.052, 1.722 and 2.174 V with the 4.5 um MIMs in run ci3, the clean-clone CI run of commit
-e9f2aac): the larger shifter MIMs couple more of the ramp across the stack, a stress above 1.95 V
-for under a microsecond that no row limits yet.
+the ramp: 2.107 V at tt, 1.998 V at ss, 2.361 V at ff, 1.985 V at sf and 2.471 V at fs (2.052,
+1.951, 2.275, 1.933 and 2.372 V in run ci11, with the 4.5 x 12.5 um MIMs): above the 1.8 V
+devices' 1.95 V for under a microsecond, the next issue's (design review M4).
 
-Mid-rail and stack current (midrail, run ci6): VMID's largest deviation from VSTACK/2 from 1 us
-after wake 1.910 % at tt, 1.925 % at ss, 1.896 % at ff, 2.066 % at sf and 1.793 % at fs (midrail,
-10 %: **met**; the bench's own reads 0 bits wrong at every corner); stack current at tt 81.70 uA
-(stack_current, 120 uA: **met**); 83.26, 115.24, 42.23 and 187.02 uA at ss, ff, sf and fs.
+Mid-rail and stack current (midrail, run ci13): VMID's largest deviation from VSTACK/2 from 1 us
+after wake 0.587 % at tt, 0.833 % at ss, 0.523 % at ff, 1.037 % at sf and 0.659 % at fs
+(midrail, 10 %: **met**; the bench's own reads 0 bits wrong at every corner); stack current at tt
+94.51 uA (stack_current, 120 uA: **met**); 95.14, 129.39, 53.74 and 202.90 uA at ss, ff, sf and
+fs.
 
-Standby (standby, run ci6): stack current at ff 0.908 uA (standby_current, 2 uA: **met**);
-lowest half voltage 1.6477 V at tt, 1.5661 V at ss, 1.7293 V at ff, 1.5660 V at sf and 1.7280 V
-at fs (standby_half, 1.3 V: **met** at every corner). The bench holds all zeros, the worst of
-three patterns at ff (the design notes, "Standby bench").
-One half at rest at ff (`make half-leak`): 49 nA, before the present shifter.
+Standby (standby, run ci13): stack current at ff 0.147 uA (standby_current, 2 uA: **met**; 0.908
+uA in run ci11, before the shifters' rest pfet at L 0.2); lowest half voltage 1.6061 V at tt,
+1.6646 V at ff and 1.6991 V at fs (standby_half, 1.3 V: met there); at ss and sf the bench's
+operating point did not converge in its time (pending; design failures, "The standby bench's
+operating point at -40 C").
 
-The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area
-16,147 um2, DRC 0 in KLayout and Magic, LVS matched, slice.bit_errors 0 at all five corners,
-the planted deep n-well fault caught by LVS; wiring capacitance 2,834 fF, 1,951 fF of it rail to
-rail, mostly the deep n-well junctions (run s9_tt). With the top half at 1.3 V (copies of the
-slice deck, runs s9_tt to s9_fs) bit 8 reads right at every corner, sadone8 to r8_n in 3.93 ns
-(ff) to 7.17 ns (sf).
+The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area 3,310
+um2 (16,147 um2 with the first drawing), DRC 0 in KLayout and Magic, LVS matched,
+slice.bit_errors 0 at all five corners, the planted deep n-well fault caught by LVS. Its wiring by
+net class is the table in the design notes (run x1). The slice bench's down-shifter keepers, with
+the top half at 1.3 V (`--at vtop=1.3`, runs n_ss13 and n_sf13) and at VSTACK/2 (runs n_tt to
+n_fs):
 
-R9 on transistors (`signoff sim ... r9 --corner tt`, extracted slice, run n_r9_tt, with the
-bench's short preamble): READY fell within the cycle, no cell but word 6's changed, word 6
-written whole (16 bits). The controller: ctrl_sim
-failures 0, unknown outputs 0; ctrl_flow setup slack 2.077 ns, hold slack 0.095 ns, 0 route
-violations (runs of the standby gate's work).
+| figure | tt | ss | ff | sf | fs | ss, 1.3 V | sf, 1.3 V | sf, 1.3 V, first drawing |
+|---|---|---|---|---|---|---|---|---|
+| split xb - x at the plate's edge | 1.081 V | 1.162 V | 1.040 V | 0.747 V | 1.431 V | 0.673 V | 0.205 V | -0.246 V |
+| input to x at half the core rail | 0.13 ns | 0.17 ns | 0.11 ns | 0.17 ns | 0.11 ns | 0.39 ns | 0.46 ns | 1.66 ns |
+| input to x at a tenth of the core rail | 1.97 ns | 0.23 ns | 2.51 ns | 2.54 ns | 0.15 ns | 4.98 ns | 4.89 ns | not reached |
+
+R9 on transistors (`signoff sim ... r9 --corner tt`, run v1_r9_tt, with the logic blocks' inner
+nets unloaded as in the product): READY fell within the cycle, no cell but word 6's changed, word 6
+written whole (16 bits). The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup
+slack 2.077 ns, hold slack 0.095 ns, 0 route violations (run ci13).
 
 The planted circuit fault `fault_circuit` (tests/faults/dss_pgate_short_l.patch: each half's
-standby header drawn at L 0.15 in place of 0.2) is aimed at standby at ff (design review R12)
-and caught: standby at ff drew 2.852 uA with it (run f_sb_ff) against 0.908 uA without (run ci6).
+standby header drawn at L 0.15 in place of 0.2) is aimed at standby at ff (design review R12). It
+is not caught in run ci13: with it the standby bench's operating point fails at ff and gives no
+figure (pending; 2.852 uA against 0.908 uA before the redraw, run f_sb_ff).
 The earlier candidate tests/faults/sa_strobe_saen.patch (sense amplifiers strobed by saen) is not
-caught: pattern at tt read 0 bits wrong with it (run flt); it stays on the pending list as a miss.
+caught: pattern at tt read 0 bits wrong with it (run flt, before the redraw); it stays on the
+pending list as a miss.
 
 Each block's shortest bench at the specification's crossings (ss at 85 C, ff at -40 C, ff at
-3.135 V and 85 C): 0 errors in every run (the dilstacksram crossings document); sf and fs with
-the MIM capacitance low and high are not run (tool, pending list).
+3.135 V and 85 C): 0 errors in every run before the redraw (the dilstacksram crossings document);
+sf and fs with the MIM capacitance low and high are not run (tool, pending list).
 
 The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
-half's shifted clock with a wire estimate of 0.2 pF in place of 8 fF in `dss_core`) moves the
-model's figure: access_err_pct 12.31 % with it against 1.81 % without (run ci11), so
-model_access fails. The planted logic fault `fault_logic` (tests/faults/wake_skip_force.patch:
-the controller leaves STANDBY straight for SETTLE) fails ctrl_bench: 56 failures.
+half's shifted clock with a wire load of 0.2 pF in place of its class in `dss_core`) moves the
+model's figure, so model_access fails with it (caught in run ci13). The planted logic fault `fault_logic`
+(tests/faults/wake_skip_force.patch: the controller leaves STANDBY straight for SETTLE) fails
+ctrl_bench (caught in run ci13).
 
 Not met or not built: the list in `signoff/pending`, which CI prints.
 
@@ -142,54 +159,56 @@ and writes: the top half's charge into VMID less the bottom half's out of it, ea
 its own half's voltage, over the split decoupling's capacitance (20.17 pF at tt, from its own
 block run; the halves' own rail capacitance and the well junctions are left out).
 
-Run ci11 (tt, schematic with the extracted slice; the clean-clone CI run, its ngspice runs 354 s of CPU, 247 of it the core deck):
+Run ci13 (tt, schematic with wire loads by class and the extracted slice; the clean-clone CI run,
+its ngspice runs 379 s of CPU, 250 of it the core deck):
 
 | figure | model | core (transistors) |
 |---|---|---|
-| read access, worst bit (bit 8) | 4.580 ns | 4.664 ns |
-| bits 0-6 | 3.229 ns | 3.290 ns |
-| bit 7 | 3.745 ns | 3.866 ns |
-| bits 9-15 | 3.229 ns | 3.290 ns |
-| access_err_pct (model_access, 10 %: **met**) | 1.81 % | |
+| read access, worst bit | 3.487 ns (bits 0-6, 9-15) | 3.552 ns (bits 9-15) |
+| bits 0-6 | 3.487 ns | 3.539 ns |
+| bit 7 | 3.453 ns | 3.534 ns |
+| bit 8 | 3.464 ns | 3.523 ns |
+| bits 9-15 | 3.487 ns | 3.552 ns |
+| access_err_pct (model_access, 10 %: **met**) | 1.84 % | |
 
-| stage at tt (run ci11) | ns |
+| stage at tt (run ci13) | ns |
 |---|---|
-| CLK pin to a half's clock (gate, up-shifter) | 0.476 |
-| half's clock to wordline (timer, decoder, wordline) | 1.031 |
-| wordline to sense enable (bitline split) | 0.561 |
-| sense enable to the strobed pulse (sense amplifier) | 0.682 |
-| down-shifter | 0.217 |
-| output latch to Q | 0.270 |
+| CLK pin to a half's clock (gate, up-shifter) | 0.591 |
+| half's clock to wordline (timer, decoder, wordline) | 1.069 |
+| wordline to sense enable (bitline split) | 0.592 |
+| sense enable to the strobed pulse (sense amplifier) | 0.675 |
+| down-shifter | 0.309 |
+| output latch to Q | 0.258 |
 
-Predicted over the 256 bits with the kit's mismatch (run ci11, model): access mean 3.345 ns, sigma
-343 ps (the spread is bits 7 and 8 against the inner columns), worst 4.580 ns, 0 bits wrong. The
-bitline split at the strobe is 1,725 mV (the full swing of the design failures' "Read bitlines
-swing full rail"), against a sense-amplifier offset sigma of 18.20 mV and a cell read-current
-sigma of 9.67 %: mismatch moves no bit's access. Mid-rail over a million random accesses
-(model_midrail_1m, stretch, 10 %: **met**): 2.997 % at most, VMID ending at 1.6880 V; the
-transistors' midrail bench gives 1.910 % from 1 us after wake (run ci11). The charges per access
-at tt: read 1.973 pC into VMID from the top half against 1.836 pC out of it to the bottom half;
-write 1.321 against 1.159 pC; with VMID 0.1 V higher, a read's charge moves by 3.24 pC/V (top)
-and 4.23 pC/V (bottom). A bitline holds 23.1 fF (its slope on a read against the cell's current).
+Predicted over the 256 bits with the kit's mismatch (run ci13, model): access mean 3.483 ns, sigma
+9.5 ps, worst 3.487 ns, 0 bits wrong. The bitline split at the strobe is 1,650 mV (the full swing
+of the design failures' "Read bitlines swing full rail"), against a sense-amplifier offset sigma
+of 16.65 mV and a cell read-current sigma of 9.69 %: mismatch moves no bit's access. Mid-rail over
+a million random accesses (model_midrail_1m, stretch, 10 %: **met**): 1.087 % at most, VMID ending
+at 1.6588 V; the transistors' midrail bench gives 0.587 % from 1 us after wake (run ci13). The
+charges per access at tt: read 2.191 pC into VMID from the top half against 2.221 pC out of it to
+the bottom half; write 1.545 against 1.535 pC; with VMID 0.1 V higher, a read's charge moves by
+3.82 pC/V (top) and 4.07 pC/V (bottom). A bitline holds 30.2 fF (its slope on a read against the
+cell's current).
 
-The model at every corner (run ci11):
+The model at every corner (run ci13):
 
 | corner | model access | core access | error | mid-rail, 1M accesses | CPU, its ngspice runs |
 |---|---|---|---|---|---|
-| tt | 4.580 ns | 4.664 ns | 1.81 % | 2.997 % | 354 s |
-| ss | 6.118 ns | 6.357 ns | 3.76 % | 2.772 % | 393 s |
-| ff | 3.684 ns | 3.763 ns | 2.09 % | 2.623 % | 323 s |
-| sf | 5.219 ns | 5.308 ns | 1.68 % | 2.590 % | 415 s |
-| fs | 4.627 ns | 4.762 ns | 2.84 % | 3.549 % | 247 s |
+| tt | 3.487 ns | 3.552 ns | 1.84 % | 1.087 % | 379 s |
+| ss | 4.585 ns | 4.659 ns | 1.60 % | 0.904 % | 403 s |
+| ff | 2.921 ns | 2.878 ns | 1.49 % | 1.392 % | 320 s |
+| sf | 3.684 ns | 3.709 ns | 0.68 % | 0.647 % | 428 s |
+| fs | 3.722 ns | 3.796 ns | 1.97 % | 2.374 % | 297 s |
 
-The specification's later work, by the model (run ci11, tt): with the present timer a 64-word
-bitline still splits by 670 mV at the strobe; the mid-rail's largest deviation over a million
-accesses is 3.060 % for two levels of 64 words and 3.686 % and 3.686 % for four levels (of 8 bits each) of 16
+The specification's later work, by the model (run ci13, tt): with the present timer a 64-word
+bitline still splits by 544 mV at the strobe; the mid-rail's largest deviation over a million
+accesses is 1.073 % for two levels of 64 words and 1.111 % for four levels (of 8 bits each) of 16
 and of 64 words. These take each level's charge from the measured halves (the bottom level as the
 bottom half, every level above it as the top half), the bitline's share scaled by its length and
 the slopes as measured; the 64-word decoder's extra level is not modelled.
 
-The technique itself (`make stack-ratio`, run sr1, tt, schematic slice in both): the core with
+The technique itself (`make stack-ratio`, run sr1 before the redraw, tt, schematic slice in both): the core with
 its halves stacked across 3.3 V, VMID free, against the same halves on one 1.65 V rail
 (`tools/unstack.py` writes that netlist from the macro's own), reads and writes alternating at
 50 MHz for 12 accesses, means from the third: 70.07 uA from VSTACK stacked against 139.66 uA from
@@ -200,6 +219,7 @@ draws 166.90 and 167.25 uA (VMID's mean 1.6415 V stacked).
 
 | clean-clone `.ci/run` | commit | wall | CPU (user and system) | dilstacksram | dss_slice |
 |---|---|---|---|---|---|
+| run ci13 | 5f063af | 5,607 s (93 min) | 431 min | **SIGNOFF FAIL** (pattern at ff and fs, standby_half at ss and sf, fault_circuit; now on the pending list) | **SIGNOFF PASS** |
 | run ci11 | 970ac08 | 5,715 s (95 min) | 425 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 | run ci9 | 3b31c7a | 6,086 s (101 min) | 451 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 | run ci6 | c2d97c8 | 5,816 s (97 min) | 460 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
@@ -208,9 +228,10 @@ Each ran with an empty HOME on 8 cores, five simulations at a time. The budget i
 wall time and 200 CPU-minutes; neither is met (pending: ci_budget). The macro benches hold nearly
 all of it, and the kit's cost per device puts the runs that the locked rows need above 300
 CPU-minutes (design failures, "CI over its budget"). The time limits are 80 minutes for pattern
-and midrail, 30 for standby and the model bench, and 25 for powerup.
+and midrail, 10 for standby (its runs take 2-4 minutes; one whose operating point does not
+converge ends there), 30 for the model bench, and 25 for powerup.
 
-Each macro run in run ci11 (one ngspice thread, five runs sharing the 8 cores), with minutes per
+Each macro run in run ci11, before the redraw (one ngspice thread, five runs sharing the 8 cores), with minutes per
 simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is mostly
 operating points and 0.2 us of transient; the model bench's CPU is its ngspice runs'):
 
@@ -240,6 +261,7 @@ make test       # signoff run on every configuration in signoff/ (the project's 
 | `make pgate-devices`, `make pgate-wake`, `make pgate-sleep` | the gate's devices alone; a half's gated rail opening and closing; closing from READY and opening from a part-charged rail |
 | `make pattern-mc20` | pattern at tt with 20 mismatch samples, outside CI |
 | `make diode-drift` | why the well junctions are capacitors |
+| `make wire-classes RUN=NAME` | the wire-load class table (`macro/dss_wires.sp`) from the drawn slice's extraction, named by its run |
 
 `signoff sim signoff/dilstacksram.toml r9 --corner tt` runs RST_N asserted mid-write on
 transistors (design review R9); no row uses it, so `make test` leaves it out.

@@ -53,29 +53,30 @@ READY    _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾   first a
 
 ## Characteristics
 
-The characteristics, each with its run and its source (schematic or extracted slice), are the
-README's results; the figures here are from runs ci6 and ci11 (the same), the schematic with the extracted slice. Met
-at every corner: bit errors (0), wake (63.7-67.8 ns against 100 ns), mid-rail deviation
-(1.79-2.07 % against 10 %), standby's lowest half (1.566 V or more against 1.3 V), power-up time
-(1.2435-1.2437 us against 5 us) and the first write and read after power-up; met where the
-specification names its corner: standby current at ff (0.908 uA against 2 uA) and stack current
-at tt (81.7 uA against 120 uA). Read access is met at tt, ff, sf and fs (3.81-5.43 ns) and not at
-ss (6.583 ns, bit 8, against 6 ns); the list is `signoff/pending`.
+The characteristics, each with its run and its source (schematic with wire loads by net class, and
+the extracted slice), are the README's results; the figures here are from run ci13. Met at every
+corner: read access (2.93-4.67 ns against 6 ns; the drawn columns as fast as the others), wake
+(62.8-65.3 ns against 100 ns), mid-rail deviation (0.52-1.04 % against 10 %), power-up time
+(1.2435-1.2436 us against 5 us) and the first write and read after power-up; met where the
+specification names its corner: standby current at ff (0.147 uA against 2 uA) and stack current at
+tt (94.5 uA against 120 uA). Open, on `signoff/pending`: bit errors at ff (29) and fs (16) in the
+pattern bench, and standby's lowest half at ss and sf, whose bench did not converge (1.606 V or
+more at tt, ff and fs).
 
 ## Model figures
 
-From the model (`model/`), its parameters from block runs at the corner (run ci11 at tt; the
+From the model (`model/`), its parameters from block runs at the corner (run ci13 at tt; the
 README's model section gives the stages and the other corners):
 
 | figure (model, tt) | value |
 |---|---|
-| read access, worst bit (bit 8) | 4.580 ns (4.664 ns on the core's transistors, VMID held: 1.81 %) |
-| access over the 256 bits with the kit's mismatch | mean 3.345 ns, sigma 343 ps, worst 4.580 ns, 0 bits wrong |
-| sense-amplifier offset, untrimmed | sigma 18.20 mV, against a bitline split of 1,725 mV at the strobe |
-| mid-rail over a million random reads and writes | within 2.997 % of VSTACK/2 |
-| later work: 64 words, split at the strobe | 670 mV with the present timer |
-| later work: mid-rail, 2 levels of 64 words | within 3.060 % |
-| later work: mid-rail, 4 levels of 16 or 64 words | within 3.686 % and 3.686 % (worst of the three mid-rails) |
+| read access, worst bit | 3.487 ns (3.552 ns on the core's transistors, VMID held: 1.84 %) |
+| access over the 256 bits with the kit's mismatch | mean 3.483 ns, sigma 9.5 ps, worst 3.487 ns, 0 bits wrong |
+| sense-amplifier offset, untrimmed | sigma 16.65 mV, against a bitline split of 1,650 mV at the strobe |
+| mid-rail over a million random reads and writes | within 1.087 % of VSTACK/2 |
+| later work: 64 words, split at the strobe | 544 mV with the present timer |
+| later work: mid-rail, 2 levels of 64 words | within 1.073 % |
+| later work: mid-rail, 4 levels of 16 or 64 words | within 1.111 % |
 
 Stacking, measured on the core at tt (run sr1, schematic): 70.07 uA from VSTACK at 3.3 V against
 139.66 uA for the same halves on one 1.65 V rail, a ratio of 1.993 at equal power.
@@ -85,7 +86,8 @@ Stacking, measured on the core at tt (run sr1, schematic): 70.07 uA from VSTACK 
 
 `img/access_spread.png` and `img/midrail_1m.png` are made by `tools/model_plots.py` (`make model`,
 then `make model-plots`; generated files, committed with their generator) from run ci11's fitted
-parameters.
+parameters, before the redraw; they are not remade from run ci13 here (matplotlib is not
+installed on this machine; the next issue's curves).
 
 ## Changes from the published design ("SRAM Voltage Stacking")
 

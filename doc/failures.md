@@ -447,6 +447,21 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   r9 at tt flipped 17 bottom-half cells of rows 3, 7, 11 and 15 at one instant during the wake
   (run r9_tt), and pattern read 147 bits wrong at tt and 26 at ff while ss and sf read none (runs
   p1_tt, p1_ff, p1_ss, p1_sf). The same run with those two classes at zero changed no cell (run
-  v1_r9_tt). Cause: not found yet; the rows hit share address bits a0 and a1, which points at the
-  bottom half's decoder or gated rail on the wake. Those two classes stand at zero until it is
+  v1_r9_tt), and so did the run with only the standby gate's nets unloaded (run v2_r9_tt) or
+  only the decoder's (run v3_r9_tt). Cause: not found yet; the rows hit share address bits a0 and
+  a1, and the decoder and the gated rail together set it, which points at the decoder's outputs as
+  the bottom half's gated rail returns on the wake. Those two classes stand at zero until it is
   mended (pending: wires_logic).
+- **Pattern at ff and fs after the redraw (open).** The clean-clone run ci13 (commit 5f063af)
+  read 29 bits wrong at ff and 16 at fs, with 0 at tt, ss, sf and in the mismatch samples. At fs
+  words 11 and 12 of the first wake (top half at the 1.95 V edge, core rail 1.6 V) read the word
+  before in the top half, as if that half's read of the new address produced no output pulse; at
+  ff word 8's bit 8 and word 11's top half went wrong in the first wake and the bottom half of
+  words 1-10 in the second. The up-shifter alone at fs and ff reads right (lsh_up, runs lu_fs,
+  lu_ff: rise 0.53 and 0.35 ns). Run ci11 read 0 at both corners before the redraw, the new
+  shifter and sense-amplifier sizes and the wire loads; no run has separated the three yet.
+- **The standby bench's operating point at -40 C (open).** In run ci13 standby at ss and sf ran
+  out of time: every operating point of the bench's loop failed dynamic and true gmin stepping and
+  source stepping, then fell back to a transient operating point, over and over. It converged by
+  dynamic gmin stepping at every corner in run ci11. The bench's time-out is 10 minutes (its runs
+  take 2-4 minutes), so that a run that cannot converge ends early.
