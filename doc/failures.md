@@ -463,5 +463,7 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
 - **The standby bench's operating point at -40 C (open).** In run ci13 standby at ss and sf ran
   out of time: every operating point of the bench's loop failed dynamic and true gmin stepping and
   source stepping, then fell back to a transient operating point, over and over. It converged by
-  dynamic gmin stepping at every corner in run ci11. The bench's time-out is 10 minutes (its runs
+  dynamic gmin stepping at every corner in run ci11. The same loop fails from gmin 1e-16 at ss on commit 6f7ebbd, which
+  has the new cells and layout but no wire loads (run sb_ss), so it comes with the new cells or
+  layout. The bench's time-out is 10 minutes (its runs
   take 2-4 minutes), so that a run that cannot converge ends early.
