@@ -20,7 +20,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The SA's losing output dips through a shifter's trip point at 1.3 V: set and reset together.
      - ``dss_sa`` outputs strobed by ``sadone`` from the timer's replica SA: one pulse, winner only.
      - col_rw13 (one half at the standby window's floor, max(1.3 V, vdd - 1.95 V)), every corner; pattern at ss and sf
-     - col_rw13 at all five corners: errors 0, disturb 0 (runs f_col_rw13_tt to f_col_rw13_fs, t_sa 3.04 ns at tt, 5.86 ns at ss). pattern at ss and sf: 0 bits wrong (run ci4). The hazard is live: strobe pull-downs at 1.68 um read 16 levels wrong in col_rw13 at sf (run k4_sf; design failures), so they stay at 0.84 um.
+     - col_rw13 at all five corners: errors 0, disturb 0 (runs f_col_rw13_tt to f_col_rw13_fs, t_sa 3.04 ns at tt, 5.86 ns at ss). pattern at ss and sf: 0 bits wrong (run ci4). The hazard is live: strobe pull-downs at 1.68 um, each with its own foot, read 16 levels wrong in col_rw13 at sf (run k4_sf; design failures). The present strobe (t-side pull-downs 2.0 um over one shared 2.0 um foot on sadone, t and f inverters at their old sizes) reads col_rw13 at sf with errors 0, disturb 0, t_sa 5.29 ns (run cr13_sf, with the wire loads of run x1).
    * - R2
      - Write data crossing as levels load the bottom half with D[7:0] toggling.
      - Dual-rail return-to-zero write pulses from ``dss_wsplit`` (one of dt/df per bit per write, none on reads); no data level in a half.
