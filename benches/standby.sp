@@ -60,27 +60,49 @@ set vbal = "$&vbal"
 set gbal = "$&g_bal"
 echo "standby_balance gmin=1e-12 vmid=$vbal"
 * gmin stepped at the balance
+* settled within the held current's resolution at -40 C (about 6 pA, 4 mV at the balance) once
+* gmin's own current is under a tenth of the stack's
 set conv = 0
+set istk_prev = 1
 foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
   alterparam vmid0 = $vbal
   destroy all
   reset
   option gmin=$g
   tran 1p 10p
+  set ok = 0
+  if length(v(VMID)) > 0
+    set ok = 1
+  end
+  if $ok = 0
+    echo "standby: the operating point at gmin $g failed: failing the run"
+    quit 1
+  end
   let hold_err = abs(v(VMID)[0] - $vbal)
   if hold_err > 5e-3
     echo "standby: VMID is not at the held value: failing the run"
     quit 1
   end
   let ihere = -i(vhold)[0] * 1e6
+  let istk = -i(vstk)[0]
+  let iprev = $istk_prev
+  if istk > 3 * iprev
+    echo "standby: the stack current rose as gmin fell: not the standby state; failing the run"
+    quit 1
+  end
+  let drift = abs(istk - iprev) / istk
   let vnew = $vbal - ihere / $gbal
   let moved = abs(vnew - $vbal)
-  echo "standby_op gmin=$g vmid=$&vnew moved=$&moved"
+  let ina = istk * 1e9
+  echo "standby_op gmin=$g vmid=$&vnew moved=$&moved i_stack_na=$&ina drift=$&drift"
+  set istk_prev = "$&istk"
   set vbal = "$&vnew"
   set glast = $g
-  if moved < 1e-3
-    set conv = 1
-    break
+  if moved < 5e-3
+    if drift < 0.1
+      set conv = 1
+      break
+    end
   end
 end
 echo "op_gmin_settled = $conv"

@@ -170,7 +170,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The undrawn columns carry no wiring on the sense amplifier's nodes, the shifters' keepers and plates, the down-shifter outputs or the write pulses.
      - A wire load of its class on every undrawn net, from the drawn slice's extraction (``macro/dss_wires.sp``, written by ``tools/wires.py``; annotated leaf copies in ``build/ann``); the model's decks use the same classes.
      - every macro bench at every corner with the annotated core; model_access
-     - Run ci13 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), standby at ss and sf (operating point), the logic blocks' inner nets unloaded (pending). With run x0's classes the timer failed (design failures).
+     - Run ci13 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), the logic blocks' inner nets unloaded (pending). The pattern errors at fs are cells flipped within one time step at the wake (run pfs_diag), and so are the r9 flips with the logic blocks' loads (runs wl0_r9_tt, wl0_r9_ff); with chgtol 1 fC pattern reads 0 bits wrong at ff and fs with those loads (runs vp_ff, vp_fs), the step control of M5. The standby bench's search settles at ss and sf since its criterion follows the held current's resolution (runs sbn_tt to sbn_fs). With run x0's classes the timer failed (design failures).
    * - M3
      - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
      - Open: the next issue.
@@ -185,7 +185,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
      - Open: the next issue.
      - one column at sf with tight step control and a write-trip sweep; chgtol
-     - Open.
+     - Open. Found so far: the same one-step flips in r9 (tt, ff) and pattern (fs) with every wordline low; chgtol 1 fC removes them in runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt, vp_ff and vp_fs at 1.3-1.6 times the CPU.
    * - M6
      - The MIM crossings at sf and fs can be run from a design-time configuration.
      - Open: the next issue.

@@ -77,9 +77,14 @@ drawn slice's columns):
 | fs | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.778 | 3.773 | 3.778 | 3.789 | 3.778 | 3.789 | 3.778 | 3.789 | 3.778 |
 
 The drawn columns now read as fast as the others: at ss the slowest bit is 4.667 ns against
-6.583 ns for bit 8 with the first drawing (run ci11). The errors at ff and fs are open (pending;
-design failures, "Pattern at ff and fs after the redraw"); access and wake are measured there on
-the reads that came out right.
+6.583 ns for bit 8 with the first drawing (run ci11). The errors at ff and fs are open (pending):
+at fs two rows of the top half flip within one accepted time step at the wake, with every
+wordline low (run pfs_diag), a fault of the benches' step control rather than of the circuit;
+with a charge tolerance of 1 fC pattern reads 0 bits wrong at ss, ff, sf and fs with the logic
+blocks' wire loads too (runs vp_ss, vp_ff, vp_sf and vp_fs: access 4.887, 3.004, 3.922 and 3.914
+ns), at about 1.6 times the CPU
+that CI's budget already lacks (design failures, "Pattern at ff and fs after the redraw"). Access
+and wake in the table are measured on the reads that came out right.
 
 Mismatch (pattern_mc, run ci13): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
 3.535, 3.562 and 3.547 ns.
@@ -96,11 +101,19 @@ after wake 0.587 % at tt, 0.833 % at ss, 0.523 % at ff, 1.037 % at sf and 0.659 
 94.51 uA (stack_current, 120 uA: **met**); 95.14, 129.39, 53.74 and 202.90 uA at ss, ff, sf and
 fs.
 
-Standby (standby, run ci13): stack current at ff 0.147 uA (standby_current, 2 uA: **met**; 0.908
-uA in run ci11, before the shifters' rest pfet at L 0.2); lowest half voltage 1.6061 V at tt,
-1.6646 V at ff and 1.6991 V at fs (standby_half, 1.3 V: met there); at ss and sf the bench's
-operating point did not converge in its time (pending; design failures, "The standby bench's
-operating point at -40 C").
+Standby (standby, runs sbn_tt to sbn_fs, `signoff sim` of each corner with the bench's present
+search; run ci13's figures were taken with the former search, which did not settle at ss and sf):
+
+| figure | tt | ss | ff | sf | fs | row, limit |
+|---|---|---|---|---|---|---|
+| VMID's balance | 1.6072 V | 1.5623 V | 1.6646 V | 1.5666 V | 1.6990 V | |
+| lowest half voltage | 1.6072 V | 1.5623 V | 1.6646 V | 1.5666 V | 1.6990 V | standby_half, 1.3 V: **met** |
+| highest half voltage | 1.6928 V | 1.5727 V | 1.8004 V | 1.5684 V | 1.7660 V | |
+| stack current | | | 0.147 uA | | 0.231 uA | standby_current (ff), 2 uA: **met** |
+| gmin at which it settled | 1e-15 | 1e-15 | 1e-14 | 1e-16 | 1e-14 | |
+
+At -40 C the macro leaks about 0.1 nA in standby, so the 200 ns free run from the balance gives
+no stack current to read there (design failures, "The standby bench's operating point at -40 C").
 
 The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area 3,310
 um2 (16,147 um2 with the first drawing), DRC 0 in KLayout and Magic, LVS matched,
@@ -122,8 +135,9 @@ slack 2.077 ns, hold slack 0.095 ns, 0 route violations (run ci13).
 
 The planted circuit fault `fault_circuit` (tests/faults/dss_pgate_short_l.patch: each half's
 standby header drawn at L 0.15 in place of 0.2) is aimed at standby at ff (design review R12). It
-is not caught in run ci13: with it the standby bench's operating point fails at ff and gives no
-figure (pending; 2.852 uA against 0.908 uA before the redraw, run f_sb_ff).
+is not caught in run ci13, nor with the bench's present search (run sbn_fault_ff): with it the
+standby bench's operating point at its balance fails at ff and the run gives no figure (pending;
+2.852 uA against 0.908 uA before the redraw, run f_sb_ff).
 The earlier candidate tests/faults/sa_strobe_saen.patch (sense amplifiers strobed by saen) is not
 caught: pattern at tt read 0 bits wrong with it (run flt, before the redraw); it stays on the
 pending list as a miss.

@@ -372,8 +372,8 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   (run dold) the steps there were shorter and the cells kept the value. The time-step control
   of the macro benches (trtol 7, largest step 1 ns) can thus land a latch on the wrong side in a
   single step, the same weakness as in the two items above on trtol. Pattern, midrail and r9
-  keep the start with which their figures were taken; a tighter step control costs the CPU that
-  the budget lacks (pending: timestep_flip).
+  keep the start with which their figures were taken. A charge tolerance of 1 fC (below) is the
+  tighter control; the start without the .ic has not been run with it (pending: timestep_flip).
 - **CI over its budget (open).** Nearly all of CI's time is the macro benches, and the kit's
   device model sets their cost: each kit MOSFET costs about 3.4 us of CPU per Newton iteration
   (run chain: a 1,000-stage inverter chain of the kit's devices, 84 s of matrix load for 12,325
@@ -441,29 +441,33 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   settled through the 500 ohm switch with a time constant of about 24 ns over the 58 ns that the
   switch is closed, with no DC leak after it opened. Fix: the bench switch at 100 ohm in pattern,
   midrail and r9.
-- **Wire loads on the logic blocks flipped cells at wake (open).** With the sense amplifier's t/f
-  class (0.84 fF) on every gate node and the series-node class (0.66 fF) on every stacked node of
-  the undrawn logic blocks (timer, decoder, standby gate, registers, gates, write split, latches),
-  r9 at tt flipped 17 bottom-half cells of rows 3, 7, 11 and 15 at one instant during the wake
-  (run r9_tt), and pattern read 147 bits wrong at tt and 26 at ff while ss and sf read none (runs
-  p1_tt, p1_ff, p1_ss, p1_sf). The same run with those two classes at zero changed no cell (run
-  v1_r9_tt), and so did the run with only the standby gate's nets unloaded (run v2_r9_tt) or
-  only the decoder's (run v3_r9_tt). Cause: not found yet; the rows hit share address bits a0 and
-  a1, and the decoder and the gated rail together set it, which points at the decoder's outputs as
-  the bottom half's gated rail returns on the wake. Those two classes stand at zero until it is
-  mended (pending: wires_logic).
-- **Pattern at ff and fs after the redraw (open).** The clean-clone run ci13 (commit 5f063af)
-  read 29 bits wrong at ff and 16 at fs, with 0 at tt, ss, sf and in the mismatch samples. At fs
-  words 11 and 12 of the first wake (top half at the 1.95 V edge, core rail 1.6 V) read the word
-  before in the top half, as if that half's read of the new address produced no output pulse; at
-  ff word 8's bit 8 and word 11's top half went wrong in the first wake and the bottom half of
-  words 1-10 in the second. The up-shifter alone at fs and ff reads right (lsh_up, runs lu_fs,
-  lu_ff: rise 0.53 and 0.35 ns). Run ci11 read 0 at both corners before the redraw, the new
-  shifter and sense-amplifier sizes and the wire loads; no run has separated the three yet.
-- **The standby bench's operating point at -40 C (open).** In run ci13 standby at ss and sf ran
-  out of time: every operating point of the bench's loop failed dynamic and true gmin stepping and
-  source stepping, then fell back to a transient operating point, over and over. It converged by
-  dynamic gmin stepping at every corner in run ci11. The same loop fails from gmin 1e-16 at ss on commit 6f7ebbd, which
-  has the new cells and layout but no wire loads (run sb_ss), so it comes with the new cells or
-  layout. The bench's time-out is 10 minutes (its runs
-  take 2-4 minutes), so that a run that cannot converge ends early.
+- **Wire loads on the logic blocks flipped cells in one time step (open).** With the classes
+  gate and stack at 0.84 and 0.66 fF on the undrawn logic blocks' inner nets, r9 changed 17
+  bottom-half cells of rows 3, 7, 11 and 15 at tt and 14 top-half cells at ff; each set flipped
+  within one accepted 0.6-0.8 ns step with its wordline under 5 mV of its low rail, a state that
+  no path of the circuit reaches (runs wl0_r9_tt, wl0_r9_ff). Cause: a cell node holds a few fC,
+  under ngspice's charge tolerance (chgtol, 10 fC), so the truncation-error check does not see
+  the jump; the loads only move the steps. With chgtol 1 fC r9 changed no cell at tt, ff and ss
+  and pattern at tt read 0 bits wrong (runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt), at 1.3-1.6
+  times the CPU. Fix: open; the two classes stay at zero until the benches' step control is
+  chosen with the CI budget (pending: wires_logic, timestep_flip).
+- **Pattern at ff and fs after the redraw (open).** Run ci13 read 29 bits wrong at ff and 16 at
+  fs. At fs the top half's rows 11 and 12 held the other value when the first wake read them:
+  all their cells had flipped within one accepted 0.76 ns step (90.83 to 91.59 ns) in which the
+  half's gated rail rose from 0.36 to 1.28 V, every wordline within 0.06 V of its low rail (run
+  pfs_diag, cells and wordlines saved). Cause: the same step-control weakness as the item above;
+  the redraw's sizes only moved the steps. With chgtol 1 fC and the logic blocks' loads, pattern
+  read 0 bits wrong at ss, ff, sf and fs (runs vp_ss, vp_ff, vp_sf, vp_fs; access 4.887 ns at ss),
+  at about 1.6 times the wall time. Fix:
+  open, as above.
+- **The standby bench's operating point at -40 C.** In run ci13 standby at ss and sf ran out of
+  time: each gmin step of the bench's loop moved the balance 2.5-3.4 mV, never under its 1 mV,
+  and from gmin 1e-16 (1e-15 at ss) the operating point failed every method and fell back to a
+  transient operating point with a meaningless state (runs sb_ss, ci13). Cause: at -40 C the
+  macro leaks about 0.1 nA in standby (about 85 pA a half), gmin 1e-12 alone adds about 1.5 nA,
+  and the held current is resolved only to about 6 pA, 4 mV at the balance's slope: the 1 mV
+  criterion lay under the resolution (runs e6, e10b). A failed point did not stop the bench
+  either. Fix: the loop settles when the balance moves under 5 mV and the stack current changes
+  by under a tenth from the gmin before (gmin's own current then under a tenth of the leakage);
+  a failed point, or a stack current that rises as gmin falls, fails the run (runs sbn_tt to
+  sbn_fs: settled at gmin 1e-14 to 1e-16, 2.3-5.2 minutes a run).
