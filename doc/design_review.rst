@@ -170,7 +170,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The undrawn columns carry no wiring on the sense amplifier's nodes, the shifters' keepers and plates, the down-shifter outputs or the write pulses.
      - A wire load of its class on every undrawn net, from the drawn slice's extraction (``macro/dss_wires.sp``, written by ``tools/wires.py``; annotated leaf copies in ``build/ann``); the model's decks use the same classes.
      - every macro bench at every corner with the annotated core; model_access
-     - Run ci13 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), the logic blocks' inner nets unloaded (pending). The pattern errors at fs are cells flipped within one time step at the wake (run pfs_diag), and so are the r9 flips with the logic blocks' loads (runs wl0_r9_tt, wl0_r9_ff); with chgtol 1 fC pattern reads 0 bits wrong at ff and fs with those loads (runs vp_ff, vp_fs), the step control of M5. The standby bench's search settles at ss and sf since its criterion follows the held current's resolution (runs sbn_tt to sbn_fs). With run x0's classes the timer failed (design failures).
+     - Runs ci13 and ci14 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), the logic blocks' inner nets unloaded (pending). The pattern errors at fs are cells flipped within one time step at the wake (run pfs_diag), and so are the r9 flips with the logic blocks' loads (runs wl0_r9_tt, wl0_r9_ff); with chgtol 1 fC pattern reads 0 bits wrong at ff and fs with those loads (runs vp_ff, vp_fs), the step control of M5. The standby bench's search settles at ss and sf since its criterion follows the held current's resolution (runs sbn_tt to sbn_fs). With run x0's classes the timer failed (design failures).
    * - M3
      - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
      - Open: the next issue.

@@ -52,7 +52,9 @@ their fixes: `doc/failures.md`.
 Figures from the schematic with wire loads by net class (design notes, "Wire loads") and the drawn
 slice as its extraction (capacitance only), unless a line says otherwise. Corners: tt 3.3 V, 1.8 V
 core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V, 1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs
-3.465 V, 1.6 V, 85 C. Run ci13 is the clean-clone CI run of commit 5f063af (see CI below). The
+3.465 V, 1.6 V, 85 C. Runs ci13 (commit 5f063af) and ci14 (commit eed3c5d) are clean-clone CI runs
+(see CI below); run ci14 gave every figure of run ci13 again, and standby's at every corner with
+the bench's present search. The
 benches that start from standby (pattern, midrail) run the controller built with 4 power-up
 settling cycles in place of 60, so that its preamble is short; powerup and standby run the
 product's controller.
@@ -101,8 +103,8 @@ after wake 0.587 % at tt, 0.833 % at ss, 0.523 % at ff, 1.037 % at sf and 0.659 
 94.51 uA (stack_current, 120 uA: **met**); 95.14, 129.39, 53.74 and 202.90 uA at ss, ff, sf and
 fs.
 
-Standby (standby, runs sbn_tt to sbn_fs, `signoff sim` of each corner with the bench's present
-search; run ci13's figures were taken with the former search, which did not settle at ss and sf):
+Standby (standby, run ci14; the same figures in runs sbn_tt to sbn_fs, `signoff sim` of each
+corner; the former search of run ci13 did not settle at ss and sf):
 
 | figure | tt | ss | ff | sf | fs | row, limit |
 |---|---|---|---|---|---|---|
@@ -113,7 +115,10 @@ search; run ci13's figures were taken with the former search, which did not sett
 | gmin at which it settled | 1e-15 | 1e-15 | 1e-14 | 1e-16 | 1e-14 | |
 
 At -40 C the macro leaks about 0.1 nA in standby, so the 200 ns free run from the balance gives
-no stack current to read there (design failures, "The standby bench's operating point at -40 C").
+no stack current to read there. At ss the settled point (gmin 1e-15) converged only by ngspice's
+transient fallback, which signoff notes; its balance, 1.5624 V, lies within 1 mV of the zero of a
+dc sweep of the held VMID at gmin 1e-14 (1.5617 V, run e10b) (design failures, "The standby
+bench's operating point at -40 C").
 
 The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area 3,310
 um2 (16,147 um2 with the first drawing), DRC 0 in KLayout and Magic, LVS matched,
@@ -233,6 +238,7 @@ draws 166.90 and 167.25 uA (VMID's mean 1.6415 V stacked).
 
 | clean-clone `.ci/run` | commit | wall | CPU (user and system) | dilstacksram | dss_slice |
 |---|---|---|---|---|---|
+| run ci14 | eed3c5d | 5,125 s (85 min) | 394 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 | run ci13 | 5f063af | 5,607 s (93 min) | 431 min | **SIGNOFF FAIL** (pattern at ff and fs, standby_half at ss and sf, fault_circuit; now on the pending list) | **SIGNOFF PASS** |
 | run ci11 | 970ac08 | 5,715 s (95 min) | 425 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 | run ci9 | 3b31c7a | 6,086 s (101 min) | 451 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
@@ -242,8 +248,8 @@ Each ran with an empty HOME on 8 cores, five simulations at a time. The budget i
 wall time and 200 CPU-minutes; neither is met (pending: ci_budget). The macro benches hold nearly
 all of it, and the kit's cost per device puts the runs that the locked rows need above 300
 CPU-minutes (design failures, "CI over its budget"). The time limits are 80 minutes for pattern
-and midrail, 10 for standby (its runs take 2-4 minutes; one whose operating point does not
-converge ends there), 30 for the model bench, and 25 for powerup.
+and midrail, 10 for standby (its runs take 2-5 minutes; a failed operating point ends the run),
+30 for the model bench, and 25 for powerup.
 
 Each macro run in run ci11, before the redraw (one ngspice thread, five runs sharing the 8 cores), with minutes per
 simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is mostly

@@ -470,4 +470,6 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   either. Fix: the loop settles when the balance moves under 5 mV and the stack current changes
   by under a tenth from the gmin before (gmin's own current then under a tenth of the leakage);
   a failed point, or a stack current that rises as gmin falls, fails the run (runs sbn_tt to
-  sbn_fs: settled at gmin 1e-14 to 1e-16, 2.3-5.2 minutes a run).
+  sbn_fs and ci14: settled at gmin 1e-14 to 1e-16, 2.3-5.2 minutes a run). At ss the settled
+  point converged only by ngspice's transient fallback; its balance lies within 1 mV of the dc
+  sweep's (run e10b).
