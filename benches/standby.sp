@@ -61,7 +61,8 @@ set gbal = "$&g_bal"
 echo "standby_balance gmin=1e-12 vmid=$vbal"
 * gmin stepped at the balance
 * settled within the held current's resolution at -40 C (about 6 pA, 4 mV at the balance) once
-* gmin's own current is under a tenth of the stack's
+* gmin's own current is under a tenth of the stack's; moved uses the slope at gmin 1e-12, about
+* 2.5 times the local one at -40 C, so a true move may be up to 2.5 times moved
 set conv = 0
 set istk_prev = 1
 foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
@@ -86,6 +87,10 @@ foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
   let ihere = -i(vhold)[0] * 1e6
   let istk = -i(vstk)[0]
   let iprev = $istk_prev
+  if istk <= 0
+    echo "standby: the stack rail does not supply the leakage: not the standby state; failing the run"
+    quit 1
+  end
   if istk > 3 * iprev
     echo "standby: the stack current rose as gmin fell: not the standby state; failing the run"
     quit 1
