@@ -331,8 +331,10 @@ and each held point gives the current the macro draws from VMID there:
    until it moves less than 5 mV and the stack current changes by less than a tenth from the
    gmin before, so that gmin's own current is under a tenth of the leakage; at -40 C the macro
    leaks about 0.1 nA and the held current is resolved to about 6 pA, 4 mV at the balance (design
-   failures). A failed operating point, a stack current that rises as gmin falls, or no settling
-   by gmin 1e-18 fails the bench;
+   failures). The move is current over the slope at gmin 1e-12, which at -40 C is about 2.5 times
+   the local slope (run e10b), so a true move may be up to 2.5 times the one printed. A failed
+   operating point, a stack current that is not positive or that rises as gmin falls, or no
+   settling by gmin 1e-18 fails the bench;
 3. 200 ns of transient from the balance with the switch open.
 
 Each cell and up-shifter keeper, the core rail's bistables and each half's gated rail are held by
