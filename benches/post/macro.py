@@ -15,15 +15,28 @@ def fail(msg):
     sys.exit(1)
 
 
-def load(path):
+def load(path, need=()):
+    """A wrdata file (a row of names, time first, then rows of numbers) with the columns `need`."""
     if not os.path.exists(path):
         fail(f"{path} was not written: the simulation did not run to its end")
     with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names):
+        names = [n.lower() for n in f.readline().split()]
+    if not names or names[0] != "time":
+        fail(f"{path}: its first row is not the names, time first")
+    missing = [n for n in need if n not in names]
+    if missing:
+        fail(f"{path} has no column {' '.join(missing[:4])}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        fail(f"{path}: a row that is not {len(names)} numbers: {e}")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
         fail(f"{path}: {data.shape} does not match its {len(names)} columns")
-    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+    if not np.all(np.isfinite(data)):
+        fail(f"{path}: a value that is not a finite number")
+    if np.any(np.diff(data[:, 0]) < 0):
+        fail(f"{path}: time runs back")
+    return {n: data[:, i] for i, n in enumerate(names)}
 
 
 def crossings(t, v, level):
@@ -106,11 +119,15 @@ def reads_check(seq, t, q, edge, vcore, half, k_wakes, window=None, before=None)
     return errors, worst, first_valid, by_bit
 
 
+RAILS = ["v(clk)", "v(sleep)", "v(ready)", "v(vmid)", "v(vstack)", "v(vcore)"]
+Q = [f"v(q{b})" for b in range(16)]
+
+
 class Run:
     """One transient's waveforms against the sequence."""
 
-    def __init__(self, path, seq, t_stop=None):
-        w = load(path)
+    def __init__(self, path, seq, t_stop=None, q=True):
+        w = load(path, RAILS + (Q + ["i(vstk)"] if q else []))
         self.w, self.seq = w, seq
         self.t = t = w["time"] * 1e9                       # ns
         self.vcore = float(np.median(w["v(vcore)"]))
@@ -120,7 +137,7 @@ class Run:
             fail(f"{path} ends at {t[-1]:.1f} ns, before the sequence's {t_end:.1f} ns")
         r = crossings(t, w["v(clk)"], self.half)
         self.clk_rise = r[np.interp(r + 0.05, t, w["v(clk)"]) > self.half]
-        self.q = [w[f"v(q{b})"] for b in range(16)] if "v(q0)" in w else None
+        self.q = [w[n] for n in Q] if q else None
 
     def edge(self, k):
         """Measured CLK rise at the pin for cycle k (nearest to the planned one)."""
@@ -274,8 +291,9 @@ def r9(seq, run_dir):
     """RST_N mid-write (design review R9): READY falls within the cycle, every cell but the
     addressed word's holds what the sequence left in it, and the addressed word's cells end at
     full levels (the write in flight completed, or never started)."""
-    r = Run(os.path.join(run_dir, "r9.dat"), seq)
-    cells = load(os.path.join(run_dir, "r9_cells.dat"))
+    r = Run(os.path.join(run_dir, "r9.dat"), seq, q=False)
+    cells = load(os.path.join(run_dir, "r9_cells.dat"),
+                 [stim.node(c, n) for c, _, _ in stim.cell_words() for n in ("q", "qb")])
     tc = cells["time"] * 1e9
     k = seq.marks["rst_fall_cycle"]
     t_end = seq.cycles[-1][0] + seq.cycles[-1][1] - 1.0
