@@ -60,10 +60,11 @@ def sa_offsets(work, xs, n, period):
     """Each copy's trip point (the input differential where its decision turns), and the latch's
     resolution time against the differential that each strobe saw."""
     rows = []
-    for line in open(os.path.join(work, "sa_trip.txt")):
-        f = line.split()
-        if f:
-            rows.append([float(x) for x in f])
+    with open(os.path.join(work, "sa_trip.txt")) as fh:
+        for line in fh:
+            f = line.split()
+            if f:
+                rows.append([float(x) for x in f])
     if not rows:
         fail("sa: no data written")
     # wrdata repeats the time column before each vector: t x t saen t d0 t d1 ...
