@@ -13,7 +13,7 @@ ANN        := $(CELLS:%=build/ann/%.spice)
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ann wire-classes layout slice-png sim model model-plots stack-ratio plots test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
+.PHONY: all netlists ann wire-classes layout slice-png sim model model-plots stack-ratio plots unit test clean diode-drift half-leak pgate-devices pgate-wake pgate-sleep pattern-mc20
 all: netlists rtl layout ann
 
 include rtl/rtl.mk
@@ -76,7 +76,11 @@ stack-ratio: all
 	signoff sim signoff/dilstacksram.toml stack_ratio --corner tt --samples 0 --out build/signoff/s_stack_ratio
 
 # The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model.
+# the plots need matplotlib, which nothing else here uses
+HAVE_MPL = @python3 -c 'import matplotlib' 2>/dev/null || { echo "make $@ needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
+
 model-plots:
+	$(HAVE_MPL)
 	python3 tools/model_plots.py build/signoff/s_model/spec/model/tt
 
 # The datasheet's curves (doc/img/*.png) from typical-corner runs in build/signoff/s_BENCH
@@ -84,9 +88,15 @@ model-plots:
 # Needs matplotlib. PLOTS picks some: make plots PLOTS="wake powerup".
 PLOTS ?= wake midrail powerup
 plots:
+	$(HAVE_MPL)
 	python3 tools/plots.py build/signoff $(PLOTS)
 
-# The project's test: signoff, whole, on every configuration; the last line of each is its verdict.
+# The project's own measurements (benches/post, model) on synthetic runs with known answers.
+unit:
+	python3 -m unittest discover -s tests -t .
+
+# The project's test: the unit tests, then signoff, whole, on every configuration; the last line
+# of each is its verdict.
 # A whole-macro ngspice run holds about 4.3 GB, so the parallel runs are set by memory as well as
 # cores: one run per 4.5 GiB of the machine's memory, at most one per core, where a container's CPU
 # quota counts as its cores (SIGNOFF_JOBS overrides).
@@ -94,7 +104,7 @@ MEM_JOBS    := $(shell awk '/MemTotal/ {n = int($$2 / 4718592); print (n < 1 ? 1
 CPU_JOBS    := $(shell n=$$(nproc); set -- $$(cat /sys/fs/cgroup/cpu.max 2>/dev/null); \
                  if [ "$${1:-max}" != max ]; then q=$$(( ($$1 + $$2 - 1) / $$2 )); [ $$q -lt $$n ] && n=$$q; fi; echo $$n)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(MEM_JOBS) < $(CPU_JOBS) ? $(MEM_JOBS) : $(CPU_JOBS) )))
-test: all
+test: all unit
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 

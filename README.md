@@ -269,11 +269,13 @@ operating points and 0.2 us of transient; the model bench's CPU is its ngspice r
 ```
 make            # leaf netlists (xschem), the controller's d_cosim models (Verilator: the product's, and
                 # the benches' build with 4 power-up settling cycles), the slice's GDS (Magic)
-make test       # signoff run on every configuration in signoff/ (the project's test; CI runs it)
+make test       # make unit, then signoff run on every configuration in signoff/ (the project's
+                # test; CI runs it)
 ```
 
 | target | what |
 |---|---|
+| `make unit` | the tests of the macro benches' figures and the model's fits on synthetic runs with known answers (seconds; `make test` runs them first) |
 | `make sim`, `make model`, `make stack-ratio` | the pattern bench, the model bench, and the core stacked against unstacked, at typical |
 | `make plots`, `make model-plots`, `make slice-png` | the datasheet's curves from the benches and from the model; the slice's layout picture |
 | `make ctrl-sim`, `make ctrl-sim-verilator`, `make ctrl-flow` | the controller's bench in Icarus, and under Verilator (two-state); the kit's OpenROAD flow on it |
@@ -288,8 +290,8 @@ transistors (design review R9); no row uses it, so `make test` leaves it out.
 
 Tools the project needs, on PATH: ngspice (with d_cosim and its vlnggen script), xschem,
 Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic,
-Netgen, KLayout, Python 3 with NumPy, the sky130A kit in `$PDK_ROOT`, and **`signoff`**, the
-machine's tested sign-off command. `signoff` is the project's sign-off: its last line is its
+Netgen, KLayout, Python 3 with NumPy (and Matplotlib for `make plots` and `make model-plots`), the
+sky130A kit in `$PDK_ROOT`, and **`signoff`**, the machine's tested sign-off command. `signoff` is the project's sign-off: its last line is its
 verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that failed
 is on the pending list). `.ci/run` installs what is missing, builds everything from source,
 prints `signoff/pending` and runs `make test`. A whole-macro ngspice run holds about 4.3 GB, so
