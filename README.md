@@ -288,12 +288,12 @@ make test       # make unit, then signoff run on every configuration in signoff/
 `signoff sim signoff/dilstacksram.toml r9 --corner tt` runs RST_N asserted mid-write on
 transistors (design review R9); no row uses it, so `make test` leaves it out.
 
-Tools the project needs, on PATH: ngspice (with d_cosim and its vlnggen script), xschem,
-Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic,
-Netgen, KLayout, Python 3 with NumPy (and Matplotlib for `make plots` and `make model-plots`), the
-sky130A kit in `$PDK_ROOT`, and **`signoff`**, the machine's tested sign-off command. `signoff` is the project's sign-off: its last line is its
-verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that everything that failed
-is on the pending list). `.ci/run` installs what is missing, builds everything from source,
-prints `signoff/pending` and runs `make test`. A whole-macro ngspice run holds about 4.3 GB, so
-`make test` runs one simulation per 4.5 GiB of memory, at most one per core or per CPU of a
-container's quota (`SIGNOFF_JOBS=N` overrides).
+Tools the project needs, on PATH: ngspice (with d_cosim and its vlnggen script), xschem, Verilator,
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout,
+Python 3 with NumPy (and Matplotlib for `make plots` and `make model-plots`), the sky130A kit in
+`$PDK_ROOT`, and **`signoff`**, the machine's tested sign-off command. `signoff` is the project's
+sign-off: its last line is its verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means
+that everything that failed is on the pending list). `.ci/run` installs what is missing, builds
+everything from source, prints `signoff/pending` and runs `make test`. A whole-macro ngspice run
+holds about 4.3 GB, so `make test` runs one simulation per 4.5 GiB of memory, at most one per core
+or per CPU of a container's quota (`SIGNOFF_JOBS=N` overrides).
