@@ -111,4 +111,3 @@ def run_dir(path, log=""):
 
 def t_end(seq):
     return seq.cycles[-1][0] + seq.cycles[-1][1] + 1.0
-
