@@ -75,10 +75,10 @@ model: all
 stack-ratio: all
 	signoff sim signoff/dilstacksram.toml stack_ratio --corner tt --samples 0 --out build/signoff/s_stack_ratio
 
-# The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model.
 # the plots need matplotlib, which nothing else here uses
 HAVE_MPL = @python3 -c 'import matplotlib' 2>/dev/null || { echo "make $@ needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
 
+# The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model.
 model-plots:
 	$(HAVE_MPL)
 	python3 tools/model_plots.py build/signoff/s_model/spec/model/tt
