@@ -1,28 +1,27 @@
 #!/bin/bash
 # crossings: each block's shortest bench at the crossings that the specification's ranges allow
 # tools/crossings.sh table prints the table from the runs already made
-# RUNS: the folder of the run copies (default: runs/ beside the project); JOBS: runs at a time
+# RUNS: the folder of the run copies (default: runs/ beside the project); JOBS: runs at a time;
+# ONLY: these crossings' runs alone (ONLY="sfcl sfch")
 set -u
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 RUNS=${RUNS:-$(dirname "$ROOT")/runs}
 JOBS=${JOBS:-3}
+ONLY=${ONLY:-}
 
-# bench, configuration
+# bench, configuration at the specification's corners (mim: the kit's MIM, at the MIM crossings only)
 BENCHES="col_rw13:signoff/dilstacksram.toml slice:signoff/dss_slice.toml lsh_up:signoff/dilstacksram.toml
-lsh_down:signoff/dilstacksram.toml core_cells:signoff/dilstacksram.toml"
+lsh_down:signoff/dilstacksram.toml core_cells:signoff/dilstacksram.toml mim:-"
 
-# crossing, corner, settings (signoff sim --at), heading
-CROSSINGS="ss85|ss|temp=85|ss, 85 C
-ffm40|ff|temp=-40|ff, -40 C
-ff3135|ff|vdd=3.135 temp=85|ff, 3.135 V, 85 C
-sfcl|sf||sf, MIM low
-sfch|sf||sf, MIM high
-fscl|fs||fs, MIM low
-fsch|fs||fs, MIM high"
-
-NOT_RUN="not run, tool: signoff sim sets vdd, temp or a deck parameter (--at cap=low is a deck parameter, \
-which the deck does not use); the MIM corner follows the cap key of a configured corner, and sf and fs \
-set none (nominal)"
+# crossing, corner, configuration (- for the bench's own), settings (signoff sim --at), heading;
+# the MIM crossings' corners (res and cap low or high) are in the design-time benches/crossings.toml
+CROSSINGS="ss85|ss|-|temp=85|ss, 85 C
+ffm40|ff|-|temp=-40|ff, -40 C
+ff3135|ff|-|vdd=3.135 temp=85|ff, 3.135 V, 85 C
+sfcl|sf_cl|benches/crossings.toml||sf, MIM low
+sfch|sf_ch|benches/crossings.toml||sf, MIM high
+fscl|fs_cl|benches/crossings.toml||fs, MIM low
+fsch|fs_ch|benches/crossings.toml||fs, MIM high"
 
 run_one() {
 	local bench=$1 config=$2 name=$3 corner=$4 at=$5 dir a args=()
@@ -53,6 +52,13 @@ cell() {
 	dir=$RUNS/xc_${bench}_$name
 	log=$(ls "$dir"/build/signoff/xc/spec/"$bench"/*/run.log 2>/dev/null | head -1)
 	if [ -z "$log" ]; then echo "no run"; return; fi
+	if [ "$(cat "$dir/xc.rc" 2>/dev/null)" != 0 ]; then echo "**run failed** (signoff sim exit $(cat "$dir/xc.rc" 2>/dev/null))"; return; fi
+	if [ "$bench" = mim ]; then
+		e=$(fig "$log" c_mim_ff)
+		[ -z "$e" ] && { echo "no figure (xc_${bench}_$name)"; return; }
+		echo "$(printf '%.1f' "$e") fF"
+		return
+	fi
 	if [ "$bench" = slice ]; then
 		e=$(fig "$log" bit_errors)
 		[ -z "$e" ] && { echo "no figure (xc_${bench}_$name)"; return; }
@@ -79,20 +85,20 @@ cell() {
 }
 
 table() {
-	local b bench head sep line c name corner at title
+	local b bench head sep line c name corner config at title
 	head="| bench |"; sep="|---|"
-	while IFS='|' read -r name corner at title; do head="$head $title |"; sep="$sep---|"; done <<<"$CROSSINGS"
+	while IFS='|' read -r name corner config at title; do head="$head $title |"; sep="$sep---|"; done <<<"$CROSSINGS"
 	echo "$head"; echo "$sep"
 	for b in $BENCHES; do
 		bench=${b%%:*}; line="| $bench |"
-		while IFS='|' read -r name corner at title; do
-			if [ -z "$at" ]; then c="not run (tool)"; else c="$(cell "$bench" "$name") (xc_${bench}_$name)"; fi
+		while IFS='|' read -r name corner config at title; do
+			if [ "${b#*:}" = - ] && [ "$config" = - ]; then c="not run (the corner's own cap)"
+			else c="$(cell "$bench" "$name") (xc_${bench}_$name)"; fi
 			line="$line $c |"
 		done <<<"$CROSSINGS"
 		echo "$line"
 	done
 	echo
-	echo "$NOT_RUN"
 	echo "run folders: $RUNS/xc_BENCH_CROSSING (crossings: $(cut -d'|' -f1 <<<"$CROSSINGS" | paste -sd' '))"
 }
 
@@ -100,11 +106,13 @@ if [ "${1:-}" != table ]; then
 	mkdir -p "$RUNS"
 	n=0
 	for b in $BENCHES; do
-		while IFS='|' read -r name corner at title; do
-			[ -z "$at" ] && continue
+		while IFS='|' read -r name corner config at title; do
+			[ "$config" = - ] && config=${b#*:}
+			[ "$config" = - ] && continue
+			[ -n "$ONLY" ] && [[ " $ONLY " != *" $name "* ]] && continue
 			if [ "$n" -ge "$JOBS" ]; then wait -n; n=$((n - 1)); fi
 			echo "run: ${b%%:*} at $title (xc_${b%%:*}_$name)"
-			run_one "${b%%:*}" "${b#*:}" "$name" "$corner" "$at" &
+			run_one "${b%%:*}" "$config" "$name" "$corner" "$at" &
 			n=$((n + 1))
 		done <<<"$CROSSINGS"
 	done
