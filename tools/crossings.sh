@@ -48,7 +48,7 @@ worst() {
 }
 
 cell() {
-	local bench=$1 name=$2 dir log e d t
+	local bench=$1 name=$2 dir log e d t n o
 	dir=$RUNS/xc_${bench}_$name
 	log=$(ls "$dir"/build/signoff/xc/spec/"$bench"/*/run.log 2>/dev/null | head -1)
 	if [ -z "$log" ]; then echo "no run"; return; fi
@@ -68,18 +68,20 @@ cell() {
 	e=$(fig "$log" errors)
 	[ -z "$e" ] && { echo "no figure (xc_${bench}_$name)"; return; }
 	e=$(printf '%.0f' "$e")
+	n=$(fig "$log" nchk)
+	[ -n "$n" ] && o="errors $e of $(printf '%.0f' "$n")" || o="errors $e"
 	case $bench in
 	col_rw13)
 		d=$(printf '%.0f' "$(fig "$log" disturb)")
 		t="errors $e, disturb $d, t_sa $(printf '%.3f' "$(fig "$log" t_sa_ns)") ns"
 		e=$((e + d)) ;;
 	lsh_up)
-		t="errors $e, slowest edge $(printf '%.3f' "$(worst "$log" tr_top_ns tf_top_ns tr_flr_ns tf_flr_ns \
+		t="$o, slowest edge $(printf '%.3f' "$(worst "$log" tr_top_ns tf_top_ns tr_flr_ns tf_flr_ns \
 			tr_bot_ns tf_bot_ns tr_hi_ns tf_hi_ns)") ns" ;;
 	lsh_down)
-		t="errors $e, slowest edge $(printf '%.3f' "$(worst "$log" tf_top_ns tr_top_ns tf_flr_ns tr_flr_ns)") ns" ;;
+		t="$o, slowest edge $(printf '%.3f' "$(worst "$log" tf_top_ns tr_top_ns tf_flr_ns tr_flr_ns)") ns" ;;
 	core_cells)
-		t="errors $e, clock to q $(printf '%.3f' "$(worst "$log" clk_to_q_rise_ns clk_to_q_fall_ns)") ns" ;;
+		t="$o, clock to q $(printf '%.3f' "$(worst "$log" clk_to_q_rise_ns clk_to_q_fall_ns)") ns" ;;
 	esac
 	[ "$e" = 0 ] && echo "$t" || echo "$t, **fails**"
 }
@@ -118,4 +120,7 @@ if [ "${1:-}" != table ]; then
 	done
 	wait
 fi
-table
+# a miss, a failed run or a missing figure fails the command
+out=$(table)
+echo "$out"
+! grep -qE '\*\*|no run|no figure' <<<"$out"
