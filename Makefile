@@ -109,7 +109,8 @@ pattern-mc20: all
 	  END { printf "pattern_mc at tt: %d of %d mismatch samples read a bit wrong, %d gave no figure\n", \
 	  bad, n, n - seen }' build/signoff/mc20/spec/values.csv
 
-# Each block's shortest bench at the specification's crossings, outside CI, each run in its own copy.
+# Each block's shortest bench at the specification's crossings, outside CI, each run in its own copy
+# (the MIM crossings through the design-time benches/crossings.toml).
 crossings: all
 	tools/crossings.sh
 

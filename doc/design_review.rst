@@ -188,9 +188,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Open. Found so far: the same one-step flips in r9 (tt, ff) and pattern (fs) with every wordline low; chgtol 1 fC removes them in runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt, vp_ff and vp_fs at 1.3-1.6 times the CPU.
    * - M6
      - The MIM crossings at sf and fs can be run from a design-time configuration.
-     - Open: the next issue.
-     - the crossings table
-     - Open.
+     - ``benches/crossings.toml`` (outside CI, no rows): the locked sf and fs corners with the kit's res and cap both low or both high, the column and shifter parts included, the slice's bench on its extraction; ``make crossings`` runs them with the other crossings.
+     - col_rw13, lsh_up, lsh_down, core_cells (schematic) and slice (extracted) at sf and fs, MIM low and high (runs xc_BENCH_sfcl, _sfch, _fscl, _fsch); the kit's 7.7 um MIM measured at each (runs xc_mim_*)
+     - The MIM at 107.0 fF low and 140.8 fF high. Every run errors 0 (disturb 0 in col_rw13) and slice_rw met; bit 8's down-shifter split 0.718 / 0.772 V at sf and 1.400 / 1.456 V at fs, low / high, x at half the core rail within 0.17 ns; lsh_down's slowest edge 0.655 ns at sf, MIM low. The crossings document's tables; the ss and ff crossings rerun on the same design, 0 errors.
    * - M7
      - CI costs 425 CPU-minutes; on a 2-core machine it would not land.
      - Open: the next issue.

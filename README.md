@@ -148,8 +148,10 @@ caught: pattern at tt read 0 bits wrong with it (run flt, before the redraw); it
 pending list as a miss.
 
 Each block's shortest bench at the specification's crossings (ss at 85 C, ff at -40 C, ff at
-3.135 V and 85 C): 0 errors in every run before the redraw (the dilstacksram crossings document);
-sf and fs with the MIM capacitance low and high are not run (tool, pending list).
+3.135 V and 85 C, and sf and fs with the MIM capacitance low and high, through the design-time
+configuration `benches/crossings.toml`): 0 errors and slice_rw met in every run, the four block
+benches on the schematic and the slice on its extraction (runs xc_*, the dilstacksram crossings
+document).
 
 The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
 half's shifted clock with a wire load of 0.2 pF in place of its class in `dss_core`) moves the
