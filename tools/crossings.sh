@@ -37,6 +37,11 @@ fig() {
 	awk -v n="$2" '$1 == n && $2 == "=" { v = $3 } END { if (v != "") print v }' "$1"
 }
 
+# a number to D decimals with its unit, or "no figure" where the run printed none
+num() {
+	[ -n "$2" ] && printf "%.${1}f %s" "$2" "$3" || echo "no figure"
+}
+
 worst() {
 	local log=$1 n v m=""
 	shift
@@ -55,33 +60,35 @@ cell() {
 	if [ "$(cat "$dir/xc.rc" 2>/dev/null)" != 0 ]; then echo "**run failed** (signoff sim exit $(cat "$dir/xc.rc" 2>/dev/null))"; return; fi
 	if [ "$bench" = mim ]; then
 		e=$(fig "$log" c_mim_ff)
-		[ -z "$e" ] && { echo "no figure (xc_${bench}_$name)"; return; }
-		echo "$(printf '%.1f' "$e") fF"
+		[ -z "$e" ] && { echo "no figure"; return; }
+		num 1 "$e" fF; echo
 		return
 	fi
 	if [ "$bench" = slice ]; then
 		e=$(fig "$log" bit_errors)
-		[ -z "$e" ] && { echo "no figure (xc_${bench}_$name)"; return; }
+		[ -z "$e" ] && { echo "no figure"; return; }
 		[ "$e" = 0 ] && echo "bit_errors $e, slice_rw met" || echo "bit_errors $e, slice_rw **missed**"
 		return
 	fi
 	e=$(fig "$log" errors)
-	[ -z "$e" ] && { echo "no figure (xc_${bench}_$name)"; return; }
+	[ -z "$e" ] && { echo "no figure"; return; }
 	e=$(printf '%.0f' "$e")
 	n=$(fig "$log" nchk)
 	[ -n "$n" ] && o="errors $e of $(printf '%.0f' "$n")" || o="errors $e"
 	case $bench in
 	col_rw13)
-		d=$(printf '%.0f' "$(fig "$log" disturb)")
-		t="errors $e, disturb $d, t_sa $(printf '%.3f' "$(fig "$log" t_sa_ns)") ns"
+		d=$(fig "$log" disturb)
+		[ -z "$d" ] && { echo "no figure disturb"; return; }
+		d=$(printf '%.0f' "$d")
+		t="errors $e, disturb $d, t_sa $(num 3 "$(fig "$log" t_sa_ns)" ns)"
 		e=$((e + d)) ;;
 	lsh_up)
-		t="$o, slowest edge $(printf '%.3f' "$(worst "$log" tr_top_ns tf_top_ns tr_flr_ns tf_flr_ns \
-			tr_bot_ns tf_bot_ns tr_hi_ns tf_hi_ns)") ns" ;;
+		t="$o, slowest edge $(num 3 "$(worst "$log" tr_top_ns tf_top_ns tr_flr_ns tf_flr_ns \
+			tr_bot_ns tf_bot_ns tr_hi_ns tf_hi_ns)" ns)" ;;
 	lsh_down)
-		t="$o, slowest edge $(printf '%.3f' "$(worst "$log" tf_top_ns tr_top_ns tf_flr_ns tr_flr_ns)") ns" ;;
+		t="$o, slowest edge $(num 3 "$(worst "$log" tf_top_ns tr_top_ns tf_flr_ns tr_flr_ns)" ns)" ;;
 	core_cells)
-		t="$o, clock to q $(printf '%.3f' "$(worst "$log" clk_to_q_rise_ns clk_to_q_fall_ns)") ns" ;;
+		t="$o, clock to q $(num 3 "$(worst "$log" clk_to_q_rise_ns clk_to_q_fall_ns)" ns)" ;;
 	esac
 	[ "$e" = 0 ] && echo "$t" || echo "$t, **fails**"
 }
