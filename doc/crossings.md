@@ -4,7 +4,8 @@ The specification's ranges (stack supply 3.135-3.465 V, core rail 1.6-1.95 V, -4
 kit's capacitance corner) hold conditions that its five corners do not. Each block's shortest bench
 is run once at these crossings, outside CI, by `make crossings`: `signoff sim` with no mismatch
 samples (seed 1), one ngspice thread a run, three runs at a time, each run in its own copy of the
-tree. A run's folder is `xc_BENCH_CROSSING` in the runs folder beside the project (`runs/`).
+tree. A run's folder is `xc_BENCH_CROSSING` in the runs folder beside the project (`runs/`). A
+miss, a failed run or a figure that a run did not print fails the command.
 
 The ss and ff crossings run through the project's configurations (`signoff/dilstacksram.toml`, and
 `signoff/dss_slice.toml` for the slice) at their locked ss or ff corner with `--at`. The
@@ -22,8 +23,8 @@ netlists with their wire loads by class); those of slice come from the drawn sli
 (capacitance only), the same netlist in both configurations. No row of the specification judges the
 four block benches: their cells give the bench's own level checks (errors of the checks made, and
 disturb for col_rw13), where any count above 0 is a failure of the block, and the bench's slowest
-delay. The slice's cell is the row slice_rw (slice.bit_errors, at most 0), applied by hand at the
-MIM crossings. All runs below are of the design at commit 48633c1.
+delay. The slice's cell is the row slice_rw (slice.bit_errors, at most 0), which `make crossings`
+applies to each of its runs. All runs below are of the design at commit 48633c1.
 
 ## Conditions
 
