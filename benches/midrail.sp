@@ -7,8 +7,6 @@
 vstk VSTACK_S 0 {vdd}
 * standby point, and the bench switch on VMID
 .param vmid0 = {min(vdd - 1.3, 1.95)}
-.ic v(VMID)={vmid0}
-.options itl1=1000
 sforce VMID vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=100 roff=1e14
 .include inc/midrail_force.sp
@@ -21,7 +19,7 @@ sforce VMID vf fctl 0 swforce
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n 1.74u
+tran 1n 1.74u 0 0.25n
 * start state, at 55 ns in standby
 meas tran vm0 find v(VMID) at=0
 let dcb = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)

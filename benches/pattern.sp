@@ -8,10 +8,6 @@ vstk VSTACK_S 0 {vdd}
 * standby point
 .param vmid0 = {max(1.3, vdd - 1.95)}
 .param vmid_top_low = {min(vdd - 1.3, 1.95)}
-.ic v(VMID)={vmid0}
-* the .ic and 1,000 iterations as the figures were taken, because without them the same start
-* leads pattern at sf onto time steps of which one flips word 4 back (design failures)
-.options itl1=1000
 * bench switch on VMID
 sforce VMID vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=100 roff=1e14
@@ -25,7 +21,7 @@ sforce VMID vf fctl 0 swforce
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n 1.34u
+tran 1n 1.34u 0 0.25n
 meas tran vm0 find v(VMID) at=0
 let dcb = v(xdut.xcore.xhb.xarr.xc0_1.q) - v(xdut.xcore.xhb.xarr.xc0_1.qb)
 let dct = v(xdut.xcore.xht.xarr.xc1_0.q) - v(xdut.xcore.xht.xarr.xc1_0.qb)

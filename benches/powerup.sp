@@ -13,7 +13,7 @@ vstk VSTACK_S 0 pwl(0 0 1u {vdd})
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n 1.39u
+tran 1n 1.39u 0 0.25n
 meas tran vm0 find v(VMID) at=0
 echo "start_vmid_v = $&vm0"
 rusage totaltime

@@ -6,8 +6,6 @@
 .model stim d_source(input_file="$ROOT/tests/cases/r9.vec")
 vstk VSTACK_S 0 {vdd}
 .param vmid0 = {vdd/2}
-.ic v(VMID)={vmid0}
-.options itl1=1000
 * bench switch: VMID held at the middle until the edge before SLEEP falls
 sforce VMID vf fctl 0 swforce
 .model swforce sw vt=0.5 vh=0 ron=100 roff=1e14
@@ -19,7 +17,7 @@ sforce VMID vf fctl 0 swforce
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n 217n
+tran 1n 217n 0 0.25n
 wrdata r9.dat v(CLK) v(RST_N) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE)
 linearize
 wrdata r9_cells.dat all

@@ -120,7 +120,7 @@ alterparam vmid0 = $vbal
 destroy all
 reset
 option gmin=$glast
-tran 1n 200n
+tran 1n 200n 0 0.25n
 meas tran sb_istk avg i(vstk) from=100n to=200n
 meas tran sb_vbot_min min v(VMID) from=1n to=200n
 meas tran sb_vbot_max max v(VMID) from=1n to=200n

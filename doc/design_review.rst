@@ -170,7 +170,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The undrawn columns carry no wiring on the sense amplifier's nodes, the shifters' keepers and plates, the down-shifter outputs or the write pulses.
      - A wire load of its class on every undrawn net, from the drawn slice's extraction (``macro/dss_wires.sp``, written by ``tools/wires.py``; annotated leaf copies in ``build/ann``); the model's decks use the same classes.
      - every macro bench at every corner with the annotated core; model_access
-     - Runs ci13 and ci14 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), the logic blocks' inner nets unloaded (pending). The pattern errors at fs are cells flipped within one time step at the wake (run pfs_diag), and so are the r9 flips with the logic blocks' loads (runs wl0_r9_tt, wl0_r9_ff); with chgtol 1 fC pattern reads 0 bits wrong at ff and fs with those loads (runs vp_ff, vp_fs), the step control of M5. The standby bench's search settles at ss and sf since its criterion follows the held current's resolution (runs sbn_tt to sbn_fs). With run x0's classes the timer failed (design failures).
+     - Runs ci13 and ci14 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. The logic blocks' inner nets carry the classes gate and stack (0.84 and 0.66 fF) since the step control of M5: with the 1 ns step they and the wake at fs set cells on their other state within one step (runs pfs_diag, wl0_r9_tt, wl0_r9_ff, ci13: pattern 29 bits wrong at ff and 16 at fs); with 0.25 ns pattern reads 0 bits wrong at ff and fs (runs pat_q25_ff, pat_q25_fs). The standby bench's search settles at ss and sf since its criterion follows the held current's resolution (runs sbn_tt to sbn_fs). With run x0's classes the timer failed (design failures).
    * - M3
      - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
      - Open: the next issue.
@@ -183,9 +183,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Open.
    * - M5
      - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
-     - Open: the next issue.
-     - one column at sf with tight step control and a write-trip sweep; chgtol
-     - Open. Found so far: the same one-step flips in r9 (tt, ff) and pattern (fs) with every wordline low; chgtol 1 fC removes them in runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt, vp_ff and vp_fs at 1.3-1.6 times the CPU.
+     - Numerical: the flips follow the step control, not the circuit. One control for every macro bench: trtol 7, chgtol 10 fC, bypass off, largest step 0.25 ns; no bench sets an .ic on VMID (design notes, "Time-step control").
+     - the first part of pattern at tt, fs and sf under each control (1 ns, 0.25 ns, 0.1 ns, chgtol 1 and 3 fC, Gear); r9 at tt and pattern at ff and fs with the logic blocks' wire loads and the 0.25 ns step; every macro bench in the clean-clone CI run
+     - At fs the 1 ns step set row 12 of the top half on its other state at the wake (7 cells, run st_fs_1n); 0.25 ns and chgtol 3 fC set none (st_fs_q25, st_fs_c3). Iterations against the 1 ns step at tt: +8 % at 0.25 ns, +77 % at chgtol 1 fC, +40 % with Gear (st_tt_*). The start without the .ic writes word 4 at sf with the 1 ns and the 0.1 ns step (st_sf_1n, st_sf_q10). With 0.25 ns and the logic loads: r9 at tt 0 cells changed (r9_q25_tt), pattern 0 bits wrong at ff and fs, access 3.139 and 4.085 ns (pat_q25_ff, pat_q25_fs).
    * - M6
      - The MIM crossings at sf and fs can be run from a design-time configuration.
      - ``benches/crossings.toml`` (outside CI, no rows): the locked sf and fs corners with the kit's res and cap both low or both high, the column and shifter parts included, the slice's bench on its extraction; ``make crossings`` runs them with the other crossings.

@@ -211,10 +211,9 @@ def table(extracted, reference, run):
                 figs.append(w(net))
         emit(cls, what, nets, figs, sum(figs) / len(figs), "vl")
     for cls, src, what in GENERIC:
-        values[cls] = 0.0
-        out.append(f"* {cls}: {what}; not loaded yet: as {src} ({fmt(values[src])}) it flips cells at wake"
-                   " (design failures)")
-        out.append(f".param w_{cls} = {fmt(0.0)}")
+        values[cls] = values[src]
+        out.append(f"* {cls}: {what}; as {src}; run {run}")
+        out.append(f".param w_{cls} = {fmt(values[src])}")
     derived = [("sa_out_rest", "bit 7's sense amplifier outputs outside the slice, sa_out less sa_out_part",
                 max(0.0, values["sa_out"] - values["sa_out_part"])),
                ("wp_rest", "bit 7's write pulses outside the slice, up_out less wp_part",

@@ -2,6 +2,8 @@
 .options klu
 * no device bypass, because with it one time step at ff flipped bottom-half cells
 .options bypass=0
+* every bench's tran caps the time step at 0.25 ns, because one longer step can land a latch whose
+* rail or wordline moves within it on its other state (design failures)
 .include pins.sp
 * VCORE: the chip's core rail through 1 ohm of grid.
 vcor vcore_s 0 {vcore}

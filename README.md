@@ -133,9 +133,9 @@ n_fs):
 | input to x at half the core rail | 0.13 ns | 0.17 ns | 0.11 ns | 0.17 ns | 0.11 ns | 0.39 ns | 0.46 ns | 1.66 ns |
 | input to x at a tenth of the core rail | 1.97 ns | 0.23 ns | 2.51 ns | 2.54 ns | 0.15 ns | 4.98 ns | 4.89 ns | not reached |
 
-R9 on transistors (`signoff sim ... r9 --corner tt`, run v1_r9_tt, with the logic blocks' inner
-nets unloaded as in the product): READY fell within the cycle, no cell but word 6's changed, word 6
-written whole (16 bits). The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup
+R9 on transistors (`signoff sim ... r9 --corner tt`, run r9_q25_tt, with the logic blocks' inner
+nets loaded by class and the 0.25 ns largest step): READY fell within the cycle, no cell but word
+6's changed, word 6 written whole (16 bits). The controller: ctrl_sim failures 0, unknown outputs 0; ctrl_flow setup
 slack 2.077 ns, hold slack 0.095 ns, 0 route violations (run ci13).
 
 The planted circuit fault `fault_circuit` (tests/faults/dss_pgate_short_l.patch: each half's

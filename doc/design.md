@@ -252,7 +252,7 @@ fF, and the aims of the redraw beside the first drawing's (run x0):
 | lsh_x, lsh_plate, lsh_y, lsh_k, lsh_rb | shifter x xb; ind inb; y; kn kp; rb | 3.34, 5.44, 2.04, 1.13, 1.54 | 23.67, 27.97, 21.75, 8.72, 15.46 |
 | up_out, wp_core, dn_out | an up-shifter's output; a write pulse into an up-shifter; a down-shifter's output | 7.39, 1.88, 1.23 | 26.64, 11.99, 15.98 |
 | pre_col, saen_col, sadone_col, wen_col | the timer's pulses, per column | 1.77, 3.13, 1.40, 1.73 | 4.37, 13.70, 13.46, 2.26 |
-| gate, stack | an undrawn logic block's inner gate node; series node | 0 (not loaded yet: as 0.84, 0.66 they flip cells at wake; design failures) | 15.14, 4.82 |
+| gate, stack | an undrawn logic block's inner gate node; series node | 0.84, 0.66 (as sa_tf and sa_s) | 15.14, 4.82 |
 
 The capacitance that the extraction puts between a MIM's own plates (metal 4 over metal 3 across
 the capacitor, about 5.4 fF) lies in parallel with the MIM and is left out of the plate and keeper
@@ -265,8 +265,8 @@ classes.
 `benches/inc/pattern_force.sp`). The checkerboard is held in standby with the bottom half low,
 VMID = max(1.3 V, VSTACK - 1.95 V) (design review R8): every cell is held by a bench switch at its
 half's rails through the transient's operating point only (`benches/inc/ic_checker.sp`), and VMID
-by `.ic` and a bench switch on the mid-rail (500 ohm on its 22 pF, 1e14 ohm open), closed through
-the preamble and the first standby. The controller, built with 4 power-up settling cycles for this
+by a bench switch on the mid-rail (100 ohm on its 22 pF, 1e14 ohm open), closed through the
+operating point, the preamble and the first standby. The controller, built with 4 power-up settling cycles for this
 bench (`benches/inc/wake_pu4.sp`), is brought to STANDBY by a fast-clocked preamble that the halves
 do not see. Then, at 50 MHz: STANDBY with pin activity (a write that must reach no half); wake,
 with SLEEP falling 0.5 ns after an edge; a write that READY low must refuse; read all words; write
@@ -283,6 +283,47 @@ VMID's distance from VSTACK/2 printed with it); wake_ns, from SLEEP's fall to th
 at Q, the longer of the two wakes; v_half_max_v. Left out for the CI budget (design review R12):
 the architecture's read of all words after the inverse is written (the second wake's read covers
 every word) and its closing write and read of the checkerboard.
+
+## Time-step control
+
+Every macro bench (pattern, midrail, powerup, r9, and standby's free run) runs ngspice's transient
+with trtol 7 (restored after XSPICE lowers it to 1), reltol 1e-3, chgtol 10 fC, device bypass off,
+and a largest step of 0.25 ns, the fourth argument of its `tran`. The cap is there because the
+truncation-error check weighs charge against chgtol, and a cell or keeper node holds a few fC:
+with the 1 ns largest step that the print step gave, one accepted step of 0.5-0.8 ns could land a
+latch whose rail or wordline moved within it on its other state. None of the benches sets an
+`.ic` on VMID: the bench switch holds VMID from the operating point on, and the operating point
+converges within ngspice's own iteration limits.
+
+Runs of the first part of a macro bench at one corner (schematic with wire loads by class, the
+extracted slice; runs named in the first column; iterations are Newton iterations of the
+transient, accepted and rejected points together):
+
+| run | bench, span, corner | control | cells on their other state | accepted / rejected points | iterations |
+|---|---|---|---|---|---|
+| st_tt_1n | pattern, 0-300 ns, tt | 1 ns largest step | 0 | 2,058 / 586 | 13,757 |
+| st_tt_q25 | pattern, 0-300 ns, tt | 0.25 ns | 0 | 2,480 / 583 | 14,866 |
+| st_tt_c1 | pattern, 0-300 ns, tt | 1 ns, chgtol 1 fC | 0 | 4,308 / 1,536 | 24,389 |
+| st_tt_gear | pattern, 0-300 ns, tt | 1 ns, Gear integration | 0 | 3,080 / 1,123 | 19,300 |
+| st_fs_1n | pattern, 0-120 ns (the first wake), fs | 1 ns | 7: row 12 of the top half, within one step from 90.77 to 91.52 ns | 808 / 190 | 4,870 |
+| st_fs_c3 | pattern, 0-120 ns, fs | 1 ns, chgtol 3 fC | 0 | 1,123 / 303 | 6,225 |
+| st_fs_q25 | pattern, 0-120 ns, fs | 0.25 ns | 0 | 969 / 170 | 5,209 |
+| st_sf_1n | pattern, 0-560 ns, sf, no `.ic` | 1 ns | 0 (word 4 written) | 3,866 / 1,199 | 31,532 |
+| st_sf_q10 | pattern, 0-560 ns, sf, no `.ic` | 0.1 ns | 0 (word 4 written) | 6,917 / 970 | 36,981 |
+
+The 0.25 ns cap removes the flips at 7-8 % more iterations, chgtol 3 fC at 28 % and chgtol 1 fC at
+77 %. With the cap and the logic blocks' wire loads, r9 at tt changed no cell (run r9_q25_tt,
+against 17 with the 1 ns step in run wl0_r9_tt). The start without the `.ic` that once flipped word
+4 back at sf (design failures, "A time step flipped a written word back") writes word 4 on the
+present design with either step (runs st_sf_1n, st_sf_q10).
+
+Where the time goes (run st_tt_1n, the eleven 50 MHz cycles from 67 to 287 ns): 124 accepted
+points a cycle, 63 of them in the 4.5 ns after the rising edge (decode, wordline, sense, the
+down-shift to Q) and 42 in the 3.5 ns after the falling edge (precharge, the next cycle's pins, the
+shifters' rest), 18 over the remaining 12 ns at the largest step; 0.28 rejected points for each
+accepted one and 5.2 Newton iterations a point, 79 % of the time in the devices' load. About three
+steps a cycle start after a breakpoint: the pins' edges, which start the circuit's own activity,
+and in a third of the cycles the controller's outputs about 1.2 ns after the falling edge.
 
 ## Wake controller
 
@@ -359,7 +400,7 @@ sb_ff_zeros, sb_ff, sb_ff_split, schematic, with the 4.5 um MIMs and before the 
 
 `benches/midrail.sp` holds the checkerboard in standby with VMID at the standby window's other
 edge, the top half low: VMID = min(VSTACK - 1.3 V, 1.95 V) (design review R8), cells held by bench
-switches through the operating point only, and VMID by `.ic` and a bench switch (500 ohm closed)
+switches through the operating point only, and VMID by a bench switch (100 ohm closed)
 open from the edge before SLEEP falls (`benches/inc/midrail_force.sp`): with VMID free there, the
 released cells drew it from 1.95 V to 1.83 V before the wake. After the preamble and wake, reads
 and writes alternate at 50 MHz for 1.6 us (`tools/stim.py`, midrail). Every write inverts one byte

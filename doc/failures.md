@@ -139,12 +139,14 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
 - **The operating point spent most of its time on the VMID .ic.** With `.ic v(VMID)` Newton did not
   converge within 1,000 iterations and gmin stepping followed: 2,546 iterations, 82 s (run opA).
   Without it, 669 iterations and 13 s (run opC). Fix: standby, powerup and the model's decks
-  without the .ic and with ngspice's 100 iterations; pattern, midrail and r9 keep both (next item).
-- **A time step flipped a written word back (open).** From the start without the .ic, pattern at sf
+  without the .ic and with ngspice's 100 iterations; pattern, midrail and r9 too since the step
+  control below.
+- **A time step flipped a written word back.** From the start without the .ic, pattern at sf
   read word 4's bits 0-6 wrong after both wakes, 14 bits (runs v1_pattern_sf, sfnothp, sfdiag): one
   accepted 0.55 ns step flipped the just-written cells back while the write driver held the
-  bitlines (run dnew). Open: pattern, midrail and r9 keep the start with the .ic; chgtol 1 fC has
-  not been run on this start (pending: timestep_flip).
+  bitlines (run dnew). On the present design the same start writes word 4 with the 1 ns and the
+  0.1 ns largest step (runs st_sf_1n, st_sf_q10). Fix: every macro bench starts without the .ic and
+  caps its step at 0.25 ns (design notes, "Time-step control").
 - **CI over its budget (open).** The kit's device model sets the cost: about 3.4 us of CPU per MOSFET
   per Newton iteration (run chain), 4.3 GB a macro bench, about 18 CPU-minutes per simulated
   microsecond at tt and 24 at sf (run T0). The locked rows need over 300 CPU-minutes. Looser
@@ -179,17 +181,19 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
 - **The bench's VMID switch did not reach the window's edge with the loads added.** VMID 1.923 V
   against 1.950 V at the end of the second standby (run pat_tt_c): 500 ohm against the loads. Fix:
   100 ohm in pattern, midrail and r9.
-- **Wire loads on the logic blocks flipped cells in one time step (open).** With the classes gate
+- **Wire loads on the logic blocks flipped cells in one time step.** With the classes gate
   and stack at 0.84 and 0.66 fF on the logic blocks' inner nets, r9 changed 17 cells at tt and 14 at
   ff, each set within one accepted step with its wordline low (runs wl0_r9_tt, wl0_r9_ff). Cause:
-  a cell node holds a few fC, under the charge tolerance (chgtol 10 fC). With chgtol 1 fC no cell
-  changed (runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt) at 1.3-1.6 times the CPU. Open: the two
-  classes stay at zero (pending: wires_logic, timestep_flip).
-- **Pattern at ff and fs after the redraw (open).** 29 bits wrong at ff and 16 at fs (run ci13). At fs
+  a cell node holds a few fC, under the charge tolerance (chgtol 10 fC), and the 1 ns largest step
+  let one step cover the event. chgtol 1 fC cured it at 1.3-1.6 times the CPU (runs wl_r9_tt,
+  wl_r9_ff, wl_r9_ss, wl_p_tt). Fix: the 0.25 ns largest step, about 8 % more iterations; r9 at tt
+  changed no cell (run r9_q25_tt), and the two classes are loaded.
+- **Pattern at ff and fs after the redraw.** 29 bits wrong at ff and 16 at fs (run ci13). At fs
   the top half's rows 11 and 12 flipped within one accepted 0.76 ns step at the wake, every
-  wordline low (run pfs_diag): the step-control weakness above. With chgtol 1 fC and the logic
-  blocks' loads, 0 bits wrong at ss, ff, sf and fs (runs vp_ss, vp_ff, vp_sf, vp_fs; access
-  4.887 ns at ss) at about 1.6 times the time. Open, as above.
+  wordline low (run pfs_diag; row 12 again in run st_fs_1n): the step-control weakness above. With
+  chgtol 1 fC, 0 bits wrong at ss, ff, sf and fs (runs vp_ss, vp_ff, vp_sf, vp_fs). Fix: the
+  0.25 ns largest step; 0 bits wrong at ff and fs with the logic blocks' loads (runs pat_q25_ff,
+  pat_q25_fs).
 - **The standby bench's operating point at -40 C.** At ss and sf each gmin step moved the balance
   2.5-3.4 mV, never under the 1 mV criterion, and the run timed out (runs sb_ss, ci13): the held
   current resolves only about 6 pA, 4 mV at the balance. Fix: settled when the balance moves under
