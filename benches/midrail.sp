@@ -38,6 +38,6 @@ end
 wrdata midrail.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15)
-rusage totaltime
+rusage all
 .endc
 .end

@@ -21,6 +21,6 @@ tran 1n 217n 0 0.25n
 wrdata r9.dat v(CLK) v(RST_N) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE)
 linearize
 wrdata r9_cells.dat all
-rusage totaltime
+rusage all
 .endc
 .end
