@@ -83,13 +83,15 @@ model-plots:
 	$(HAVE_MPL)
 	python3 tools/model_plots.py build/signoff/s_model/spec/model/tt
 
-# The datasheet's curves (doc/img/*.png) from typical-corner runs in build/signoff/s_BENCH
-# (make sim, and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH).
-# Needs matplotlib. PLOTS picks some: make plots PLOTS="wake powerup".
-PLOTS ?= wake midrail powerup
+# The datasheet's curves (doc/img/*.png) from typical-corner runs: build/signoff/s_BENCH (make sim,
+# and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH), or one signoff run's
+# folder (PLOT_ROOT=build/signoff/dilstacksram after make test); RUN names the run in the titles.
+# PLOTS picks some: make plots PLOTS="wake powerup".
+PLOTS ?= wake access midrail powerup
+PLOT_ROOT ?= build/signoff
 plots:
 	$(HAVE_MPL)
-	python3 tools/plots.py build/signoff $(PLOTS)
+	RUN=$(RUN) python3 tools/plots.py $(PLOT_ROOT) $(PLOTS)
 
 # The project's own measurements (benches/post, model) on synthetic runs with known answers.
 unit:
