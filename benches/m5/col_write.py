@@ -70,9 +70,10 @@ def control(tran, cells):
     c += ["if opbad > 0", "echo ERROR: start state lost before the first access, $&opbad cells off",
           "quit 1", "end"]
     c.append("* each written cell: q - qb toward the written value when its wordline falls through")
-    c.append("* half the half, and at the cycle's end; the pulled bitline's lowest level in the write")
+    c.append("* half the half, and at the cycle's end; the pulled bitline's lowest level in the write;")
+    c.append("* the wordline's rise to q = qb")
     c += ["let split_min = vhv", "let end_min = vhv", "let bl_low_max = -vhv", "let bl_low_min = vhv",
-          "let not_written = 0", "let wl_max = 0"]
+          "let not_written = 0", "let wl_max = 0", "let flip_max = 0"]
     for cyc, row, val in WRITES:
         t0 = 20 * cyc + 2
         c.append(f"meas tran tr{cyc} when v(wl{row})=$&th rise=1 td={t0}n")
@@ -87,6 +88,8 @@ def control(tran, cells):
             cell = f"xc{col}r{row}"
             c += [f"let d{k} = v({cell}.q) - v({cell}.qb)",
                   f"meas tran sf{k} find d{k} at=$&tf{cyc}",
+                  f"meas tran tx{k} when d{k}=0 cross=1 td={t0}n",
+                  f"let w = (tx{k} - tr{cyc})*1e9", "if w > flip_max", "let flip_max = w", "end",
                   f"meas tran se{k} find d{k} at={t0 + 17}n",
                   f"meas tran bw{k} min v({pulled}{col}) from={t0}n to={t0 + 10}n",
                   f"let s = {sign}*sf{k}", "if s < split_min", "let split_min = s", "end",
@@ -101,6 +104,7 @@ def control(tran, cells):
           "echo \"bl_low_max_v = $&bl_low_max\"",
           "echo \"bl_low_min_v = $&bl_low_min\"",
           "echo \"wl_write_max_ns = $&wl_max\"",
+          "echo \"t_flip_max_ns = $&flip_max\"",
           ".endc"]
     return c
 
