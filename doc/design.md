@@ -51,6 +51,49 @@ Down-shifters (`dss_lsh` from a half to the core rail): `ot_n`/`of_n` at rest hi
 `rst` (core rail, active high) puts the keeper to rest. `dss_outlat`: s_n low sets Q, r_n low
 clears Q, `rst` high clears Q.
 
+### Write margin at sf
+
+The write of the bottom half at sf (-40 C, stack 3.135 V, core rail 1.95 V) is run at the column
+level with the half at 1.3 to 1.6 V, where VMID lies at sf after a wake from the 1.3 V standby
+point (design review M5). The design-time configuration `benches/m5.toml` (outside CI) holds three
+benches:
+
+- `col_write_sf`: col_rw's netlist (one half's eight columns, decoder, timer and standby gate)
+  with trtol 1, reltol 1e-4 and a 5 ps largest step; `col_write_loose`: the same with the macro
+  benches' step control (trtol 7, 1 ns largest step, chgtol 10 fC). Both are written by
+  `benches/m5/col_write.py`. Each measures the 32 writes to words 0 and 9 (16 cells, each written
+  twice, every write flipping its cell): q - qb toward the written value when the wordline falls
+  through half the half and at the cycle's end, the time from the wordline's rise to q = qb, and
+  the pulled bitline's lowest level.
+- `wtrip`: two cells with the wordline at the half, one holding 1 with bl swept, one holding 0
+  with blb swept, from the half to 0 V by dc and on a 2 us ramp. The write trip is the bitline
+  level at which q and qb cross, the lower of the two cells, in 20 mismatch samples (rows
+  write_trip and write_trip_ramp).
+
+Schematic with the wire loads by class, at sf; runs m5_tight (col_write_sf), m5_loose
+(col_write_loose) and m5_wtrip (wtrip, 20 samples at each level):
+
+| half (V) | least q - qb at the wordline's fall, tight / loose (V) | writes not completed | longest wordline rise to q = qb, tight (ns) | wordline width (ns) | pulled bitline's lowest level, highest of the 32 (V) | write trip by dc, least / mean / sigma (V) | write trip on the ramp, least / mean / sigma (V) |
+|---|---|---|---|---|---|---|---|
+| 1.3 | 1.269 / 1.250 | 0 | 0.165 | 9.19 | 0.000 | 0.459 / 0.535 / 0.048 | 0.451 / 0.524 / 0.041 |
+| 1.4 | 1.392 / 1.393 | 0 | 0.135 | 6.74 | -0.044 | 0.504 / 0.582 / 0.047 | 0.499 / 0.574 / 0.041 |
+| 1.5 | 1.493 / 1.486 | 0 | 0.115 | 4.86 | -0.049 | 0.556 / 0.636 / 0.047 | 0.552 / 0.629 / 0.040 |
+| 1.6 | 1.594 / 1.597 | 0 | 0.101 | 3.83 | -0.053 | 0.614 / 0.695 / 0.047 | 0.611 / 0.688 / 0.039 |
+
+Every write completes within 0.17 ns of the wordline's rise, in a wordline of 3.8 ns or more,
+and leaves the cell within 0.04 V of full swing (tight control) when the wordline falls. The write
+driver holds the pulled bitline at 0 V or below, and the lowest trip of the 80 samples lies
+0.451 V above it; at 1.3 V the mean less three sigma is 0.40 V (ramp). A cell that flips back
+while its bitline is held at 0 V and its wordline is high therefore has no cause in the circuit:
+the flip of word 4 in pattern at sf is numerical (design failures, "A time step flipped a written
+word back"). The column at the macro benches' step control writes as well as at the tight one;
+the flip needs the macro's step sizes.
+
+The ramp's trip is the lower in every sample and cell. In samples 11 and 17 the dc crossing lies
+13 to 77 mV above it: past the hold state's fold those cells rest near q = qb before they cross,
+and a sweep point restarted by gmin stepping lands on the written state early. In the other
+samples the ramp lags the dc trip by 2.5 to 11 mV, the cell's flip time on the ramp.
+
 ## Convention in the data path
 
 A stored 1 is `q` high, `bl` high after a read. `dt` writes a 1 (the write driver pulls `blb`), `df`
