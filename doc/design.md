@@ -86,8 +86,8 @@ driver holds the pulled bitline at 0 V or below, and the lowest trip of the 80 s
 0.451 V above it; at 1.3 V the mean less three sigma is 0.40 V (ramp). A cell that flips back
 while its bitline is held at 0 V and its wordline is high therefore has no cause in the circuit:
 the flip of word 4 in pattern at sf is numerical (design failures, "A time step flipped a written
-word back"). The column at the macro benches' step control writes as well as at the tight one;
-the flip needs the macro's step sizes.
+word back"). The column at the macro benches' step control writes as well as at the tight one,
+so the column alone does not reproduce the flip.
 
 The ramp's trip is the lower in every sample and cell. In samples 11 and 17 the dc crossing lies
 13 to 77 mV above it: past the hold state's fold those cells rest near q = qb before they cross,
