@@ -184,8 +184,8 @@ schematic unless a row names the extracted slice; the corner figures are in the 
    * - M5
      - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
      - Open: the next issue.
-     - one column at sf with tight step control and a write-trip sweep; chgtol
-     - Open. Found so far: the same one-step flips in r9 (tt, ff) and pattern (fs) with every wordline low; chgtol 1 fC removes them in runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt, vp_ff and vp_fs at 1.3-1.6 times the CPU.
+     - one column at sf with tight step control and a write-trip sweep; chgtol. The column and the trip: ``benches/m5.toml`` (outside CI), col_write_sf (trtol 1, reltol 1e-4, 5 ps largest step), col_write_loose (the macro benches' control) and wtrip (20 mismatch samples) at sf, the bottom half at 1.3, 1.4, 1.5 and 1.6 V, schematic (runs m5_tight, m5_loose, m5_wtrip)
+     - Open. Found so far: the same one-step flips in r9 (tt, ff) and pattern (fs) with every wordline low; chgtol 1 fC removes them in runs wl_r9_tt, wl_r9_ff, wl_r9_ss, wl_p_tt, vp_ff and vp_fs at 1.3-1.6 times the CPU. The write at sf is not the cause: at either control all 32 writes of the column complete within 0.19 ns of the wordline's rise at every level, q - qb at the wordline's fall within 0.05 V of the half; the driver holds the pulled bitline at 0 V or below, and the lowest write trip of 80 samples is 0.451 V (mean 0.524 V, sigma 0.041 V at 1.3 V). The flip of word 4 in pattern at sf is numerical (design notes, "Write margin at sf"). Open: the failing start with the step capped and with chgtol 1 fC; one step control for every macro bench.
    * - M6
      - The MIM crossings at sf and fs can be run from a design-time configuration.
      - ``benches/crossings.toml`` (outside CI, no rows): the locked sf and fs corners with the kit's res and cap both low or both high, the column and shifter parts included, the slice's bench on its extraction; ``make crossings`` runs them with the other crossings.
