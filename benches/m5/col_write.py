@@ -20,9 +20,9 @@ T_STOP = "160n"
 
 CONTROLS = {
     "col_write_sf": ("the column's writes at sf with tight step control",
-                     [".options trtol=1 reltol=1e-4"], "tran 5p 160n 0 5p"),
+                     [".options trtol=1 reltol=1e-4"], f"tran 5p {T_STOP} 0 5p"),
     "col_write_loose": ("the column's writes with the macro benches' step control",
-                        [".options chgtol=1e-14"], "tran 50p 160n 0 1n"),
+                        [".options chgtol=1e-14"], f"tran 50p {T_STOP} 0 1n"),
 }
 
 
