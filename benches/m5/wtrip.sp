@@ -38,6 +38,12 @@ end
 * the same trips on a slow ramp: past the hold state's fold a cell can rest near q = qb before it
 * crosses, which a dc point restarted by gmin stepping can skip
 tran 100p 2u
+meas tran p1 find v(x1.q) at=5n
+meas tran p0 find v(x0.qb) at=5n
+if p1 < 0.8*dc1.vh0 or p0 < 0.8*dc1.vh0
+echo ERROR: a cell did not start the ramp in its state
+quit 1
+end
 meas tran vr1 find v(bl1) when v(x1.q)=v(x1.qb)
 meas tran vr0 find v(blb0) when v(x0.q)=v(x0.qb)
 let vr = vr1
