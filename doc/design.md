@@ -80,8 +80,9 @@ Schematic with the wire loads by class, at sf; runs m5_tight (col_write_sf), m5_
 | 1.5 | 1.493 / 1.486 | 0 | 0.115 | 4.86 | -0.049 | 0.556 / 0.636 / 0.047 | 0.552 / 0.629 / 0.040 |
 | 1.6 | 1.594 / 1.597 | 0 | 0.101 | 3.83 | -0.053 | 0.614 / 0.695 / 0.047 | 0.611 / 0.688 / 0.039 |
 
-Every write completes within 0.17 ns of the wordline's rise, in a wordline of 3.8 ns or more,
-and leaves the cell within 0.04 V of full swing (tight control) when the wordline falls. The write
+Every write completes within 0.17 ns of the wordline's rise, in a wordline of 3.8 ns or more
+(the four writes of a level lie within 0.03 ns of the table's width), and leaves the cell within
+0.04 V of full swing when the wordline falls (tight control). The write
 driver holds the pulled bitline at 0 V or below, and the lowest trip of the 80 samples lies
 0.451 V above it; at 1.3 V the mean less three sigma is 0.40 V (ramp). A cell that flips back
 while its bitline is held at 0 V and its wordline is high therefore has no cause in the circuit:
