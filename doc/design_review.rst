@@ -184,8 +184,8 @@ schematic unless a row names the extracted slice; the corner figures are in the 
    * - M5
      - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
      - Numerical: the flips follow the step control, not the circuit. One control for every macro bench: trtol 7, chgtol 10 fC, bypass off, largest step 0.25 ns; no bench sets an .ic on VMID (design notes, "Time-step control").
-     - the first part of pattern at tt, fs and sf under each control (1 ns, 0.25 ns, 0.1 ns, chgtol 1 and 3 fC, Gear); r9 at tt and pattern at ff and fs with the logic blocks' wire loads and the 0.25 ns step; every macro bench in the clean-clone CI run
-     - At fs the 1 ns step set row 12 of the top half on its other state at the wake (7 cells, run st_fs_1n); 0.25 ns and chgtol 3 fC set none (st_fs_q25, st_fs_c3). Iterations against the 1 ns step at tt: +8 % at 0.25 ns, +77 % at chgtol 1 fC, +40 % with Gear (st_tt_*). The start without the .ic writes word 4 at sf with the 1 ns and the 0.1 ns step (st_sf_1n, st_sf_q10). With 0.25 ns and the logic loads: r9 at tt 0 cells changed (r9_q25_tt), pattern 0 bits wrong at ff and fs, access 3.139 and 4.085 ns (pat_q25_ff, pat_q25_fs).
+     - the first part of pattern at tt, fs and sf under each control (1 ns, 0.25 ns, 0.1 ns, chgtol 1 and 3 fC, Gear); r9 at tt and pattern at ff and fs with the logic blocks' wire loads and the 0.25 ns step; every macro bench in the clean-clone CI run. The column and the trip: ``benches/m5.toml`` (outside CI), col_write_sf (trtol 1, reltol 1e-4, 5 ps largest step), col_write_loose (the macro benches' control) and wtrip (20 mismatch samples) at sf, the bottom half at 1.3, 1.4, 1.5 and 1.6 V, schematic (runs m5_tight, m5_loose, m5_wtrip)
+     - At fs the 1 ns step set row 12 of the top half on its other state at the wake (7 cells, run st_fs_1n); 0.25 ns and chgtol 3 fC set none (st_fs_q25, st_fs_c3). Iterations against the 1 ns step at tt: +8 % at 0.25 ns, +77 % at chgtol 1 fC, +40 % with Gear (st_tt_*). The start without the .ic writes word 4 at sf with the 1 ns and the 0.1 ns step (st_sf_1n, st_sf_q10). With 0.25 ns and the logic loads: r9 at tt 0 cells changed (r9_q25_tt), pattern 0 bits wrong at ff and fs, access 3.139 and 4.085 ns (pat_q25_ff, pat_q25_fs). The write at sf is not a margin: at either control all 32 writes of the column complete within 0.19 ns of the wordline's rise at every level, q - qb at the wordline's fall within 0.05 V of the half; the driver holds the pulled bitline at 0 V or below, and the lowest write trip of 80 samples is 0.451 V (mean 0.524 V, sigma 0.041 V at 1.3 V) (design notes, "Write margin at sf").
    * - M6
      - The MIM crossings at sf and fs can be run from a design-time configuration.
      - ``benches/crossings.toml`` (outside CI, no rows): the locked sf and fs corners with the kit's res and cap both low or both high, the column and shifter parts included, the slice's bench on its extraction; ``make crossings`` runs them with the other crossings.
