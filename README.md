@@ -153,6 +153,11 @@ configuration `benches/crossings.toml`): 0 errors and slice_rw met in every run,
 benches on the schematic and the slice on its extraction (runs xc_*, the dilstacksram crossings
 document).
 
+The write at sf at the column level (design-time configuration `benches/m5.toml`, schematic, runs
+m5_tight, m5_loose, m5_wtrip): every write of one half's columns completes at tight and at loose
+step control with the half at 1.3-1.6 V, and the lowest write trip of 80 mismatch samples is
+0.451 V above the driven bitline (design notes, "Write margin at sf").
+
 The planted circuit fault `fault_circuit_model` (tests/faults/core_clock_wire.patch: the top
 half's shifted clock with a wire load of 0.2 pF in place of its class in `dss_core`) moves the
 model's figure, so model_access fails with it (caught in run ci13). The planted logic fault `fault_logic`

@@ -60,7 +60,7 @@ benches:
 
 - `col_write_sf`: col_rw's netlist (one half's eight columns, decoder, timer and standby gate)
   with trtol 1, reltol 1e-4 and a 5 ps largest step; `col_write_loose`: the same with the macro
-  benches' step control (trtol 7, 1 ns largest step, chgtol 10 fC). Both are written by
+  benches' step control before the 0.25 ns cap (trtol 7, 1 ns largest step, chgtol 10 fC). Both are written by
   `benches/m5/col_write.py`. Each measures the 32 writes to words 0 and 9 (16 cells, each written
   twice, every write flipping its cell): q - qb toward the written value when the wordline falls
   through half the half and at the cycle's end, the time from the wordline's rise to q = qb, and

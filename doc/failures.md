@@ -144,7 +144,10 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
 - **A time step flipped a written word back.** From the start without the .ic, pattern at sf
   read word 4's bits 0-6 wrong after both wakes, 14 bits (runs v1_pattern_sf, sfnothp, sfdiag): one
   accepted 0.55 ns step flipped the just-written cells back while the write driver held the
-  bitlines (run dnew). On the present design the same start writes word 4 with the 1 ns and the
+  bitlines (run dnew). Not a write margin: at the column level every write at sf completes at
+  tight and at loose control, and the lowest write trip of 80 mismatch samples lies 0.451 V above
+  the driven bitline (runs m5_tight, m5_loose, m5_wtrip). On the present design the same start
+  writes word 4 with the 1 ns and the
   0.1 ns largest step (runs st_sf_1n, st_sf_q10). Fix: every macro bench starts without the .ic and
   caps its step at 0.25 ns (design notes, "Time-step control").
 - **CI over its budget (open).** The kit's device model sets the cost: about 3.4 us of CPU per MOSFET
