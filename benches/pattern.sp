@@ -16,6 +16,7 @@ sforce VMID vf fctl 0 swforce
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15) v(xdut.xcore.xhb.xarr.xc0_1.q) v(xdut.xcore.xhb.xarr.xc0_1.qb)
 + v(xdut.xcore.xht.xarr.xc1_0.q) v(xdut.xcore.xht.xarr.xc1_0.qb)
++ v(xdut.xcore.xhb.xpg.pd) v(xdut.xcore.xhb.xpg.cn) v(xdut.xcore.xht.xpg.pd) v(xdut.xcore.xht.xpg.cn)
 .control
 * restore the analog trtol, because XSPICE lowers it to 1
 set xtrtol=7
@@ -40,6 +41,8 @@ end
 wrdata pattern.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15)
+wrdata gates.dat v(VMID) v(VSTACK) v(xdut.xcore.xhb.xpg.pd) v(xdut.xcore.xhb.xpg.cn)
++ v(xdut.xcore.xht.xpg.pd) v(xdut.xcore.xht.xpg.cn)
 rusage all
 .endc
 .end

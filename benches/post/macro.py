@@ -166,6 +166,25 @@ DESYNC = ("XSPICE time is behind vtime", "simulated event is in the past",
           "output scheduled with impossible delay", "Event queue overflow")
 
 
+GATES = ["v(vmid)", "v(vstack)"] + [f"v(xdut.xcore.xh{h}.xpg.{n})" for h in "bt" for n in ("pd", "cn")]
+
+
+def gates(seq, r, run_dir):
+    """Each half's standby gate entered from READY through the controller: the header's gate (pd)
+    and the clamps' gate (cn) as a percentage of the half, 1 ns before the access reads (READY)
+    and 2 ns before the end of the second standby; 100 is off for the header and on for the
+    clamps."""
+    g = load(os.path.join(run_dir, "gates.dat"), GATES)
+    t = g["time"] * 1e9
+    for name, when in (("ready", r.edge(seq.marks["access_reads"]) - 1.0),
+                       ("standby", r.edge(seq.marks["force_end"]) - 2.0)):
+        vm, vs = value_at(t, g["v(vmid)"], when), value_at(t, g["v(vstack)"], when)
+        for h, lo, hi in (("b", 0.0, vm), ("t", vm, vs)):
+            for n in ("pd", "cn"):
+                v = value_at(t, g[f"v(xdut.xcore.xh{h}.xpg.{n})"], when)
+                print(f"gate_{n}_{h}_{name}_pct = {(v - lo) / (hi - lo) * 100:.1f}")
+
+
 def cosim_check(run_dir):
     log = os.path.join(run_dir, "run.log")
     if not os.path.exists(log):
@@ -254,6 +273,7 @@ def main():
         print(f"wake_ns = {max(w1, w2):.2f}")
         # the macro's own: from the first wake to the second standby (the bench sets the rest)
         print(f"v_half_max_v = {r.v_half_max(r.edge(k_wake), window[1]):.4f}")
+        gates(seq, r, run_dir)
         cost(run_dir, r.t)
         return
 

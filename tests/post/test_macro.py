@@ -89,6 +89,17 @@ def pattern_run(d, delay=None, wrong=(), glitch=None, level=None, peak=1.75, dip
     for b, p in enumerate(synth.q_pins(P, delay, wrong, reset, glitch, level)):
         sig[f"v(Q{b})"] = p
     synth.write(os.path.join(d, "pattern.dat"), sig, synth.t_end(P))
+    # the standby gates: header gate and clamps' gate of each half, known fractions of the half 1 ns
+    # before the access reads (VMID at HALF) and 2 ns before the second standby's end (VMID at force)
+    t_off = pe(PM["second_sleep"]) + 10
+    g = {"v(VMID)": v, "v(VSTACK)": Pwl(VSTACK)}
+    for n, ready, standby in (("b.xpg.pd", 0.1, 0.9 * force), ("b.xpg.cn", 0.0, force),
+                              ("t.xpg.pd", HALF + 0.2 * HALF, force + 0.5 * (VSTACK - force)),
+                              ("t.xpg.cn", HALF, VSTACK)):
+        w = Pwl(ready)
+        w.step(t_off, standby)
+        g[f"v(xdut.xcore.xh{n})"] = w
+    synth.write(os.path.join(d, "gates.dat"), g, synth.t_end(P), columns=["time"] + list(g))
 
 
 # access reads PACC..PACC+3 change all 16 bits; reads outside the window are slow, and must not
@@ -97,6 +108,20 @@ SLOW = {(PK1 + 2, 0): 8.0, (PK2 + 8, 1): 9.0, (PK1 + 4, 10): 15.0}
 
 
 class Pattern(Bench):
+    def test_gates(self):
+        pattern_run(self.d, dict(SLOW))
+        figs = self.passes("pattern")
+        want = {"pd_b_ready": 6.1, "cn_b_ready": 0.0, "pd_t_ready": 20.0, "cn_t_ready": 0.0,
+                "pd_b_standby": 90.0, "cn_b_standby": 100.0, "pd_t_standby": 50.0,
+                "cn_t_standby": 100.0}
+        for n, v in want.items():
+            self.assertAlmostEqual(figs[f"gate_{n}_pct"], v, places=1, msg=n)
+
+    def test_gates_missing(self):
+        pattern_run(self.d, dict(SLOW))
+        os.remove(os.path.join(self.d, "gates.dat"))
+        self.fails("pattern", "gate_pd_b_standby_pct")
+
     def test_clean(self):
         pattern_run(self.d, dict(SLOW))
         f = self.passes("pattern")
