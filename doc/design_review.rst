@@ -148,9 +148,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Clamps off 6.54 / 6.22 / 1.36 ns after pon at ss (rail then 1.216 / 1.222 / 0.968 V) and 2.18 / 1.97 / 0.57 ns at ff (1.806 / 1.705 / 1.195 V); highest gated output 36 mV at ss and 60 mV at ff; 0 cells changed in all six runs.
    * - V6
      - The benches do not enter standby from READY: pon's falling edge is not shown to turn the gate off.
-     - In part. One half with pon falling from READY (the gated rail up) shows the clamps and the header answering; no macro bench enters STANDBY from READY through the controller.
-     - make pgate-sleep, close case (one half, schematic), at ss, -40 C, 1.3 V and ff, 85 C, 1.95 V
-     - Clamps on 0.53 / 0.12 ns after pon's fall and the header's gate at 90 % of the half after 10.9 / 3.0 ns (ss / ff); highest gated output 3.6 mV; 0 cells changed. The macro bench: open (pending).
+     - One half with pon falling from READY (the gated rail up) shows the clamps and the header answering; the pattern bench enters STANDBY from READY through the controller (its second standby) and prints each half's header gate and clamps' gate in READY and at the end of that standby (gate_*_pct, 100 = header off, clamps on).
+     - make pgate-sleep, close case (one half, schematic), at ss, -40 C, 1.3 V and ff, 85 C, 1.95 V; pattern at every corner
+     - Clamps on 0.53 / 0.12 ns after pon's fall and the header's gate at 90 % of the half after 10.9 / 3.0 ns (ss / ff); highest gated output 3.6 mV; 0 cells changed. Pattern at tt (run pat_q25_tt): both halves' header gate and clamps' gate at 0 % of the half in READY and 100 % at the end of the second standby, and the second wake reads every word (0 bits wrong); every corner in the clean-clone CI run (README).
    * - V7
      - An access may be in flight when pon falls.
      - pon falls at a CLK fall, like run (R9); the r9 run shows an access in flight completing.

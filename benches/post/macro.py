@@ -182,7 +182,7 @@ def gates(seq, r, run_dir):
         for h, lo, hi in (("b", 0.0, vm), ("t", vm, vs)):
             for n in ("pd", "cn"):
                 v = value_at(t, g[f"v(xdut.xcore.xh{h}.xpg.{n})"], when)
-                print(f"gate_{n}_{h}_{name}_pct = {(v - lo) / (hi - lo) * 100:.1f}")
+                print(f"gate_{n}_{h}_{name}_pct = {round((v - lo) / (hi - lo) * 100, 1) + 0.0:.1f}")
 
 
 def cosim_check(run_dir):
