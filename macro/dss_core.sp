@@ -293,8 +293,11 @@ cwd_s15 s15n vss {w_dn_out}
 cwd_r15 r15n vss {w_dn_out}
 
 * split decoupling
-xdct vstack vmid dss_decap
-xdcb vmid vss dss_decap
+* the 79 shifters each hang one MIM, about 9.8 pF in all, from VMID onto core-rail nodes, which a
+* VSTACK ramp sees as bottom decap: six plates and fifteen gates on top, two and five below, so
+* that with the well junctions a ramp divides at the middle
+xdct vstack vmid dss_decap nmim=6 nmos=15
+xdcb vmid vss dss_decap nmim=2 nmos=5
 
 * well junctions
 * linear capacitors of the kit's junction models at typical, because ngspice integrates the models'
