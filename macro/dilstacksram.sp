@@ -13,7 +13,8 @@
 + SLEEP RST_N READY VSTACK VMID VCORE VSS
 xwake CLK RST_N SLEEP CEN WEN READY cen_g wr_d run frc rst_dn pon VCORE VSS dss_wake_x
 * power-up force: FORCE, and the high phase of every power-up SETTLE cycle, because the bottom
-* half's up-shifter keepers power up off their rest and leak through their low-Vt pull-ups
+* half's up-shifter keepers power up off their rest and leak through their low-Vt pull-ups; low
+* with RST_N low
 xpf CLK RST_N rst_dn pon frc frcp VCORE VSS dss_pufrc
 * gate, run x1
 cw_frcp frcp VSS {w_gate}
