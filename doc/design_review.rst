@@ -68,7 +68,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - ctrl_sim: first read accepted at edge E0+2. pattern wake_ns at every corner in the clean-clone CI run (README, results).
    * - R11
      - 20 pF of MIM does not fit; 5 pF gives 3.6 % ripple.
-     - ``dss_decap``: 5 pF MIM over 5.5 pF MOS in each half's 2,500 um2.
+     - ``dss_decap``: 10.2 pF MIM over 10.0 pF MOS (at 1.65 V) in 5,000 um2, split three to one between the halves (six plates and fifteen gates across the top, two and five across the bottom), since the shifters' MIMs add about 9.8 pF on VMID's bottom side (M4).
      - midrail ripple; the drawn slice's area
      - midrail ripple in the clean-clone CI run. The drawn slice: 11,452 um2 before its shifters' standard-Vt pull-ups, 12,152 um2 with them (signoff, extracted), its deep n-well not yet compacted.
    * - R12
@@ -178,9 +178,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Open.
    * - M4
      - During the 1 us power-up ramp a half reaches 2.05 V at tt and 2.37 V at fs.
-     - Open: the next issue.
-     - powerup v_half_max_v at every corner
-     - Open.
+     - Two causes (design failures, "A half above 1.95 V during the power-up ramp"): the 79 shifters hang about 9.8 pF of MIM from VMID onto core-rail nodes, bottom decap to a VSTACK ramp, so ``dss_decap`` is split three to one (six plates and fifteen gates across the top half, two and five across the bottom; the same area and total); and at 85 C the bottom half's up-shifter keepers, which power up off their rest, leak through their low-Vt pull-ups, so ``dss_pufrc`` forces the half-facing inputs in each power-up SETTLE cycle (design notes, "Split decoupling and power-up").
+     - powerup v_half_max_v at every corner; standby at ff and fs; midrail at tt; pattern at tt
+     - Met. powerup, highest half of the run: 1.660 V at tt, 1.578 V at ss, 1.742 V at ff, 1.574 V at sf, 1.743 V at fs (runs pu_tt, pu_ss, pu_ff, pu_sf, pu_fs; 2.107 to 2.471 V in run ci13), READY at 1.2435-1.2437 us, ready_ok 1 at every corner. standby at ff and fs: 0.148 and 0.230 uA, balance 1.6646 and 1.6990 V (runs sb_ff, sb_fs; run ci14: 0.147 and 0.231 uA, the same balances), the fs run's free operating point by ngspice's transient fallback. midrail at tt: 0.593 %, 94.73 uA (run mr_tt; 0.587 %, 94.51 uA in run ci13). pattern at tt: 0 bits wrong, access 3.546 ns, wake 63.7 ns (run pat_tt).
    * - M5
      - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
      - Open: the next issue.

@@ -26,21 +26,21 @@ built is listed in `signoff/pending`.
         +-------------------------------+  down: ot_n/of_n pulses (dss_lsh, MIM-coupled)
                                         |
  VSTACK 3.3 V --+-- dss_half (top): bits 9-15, 16x7 cells, pre/wdrv/sa;   +-- Ctop
-                |   rowdec and timer on a gated rail (dss_pgate, pon)      |   10 pF
+                |   rowdec and timer on a gated rail (dss_pgate, pon)      |   15 pF
                 |   dss_slice (drawn): bit 8 column and shifters, bit 7 column, deep n-well edge
  VMID (free)  --+                                                          +
-                |-- dss_half (bottom): bits 0-6, the same subcircuit       +-- Cbot
- VSS ----------+-----------------------------------------------------------+   10 pF
+                |-- dss_half (bottom): bits 0-6, the same subcircuit       +-- Cbot 5 pF, and
+ VSS ----------+-----------------------------------------------------------+   shifter MIMs 9.8 pF
 ```
 
 | level | file | what |
 |---|---|---|
-| leaf cells | `cells/dss_*.sch` | bit6t, pre, wdrv, sa, lsh, lsdc, rowdec, timer, pgate, dff, fgate, wsplit, outlat (xschem) |
+| leaf cells | `cells/dss_*.sch` | bit6t, pre, wdrv, sa, lsh, lsdc, rowdec, timer, pgate, dff, fgate, pufrc, wsplit, outlat (xschem) |
 | half | `macro/dss_half.sp` | 16 x 7 cells and 15 edge-column cells, gated decoder and timer, 7 column peripheries |
 | slice | `macro/dss_slice.sp`, `layout/dss_slice.tcl` | bits 7 and 8 at the stack boundary: peripheries, row-15 cells, bit 8's shifters |
 | core | `macro/dss_core.sp` | two halves, the slice, pin registers, all other shifters, latches, decap, well junctions |
 | wires | `macro/dss_wires.sp`, `tools/wires.py` | wire load per net class from the slice's extraction; annotated leaf copies in `build/ann` |
-| IP | `macro/dilstacksram.sp` | `dss_core` with the wake controller (`rtl/dss_wake.sv` through d_cosim) |
+| IP | `macro/dilstacksram.sp` | `dss_core` with the wake controller (`rtl/dss_wake.sv` through d_cosim) and the power-up force (`dss_pufrc`) |
 | model | `model/dss_model.py`, `model/decks.py`, `model/bench.py` | the model's equations, the block decks that feed it, its bench |
 
 Design notes (interfaces, timing, polarity, the standby gate, the drawn slice): `doc/design.md`.
@@ -91,11 +91,20 @@ and wake in the table are measured on the reads that came out right.
 Mismatch (pattern_mc, run ci13): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
 3.535, 3.562 and 3.547 ns.
 
-Power-up (powerup, run ci13): READY at 1.2435-1.2436 us at every corner (powerup_time, 5 us:
-**met**) and both words read right at every corner (startup: **met**). Highest half voltage during
-the ramp: 2.107 V at tt, 1.998 V at ss, 2.361 V at ff, 1.985 V at sf and 2.471 V at fs (2.052,
-1.951, 2.275, 1.933 and 2.372 V in run ci11, with the 4.5 x 12.5 um MIMs): above the 1.8 V
-devices' 1.95 V for under a microsecond, the next issue's (design review M4).
+Power-up (powerup, runs pu_tt, pu_ss, pu_ff, pu_sf and pu_fs, schematic with wire loads and the
+extracted slice; `signoff sim` of each corner): READY at 1.2435 us at tt, ff, sf and fs and 1.2437
+us at ss (powerup_time, 5 us: **met**), both words read right at every corner (startup: **met**),
+and the highest half voltage of the run 1.660 V at tt, 1.578 V at ss, 1.742 V at ff, 1.574 V at sf
+and 1.743 V at fs, each under the 1.8 V devices' 1.95 V (design review M4; 2.107, 1.998, 2.361,
+1.985 and 2.471 V in run ci13, with equal decap halves and no power-up force; design notes, "Split
+decoupling and power-up"). With the split decap and `dss_pufrc`: standby at ff and fs (runs sb_ff,
+sb_fs) stack current 0.148 and 0.230 uA, VMID's balance 1.6646 and 1.6990 V, highest half 1.8004 and
+1.7660 V (0.147 and 0.231 uA, 1.6646 and 1.6990 V, 1.8004 and 1.7660 V in run ci14; at fs the free
+run's operating point converged only by ngspice's transient fallback, design failures, "The standby
+bench at fs timed out with the first power-up force"); midrail at tt (run mr_tt) VMID within 0.593 %
+of VSTACK/2 from 1 us after wake, stack current 94.73 uA, 0 bits wrong (0.587 % and 94.51 uA in run
+ci13); pattern at tt (run pat_tt) 0 bits wrong, access 3.546 ns (worst bit 1) and wake 63.7 ns,
+against 0, 3.523 ns (bit 0) and 63.70 ns in run ci13.
 
 Mid-rail and stack current (midrail, run ci13): VMID's largest deviation from VSTACK/2 from 1 us
 after wake 0.587 % at tt, 0.833 % at ss, 0.523 % at ff, 1.037 % at sf and 0.659 % at fs

@@ -31,7 +31,8 @@ at the corner named, except those marked as the model's. Limits are the specific
 - Wake: SLEEP low registered at edge E0 starts FORCE (one cycle), then SETTLE (one cycle); READY
   rises from the next state, so the first access is accepted at E2.
 - Power-up: RESET (RST_N low), SETTLE for 60 cycles, FORCE, READY. RST_N may be released at any
-  time during the VSTACK ramp.
+  time during the VSTACK ramp. Through SETTLE every half-facing input pulses high in each cycle's
+  first phase, which sets the up-shifter keepers to rest as the halves power; no access starts.
 - Standby: half clocks low, every up-shifter input at rest; pin activity reaches no half; the cells
   retain at the half voltage. Each half's row decoder and timer are cut from its rail by a
   standard-Vt header, their outputs clamped to rest, from the first CLK fall in STANDBY until the
@@ -98,7 +99,7 @@ installed on this machine; the next issue's curves).
 | the 6T cell drawn under ordinary logic rules | SKY130's open kit has no foundry bit cell for this flow; logic rules keep it drawable and checkable |
 | current-latch sense amplifiers, outputs strobed by a replica SA | with pfet |Vt| near 1 V at the 1.3 V floor the losing output dips through a shifter's trip point; the strobe passes the winner only |
 | capacitor-coupled level shifters on cap_mim_m3_1 with a cross-coupled keeper | the DC offset between domains (up to 1.95 V) sits across the MIM, and one cell serves all four crossings; the standby gate's pon enters the bottom half, which shares VSS with the core rail, through a static shifter instead, since a keeper there can power up on |
-| MIM-over-MOS decoupling on the mid-rail, split across the two halves | no regulator holds VMID: its settling and ripple are set by the decap and the halves' conductance |
+| MIM-over-MOS decoupling on the mid-rail, split three to one across the two halves | no regulator holds VMID: its settling and ripple are set by the decap and the halves' conductance; the shifters' MIMs sit on VMID's bottom side, so the top takes more of the decap and a supply ramp divides at the middle |
 | dual-rail return-to-zero write data and read pulses | the charge of a cycle does not depend on the data, so the mid-rail holds with one half's data toggling |
 
 ## Curves
@@ -112,7 +113,8 @@ wake), as the README's results mark them:
   READY, the first reads at Q, and VMID from the top-low edge toward VSTACK/2.
 - `img/midrail.png`: the midrail bench: VMID's deviation from VSTACK/2 and the stack current,
   reads and writes alternating with the cells flipping, from the standby point to the end.
-- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, VMID, READY, Q0.
+- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, VMID, READY, Q0 (run pu_tt, with the
+  split decap three to one and the power-up force).
 
 ![wake](img/wake.png)
 ![midrail](img/midrail.png)

@@ -23,8 +23,12 @@ Core rail, at CLK rise E:
 - `dss_dff` pin registers take A[3:0], CEN (gated by READY), WEN, D[15:0] and WR (a write is
   accepted: from the controller) at E; q settles by E + 0.35 ns.
 - `dss_fgate`: y = d·en + frc, one for the half clock (d = CLK) and one for each of A[3:0], CEN,
-  WEN (d = the register's q); en = `run` from the controller, frc = `frc` (the FORCE pulse). Their
-  outputs drive the up-shifters of both halves (address and controls are the same in both).
+  WEN (d = the register's q); en = `run` from the controller, frc = the half-facing force `frcp`
+  (below). Their outputs drive the up-shifters of both halves (address and controls are the same
+  in both).
+- `dss_pufrc` (in `dilstacksram`, between the controller and `dss_core`): frcp = RST_N·(frc +
+  clk·rst_dn·!pon), the controller's FORCE pulse, and the CLK-high phase of every cycle of the
+  power-up SETTLE (section "Split decoupling and power-up").
 - `dss_wsplit`: dt = d·wr·clk_d + frc, df = !d·wr·clk_d + frc, with clk_d the clock delayed inside
   the cell past a register's clock-to-q, so no glitch reaches a shifter. Exactly one of dt/df pulses
   per bit per write, for the clock's high phase; none on a read.
@@ -155,6 +159,54 @@ Pin activity in STANDBY reaches no half: pon is a register of the controller's s
 throughout STANDBY. The standby bench holds the controller in RESET, where pon is low
 as in STANDBY, and starts the top half's pon keeper at rest (low) like the others.
 
+## Split decoupling and power-up
+
+A VSTACK ramp divides between the halves as the charge that each half's capacitance takes from VMID.
+Each of the 79 shifters (24 up and 16 down in the top half, 23 up and 16 down in the bottom) has one
+of its two MIMs with its half-side plate on VMID (an up-shifter's keeper node at the top half's low
+rail or the bottom half's high rail, a down-shifter's driver output likewise) and its other plate on
+a core-rail node, which a ramp of VSTACK does not move: about 9.8 pF from VMID to the core rail,
+which a ramp sees as bottom decoupling. The split decap (`dss_decap`, plates of 25 x 25 um MIM,
+about 1.27 pF each, over 8 x 8 um MOS gates, about 0.50 pF each at 1.65 V and tt) is therefore three
+to one:
+
+| capacitance at 1.65 V | top half (VSTACK-VMID) | bottom half (VMID-VSS) |
+|---|---|---|
+| `dss_decap` | 6 plates, 15 gates: 15.1 pF | 2 plates, 5 gates: 5.0 pF |
+| well junctions | p-well in deep n-well, 1.32 pF | n-wells on the substrate, 0.30 pF |
+| shifter MIMs from VMID to core-rail nodes | | 79 x 124 fF, 9.8 pF |
+| total | 16.4 pF | 15.1 pF |
+
+The top's margin at 1.65 V offsets its MOS gates' smaller charge below their threshold, so a ramp
+ends with VMID at the middle (1.654 V of 3.3 V at tt, run pu_tt). The decap's area and its total,
+20.2 pF, are those of an equal split (10.1 pF a half, with which a ramp leaves the top half at 2.107 V
+at tt, run ci13). With VSTACK steady, every half's current moves VMID through the total on
+VMID, which the split does not change; a step of VSTACK couples about half-way into VMID.
+
+At power-up the bottom half's up-shifter keepers power up with their outputs high, off their rest,
+and the top half's at rest (run pu_diag_fs; design failures, "Power-up at fs: VMID stalled at 0.85
+V"). A keeper with its output high holds its low-Vt buffer pull-up (1.65/0.35 um) off across the
+half, which at 85 C leaks about 0.7 uA: 23 such keepers drew about 16 uA from VMID at fs that the
+top half did not (run pu_show_fs), and VMID fell about 0.45 V/us through SETTLE. `dss_pufrc`
+therefore forces the half-facing inputs high in the CLK-high phase of each cycle in which RST_N is
+high, rst_dn high and pon low, which is the power-up SETTLE (and the cycle between the release of
+RST_N and SETTLE): each falling edge sets every keeper to its rest within a cycle of its powering
+up, in both halves alike. It pulses in no other state: STANDBY (rst_dn low) and a wake (pon high
+from the fall inside FORCE) pass the controller's frc alone, and RST_N low holds frcp low, so a
+FORCE pulse under way when RST_N asserts ends at once, not at the next fall. pon and rst_dn change
+only at a CLK fall, while clk is low. The forced pulse is FORCE's: with cenb high while the half
+clock is high no access starts, and the halves' gated rails are off (pon low).
+
+powerup (1 us ramp, schematic with wire loads and the extracted slice):
+
+| corner | highest half | at | READY | ready_ok | run |
+|---|---|---|---|---|---|
+| tt | 1.660 V, bottom | 1.254 us | 1.2435 us | 1 | pu_tt |
+| ss | 1.578 V, top | 1.244 us | 1.2437 us | 1 | pu_ss |
+| ff | 1.742 V, top | 1.244 us | 1.2435 us | 1 | pu_ff |
+| sf | 1.574 V, bottom | 1.073 us | 1.2435 us | 1 | pu_sf |
+| fs | 1.743 V, bottom | 1.254 us | 1.2435 us | 1 | pu_fs |
+
 ## Drawn slice
 
 `dss_slice` is the unit drawn in Magic (`layout/dss_slice.tcl`, `make layout` writes
@@ -217,13 +269,14 @@ x, xb, y, kn, kp, rb; the driver's for the MIM bottom plates ind, inb).
 | | write driver nw | wd_nw |
 | | shifter x xb, ind inb, y, kn kp, rb | lsh_x, lsh_plate, lsh_y, lsh_k, lsh_rb |
 | | timer's replica bitline, replica wordline, replica cells | bl_column, wl_row (less the schematic's MIM), cell_q |
-| | inner nets of the undrawn blocks (timer, decoder, standby gate, registers, gates, write split, latches, static shifter) | gate (as sa_tf), stack (as sa_s, a node on channels only) |
+| | inner nets of the undrawn blocks (timer, decoder, standby gate, registers, gates, power-up force, write split, latches, static shifter) | gate (as sa_tf), stack (as sa_s, a node on channels only) |
 | dss_array | bitlines, wordlines | 16 (edge column 15) bl_cell; 8 (row 15: 7) wl_cell |
 | dss_half | inner columns' bitlines, write pulses, sense amplifier outputs; timer lines; wlen | bl_col; up_out; sa_out; 7 x pre_col, saen_col, sadone_col, wen_col; gate |
 | dss_core | shifted lines (clock, address, enables, standby gate) | up_out |
 | | write pulses into the up-shifters, gates' outputs (two up-shifters each), registers' outputs | wp_core, 2 x wp_core, gate |
 | | down-shifters' outputs | dn_out |
 | | bit 7's write pulses and sense amplifier outputs outside the slice | wp_rest, sa_out_rest |
+| dilstacksram | the power-up force's output frcp | gate |
 
 The annotated copies are written at build time from the leaves' xschem netlists, which stay the
 slice's LVS reference (`build/dss_slice.spice`). In the models configuration the slice's reference

@@ -473,3 +473,29 @@ Each failure met on the way: what was seen, its cause, and the fix (or that it i
   sbn_fs and ci14: settled at gmin 1e-14 to 1e-16, 2.3-5.2 minutes a run). At ss the settled
   point converged only by ngspice's transient fallback; its balance lies within 1 mV of the dc
   sweep's (run e10b).
+
+## Power-up
+
+- **A half above 1.95 V during the power-up ramp.** powerup's highest half voltage was 2.107 V at
+  tt, 1.998 V at ss, 2.361 V at ff, 1.985 V at sf and 2.471 V at fs (run ci13), the top half's,
+  until FORCE. Cause, in two parts (runs pu_diag_tt and pu_diag_fs, the powerup deck with the
+  shifters' keeper and plate nodes, the gated rails and pon saved; run pu_show_fs, every device's
+  current at 1.2 us at fs): (1) each of the 79 shifters holds one MIM plate on VMID and the other
+  on a core-rail node, about 9.8 pF that a VSTACK ramp sees as bottom decap, against equal decap
+  halves; a deck of the decap, the junctions and the 79 MIMs alone leaves the top half at 2.106 V
+  at the ramp's end at tt (run rs_tt), as the macro did; (2) at 85 C the bottom half's up-shifter
+  keepers, which power up with their outputs high, leak through their low-Vt buffer pull-ups,
+  about 16 uA from VMID that the top half did not draw, so VMID fell 0.45 V/us through SETTLE at
+  fs. Fix: the split decap three to one (six plates and fifteen gates on top, two and five below,
+  the same area and total), and `dss_pufrc`, which forces the half-facing inputs in the high phase
+  of each power-up SETTLE cycle, so those keepers are at rest within a cycle. Highest half
+  1.660 V at tt, 1.578 V at ss, 1.742 V at ff, 1.574 V at sf and 1.743 V at fs (runs pu_tt,
+  pu_ss, pu_ff, pu_sf, pu_fs); READY and both words as before.
+- **The standby bench at fs timed out with the first power-up force.** With frcp = frc +
+  clk·RST_N·rst_dn·!pon, standby at fs settled its balance at gmin 1e-14 (1.699 V), but the free
+  run's operating point from it failed every method and its transient fallback did not end within
+  the bench's 10 minutes (run sb1_fs); the same bench with the split decap alone converged
+  directly (run sb_fs_wt_decap). Cause: not established. Mend: RST_N low holds frcp low (frcp =
+  RST_N·(frc + clk·rst_dn·!pon)); standby at fs then ran to its figures (run sb_fs), the free
+  run's operating point still by the transient fallback, which the bench without dss_pufrc does
+  not need there.
