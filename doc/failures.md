@@ -203,3 +203,17 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
   5 mV and the stack current under a tenth; a failed point or a rising stack current fails the run
   (runs sbn_tt to sbn_fs, ci14). At ss the point converges only by ngspice's transient fallback;
   its balance lies within 1 mV of a dc sweep's (run e10b).
+
+## Power-up
+
+- **A half above 1.95 V during the power-up ramp.** The top half reached 2.107 V at tt and 2.471 V
+  at fs until FORCE (run ci13). Cause (runs pu_diag_tt, pu_diag_fs, pu_show_fs, rs_tt): each of the
+  79 shifters holds one MIM plate on VMID and the other on a core-rail node, about 9.8 pF that a
+  VSTACK ramp sees as bottom decap; and at 85 C the bottom half's up-shifter keepers, powered up off
+  their rest, leak about 16 uA from VMID through their low-Vt pull-ups. Fix: the decap split three
+  to one (same area and total) and `dss_pufrc`, which forces the half-facing inputs in each
+  power-up SETTLE cycle; highest half 1.660 V at tt and 1.743 V at fs (runs pu_tt to pu_fs).
+- **The standby bench at fs timed out with the first power-up force.** With the force passed
+  through while RST_N was low, the free run's operating point at fs did not end within the bench's
+  10 minutes (run sb1_fs). Cause: not established. Mend: RST_N low holds the force low; standby at
+  fs runs to its figures (run sb_fs), its free run's operating point by the transient fallback.
