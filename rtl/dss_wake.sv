@@ -36,6 +36,8 @@ module dss_wake #(
     logic            run_q;       // fall-launched
     logic            rst_dn_q;    // fall-launched
     logic            pon_q;       // fall-launched
+    logic            pon_d;       // pon_q's next value
+    logic            frst;        // the fall-launched registers' reset
 
     // next state
     always_comb begin
@@ -74,13 +76,24 @@ module dss_wake #(
     always_ff @(posedge clk)
         frc_q <= (nxt == FORCE);
 
-    // fall: half-facing registers
-    always_ff @(negedge clk) begin
-        force_done <= frc_q;
-        run_q      <= (state == READY) || ready;
-        rst_dn_q   <= boot ? (state != FORCE) : (state == FORCE);
-        pon_q      <= boot ? (state == FORCE || (state == SETTLE && cnt == '0))
-                           : (state != STANDBY);
+    assign pon_d = boot ? (state == FORCE || (state == SETTLE && cnt == '0)) : (state != STANDBY);
+
+    // fall: half-facing registers, reset to RESET's values by rst_n at once while clk is low, and
+    // at the fall while clk is high, so that an access in flight completes (R9); force_done resets
+    // high so that frc is low under reset
+    assign frst = !rst_n && !clk;
+    always_ff @(negedge clk or posedge frst) begin
+        if (frst) begin
+            force_done <= 1'b1;
+            run_q      <= 1'b0;
+            rst_dn_q   <= 1'b1;
+            pon_q      <= 1'b0;
+        end else begin
+            force_done <= frc_q;
+            run_q      <= (state == READY) || ready;
+            rst_dn_q   <= boot ? (state != FORCE) : (state == FORCE);
+            pon_q      <= pon_d;
+        end
     end
 
     // outputs

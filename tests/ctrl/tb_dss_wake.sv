@@ -1,7 +1,8 @@
 // tb_dss_wake: self-checking bench of the wake controller around the macro's behavioural model.
-// Cases: power-up (rst_n released at the start, stack supply still ramping), write and read of
-// all words, access at the sleep edge ignored with Q held, pin activity in standby, wake with
-// its cycle count (R10), rst_n asserted mid-write (R9), unknown outputs after reset.
+// Cases: power-up (rst_n released at the start, stack supply still ramping; the half-facing
+// outputs at their reset values before any clk edge), write and read of all words, access at the
+// sleep edge ignored with Q held, pin activity in standby, wake with its cycle count (R10), rst_n
+// asserted mid-write (R9), unknown outputs after reset.
 // Monitors through the whole run: run and pon change only at a clk fall, frc only at a clk edge and
 // only high while clk is high, rst_dn only at a clk fall or when rst_n asserts. pon (the halves'
 // standby gate) is low under reset and in STANDBY and rises 1.5 cycles before the first accepted
@@ -111,7 +112,11 @@ module tb_dss_wake;
         // 1. power-up: rst_n released at the start, the stack supply still ramping
         $timeformat(-9, 2, "", 0);
         $display("case power-up");
-        #(T + 2.0);                        // one rise and one fall under reset
+        #1.0;                              // rst_n low, clk low, no clk edge yet
+        if (!(run === 1'b0 && frc === 1'b0 && rst_dn === 1'b1 && pon === 1'b0))
+            fail($sformatf("under reset before any clk edge: run %b frc %b rst_dn %b pon %b",
+                           run, frc, rst_dn, pon));
+        #(T + 1.0);                        // one rise and one fall under reset
         xcheck = 1'b1;
         if ($isunknown(outs))
             fail($sformatf("unknown output under reset after a full clock cycle: %b", outs));

@@ -17,7 +17,7 @@ at the corner named, except those marked as the model's. Limits are the specific
 | D[15:0] | in | VCORE | write data |
 | Q[15:0] | out | VCORE | read data, held until the next read |
 | SLEEP | in | VCORE | 1: retention standby; 0: wake; registered at CLK rise |
-| RST_N | in | VCORE | power-on reset, asynchronous assert; acts on the halves at a CLK fall |
+| RST_N | in | VCORE | power-on reset, asynchronous assert; acts on the halves at once while CLK is low, else at the next CLK fall |
 | READY | out | VCORE | 1: accesses are accepted; an access while READY is low is ignored |
 | VSTACK | supply | - | stack rail, 3.135-3.465 V |
 | VCORE | supply | - | core rail, 1.6-1.95 V |

@@ -145,7 +145,7 @@ A keeper there powered up with its output high at fs, before any edge of pon (de
 
 | event | pon |
 |---|---|
-| rst_n low | low from the next CLK fall (the access in flight completes, R9) |
+| rst_n low | low at once while CLK is low, else from the next CLK fall (the access in flight completes, R9) |
 | power-up | rises at the fall inside the last SETTLE cycle, half a cycle before FORCE: into a keeper powered as FORCE's are, however early rst_n was released (R6); 1.5 cycles before the edge that ends FORCE, the first accepted |
 | READY to STANDBY | falls at the first fall in STANDBY, with run |
 | wake | rises at the fall inside FORCE: 1.5 cycles before E2, the first accepted edge |
@@ -309,9 +309,12 @@ N_PU + 1 cycles after it.
 | rst_dn | half-facing, at a CLK fall | rest of the down-shifter keepers and output latches: through RESET and power-up SETTLE until the fall inside FORCE; after standby from the fall inside FORCE to the fall inside SETTLE; rst_n low asserts it at once |
 | pon | half-facing, at a CLK fall | the halves' standby gate (the table under "pon" above) |
 
-The half-facing outputs change only at a CLK fall, so an access in flight completes (R9); their
-registers have no asynchronous reset and take their reset values at the first CLK fall (or rise,
-for FORCE's) with rst_n low.
+The half-facing outputs change only at a CLK fall, so an access in flight completes (R9). Their
+fall-launched registers (run, rst_dn, pon, and the one that ends FORCE's pulse) are reset by
+rst_n low and CLK low: at once while CLK is low, so that they take RESET's values with no CLK
+edge, and at the fall while CLK is high, so that an access in flight completes. The register that
+ends FORCE resets high, so frc is low under reset; FORCE's rise-launched register has no reset and
+takes its value at the first rise.
 
 ## Standby bench
 
