@@ -38,6 +38,11 @@ xga3  aq3  run frc ac3  vcore vss dss_fgate
 xgcen cenq run frc cenc vcore vss dss_fgate
 xgwen wenq run frc wenc vcore vss dss_fgate
 
+* the top half's pon: a set pulse clk.pon (pon moves at a fall only), and pon at the rise, so
+* that the clear moves half a cycle after the last set pulse
+xgpon clk pon vss pons vcore vss dss_fgate
+xrpon pon ponr clk vcore vss dss_dff
+
 * write pulses
 xws0 dq0 wrq clk frc dtc0 dfc0 vcore vss dss_wsplit
 xws1 dq1 wrq clk frc dtc1 dfc1 vcore vss dss_wsplit
@@ -103,8 +108,13 @@ xutt5 dtc14 dtt5 vmid vcore vss vstack vmid dss_lsh
 xutf5 dfc14 dft5 vmid vcore vss vstack vmid dss_lsh
 xutt6 dtc15 dtt6 vmid vcore vss vstack vmid dss_lsh
 xutf6 dfc15 dft6 vmid vcore vss vstack vmid dss_lsh
-* top half's standby gate, its keeper set by pon's own rising edge
-xut_pon pon pont vmid vcore vss vstack vmid dss_lsh
+* top half's standby gate: a latch on the half's ungated rails, set by a pulse in every high half
+* of clk while pon is high and cleared by pon registered at the rise; the set pulse puts the clear
+* shifter back at its READY level, so that an upset of either keeper or of the latch is undone
+* within a cycle
+xut_pons pons pst vmid vcore vss vstack vmid dss_lsh
+xut_ponr ponr prt pst vcore vss vstack vmid dss_lsh
+xut_ponl pst prt pont vstack vmid dss_ponlat
 * bottom half's standby gate, static, because a keeper there powered up on at fs
 xlb_pon pon ponb vcore vmid vss dss_lsdc
 
@@ -125,6 +135,9 @@ cw_cenbt cenbt vmid {w_up_out}
 cw_webt webt vmid {w_up_out}
 cw_ponb ponb vss {w_up_out}
 cw_pont pont vmid {w_up_out}
+* the top pon shifters' outputs into their latch beside them
+cw_pst pst vmid {w_dn_out}
+cw_prt prt vmid {w_dn_out}
 
 * halves
 xhb vmid vss ckb cenbb webb ab0 ab1 ab2 ab3
@@ -229,6 +242,9 @@ cwg_ac2 ac2 vss {2*w_wp_core}
 cwg_ac3 ac3 vss {2*w_wp_core}
 cwg_cenc cenc vss {2*w_wp_core}
 cwg_wenc wenc vss {2*w_wp_core}
+* the top pon's set pulse and registered level into their up-shifters
+cwg_pons pons vss {w_wp_core}
+cwr_ponr ponr vss {w_wp_core}
 * write pulses into the up-shifters; bit 8's are in the slice
 cwc_t0 dtc0 vss {w_wp_core}
 cwc_f0 dfc0 vss {w_wp_core}

@@ -63,7 +63,7 @@ def up_shifters():
     ups_b = ["ckb", "ab0", "ab1", "ab2", "ab3", "cenbb", "webb"]
     ups_b = [f"xdut.xcore.xub_{n}" for n in ups_b]
     ups_b += [f"xdut.xcore.xub{k}{i}" for i in range(8) for k in "tf"]
-    ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt", "pon"]
+    ups_t = ["ckt", "at0", "at1", "at2", "at3", "cenbt", "webt", "pons", "ponr"]
     ups_t = [f"xdut.xcore.xut_{n}" for n in ups_t]
     ups_t += [f"xdut.xcore.xut{k}{i}" for i in range(7) for k in "tf"]
     ups_t += ["xdut.xcore.xslice.xut8", "xdut.xcore.xslice.xuf8"]
@@ -86,9 +86,10 @@ def ic_state(pattern, name):
     """The start state of the pattern and midrail benches: every cell holds `pattern` at its
     half's rails, with VMID at the deck's {vmid0} and VSTACK at {vdd}. Bench switches hold each
     cell's low node at its half's low rail, each up-shifter keeper at its rest (out low: x at the
-    half's low rail), where FORCE and STANDBY leave it, and the core rail's bistables and the gated
-    rails at rest (core_hold, gated_rails), through the transient's operating point only; the
-    bench then checks in the transient that the cells hold on their own. Left free, the cells sat
+    half's low rail), where FORCE and STANDBY leave it, the core rail's bistables and the gated
+    rails at rest (core_hold, gated_rails) and the top half's pon latch low, through the
+    transient's operating point only; the bench then checks in the transient that the cells hold
+    on their own. Left free, the cells sat
     at their balance points in gmin stepping, and a keeper at its balance point, x = xb, resolved
     by its mismatch some ns later into an access; held by .ic or guessed by .nodeset, they made
     the operating point slow or sent it into gmin stepping (doc/failures.md)."""
@@ -102,6 +103,7 @@ def ic_state(pattern, name):
         out.append(hold(f"ut{i}", node(u, "x"), "VMID"))
     out.append(core_hold())
     out.append(gated_rails())
+    out.append(hold("ponl", "xdut.xcore.xut_ponl.q", "VMID"))
     return "".join(out)
 
 
@@ -112,7 +114,8 @@ def ic_standby(pattern, name, note=""):
     node at VSTACK, and likewise each up-shifter keeper at its rest (out low: x low, xb high),
     bottom x at VSS and top xb at VSTACK. A held node sits where the cell's own on-transistor
     would hold it, so the current that VMID sees is the cell's. The standby gate's up-shifters
-    (pon) are at their STANDBY rest, low, like the others."""
+    (pons, ponr) are at their STANDBY rest, low, like the others, and so is their latch, held at its
+    qb high."""
     out = [HEAD, f"* Standby point: every cell holds the {name} pattern{note}, held at VSS or VSTACK\n"
            "* only.\n", HOLD]
     for i, (half, cell, v) in enumerate(cells(pattern)):
@@ -127,11 +130,12 @@ def ic_standby(pattern, name, note=""):
         out.append(hold(f"ut{i}", node(u, "xb"), "VSTACK"))
     out.append(core_hold())
     out.append(gated_rails())
+    out.append(hold("ponl", "xdut.xcore.xut_ponl.qb", "VSTACK"))
     return "".join(out)
 
 
 def registers():
-    return [f"xdut.xcore.xr{n}" for n in ("a0", "a1", "a2", "a3", "cen", "wen", "wr")] + \
+    return [f"xdut.xcore.xr{n}" for n in ("a0", "a1", "a2", "a3", "cen", "wen", "wr", "pon")] + \
         [f"xdut.xcore.xrd{i}" for i in range(16)]
 
 

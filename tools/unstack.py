@@ -4,7 +4,7 @@ import re
 import sys
 
 # the top half's elements: its half, shifters, decap, wire estimates and well junctions
-TOP_CORE = re.compile(r"^(xht|xut|xdt[tf]|xdct|cw_(ckt|at\d|cenbt|webt|pont)|cjpw|cjdn)")
+TOP_CORE = re.compile(r"^(xht|xut|xdt[tf]|xdct|cw_(ckt|at\d|cenbt|webt|pont|pst|prt)|cjpw|cjdn)")
 TOP_SLICE = re.compile(r"^(xct|xpre8|xwd8|xsa8|xut8|xuf8|xdt8|xdf8)\b")
 
 
