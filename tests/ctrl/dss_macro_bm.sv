@@ -9,10 +9,11 @@
 // Up-shifter keepers: unmatched at time 0 and whenever `sag` is high (stack supply ramping or
 // half rails sagging in standby); a FORCE pulse (frc high at least 2 ns, then low) with `sag`
 // low matches them. An access with unmatched keepers damages its word and counts an error.
-// Standby gate: pon crosses into each half through an up-shifter that FORCE does not touch; its
-// keeper follows pon's own edges while `sag` is low and is lost when `sag` rises. The decoder's and
-// timer's rail is back T_RAIL after the keeper rises; an access that starts before (or with the
-// keeper low or lost) finds them unpowered, damages its word and counts an error.
+// Standby gate: pon crosses into the bottom half through a static shifter that follows pon while
+// `sag` is low, and into the top half as a latch set at every clk rise while pon is high and
+// cleared when pon registered at the rise falls; both are lost when `sag` rises. A half's
+// decoder and timer rail is back T_RAIL after its gate turns on; an access that starts before (or
+// with either gate off or lost) finds them unpowered, damages its word and counts an error.
 `timescale 1ns/1ps
 
 module dss_macro_bm (
@@ -55,15 +56,26 @@ module dss_macro_bm (
 
     // ---- standby gate ----------------------------------------------------------------------------
     localparam real T_RAIL = 8.0; // ns: gated rail back after pon's edge (pgate-wake, ss: 7.3)
-    logic    pon_k;               // pon's keeper in the halves
-    realtime t_pon_up;
-    initial begin pon_k = 1'bx; t_pon_up = 0.0; end
-    always @(posedge sag) pon_k = 1'bx;
-    always @(pon)
-        if (!sag) begin
-            pon_k = pon;
-            if (pon === 1'b1) t_pon_up = $realtime;
+    logic    pon_b, pon_t;        // each half's gate: bottom (static shifter), top (latch)
+    realtime t_pon_b, t_pon_t;    // when each turned on
+    initial begin pon_b = 1'bx; pon_t = 1'bx; t_pon_b = 0.0; t_pon_t = 0.0; end
+    always @(posedge sag) begin pon_b = 1'bx; pon_t = 1'bx; end
+    always @(pon or negedge sag)
+        if (!sag && pon_b !== pon) begin
+            pon_b = pon;
+            if (pon === 1'b1) t_pon_b = $realtime;
         end
+    logic    pon_r;               // pon registered at the rise: the top latch's clear
+    always @(posedge clk) pon_r <= pon;
+    always @(posedge clk)
+        if (!sag && pon === 1'b1 && pon_t !== 1'b1) begin
+            pon_t = 1'b1;
+            t_pon_t = $realtime;
+        end
+    always @(negedge pon_r) if (!sag) pon_t = 1'b0;
+    wire     pon_k = pon_b & pon_t;
+    realtime t_pon_up;
+    always @(t_pon_b or t_pon_t) t_pon_up = (t_pon_b > t_pon_t) ? t_pon_b : t_pon_t;
 
     // ---- state ---------------------------------------------------------------------------------
     logic [15:0] mem [0:15];

@@ -1,8 +1,8 @@
 // tb_dss_wake: self-checking bench of the wake controller around the macro's behavioural model.
 // Cases: power-up (rst_n released at the start, stack supply still ramping; the half-facing
-// outputs at their reset values before any clk edge), write and read of all words, access at the
-// sleep edge ignored with Q held, pin activity in standby, wake with its cycle count (R10), rst_n
-// asserted mid-write (R9), unknown outputs after reset.
+// outputs at their reset values before any clk edge), write and read of all words, the top half's
+// pon latch upset in READY, access at the sleep edge ignored with Q held, pin activity in standby,
+// wake with its cycle count (R10), rst_n asserted mid-write (R9), unknown outputs after reset.
 // Monitors through the whole run: run and pon change only at a clk fall, frc only at a clk edge and
 // only high while clk is high, rst_dn only at a clk fall or when rst_n asserts. pon (the halves'
 // standby gate) is low under reset and in STANDBY and rises 1.5 cycles before the first accepted
@@ -159,6 +159,17 @@ module tb_dss_wake;
         end
         for (int w = 15; w >= 0; w--)
             read_check(w[3:0], img[w], "write-read");
+
+        // 2a. the top half's pon latch upset in READY: set again at the next rise, every word
+        // reads right from the rise after it (design review M3)
+        $display("case pon upset");
+        e0 = mac.errors;
+        at_fall(); mac.pon_t = 1'b0;
+        @(posedge clk); #0.5;
+        if (mac.pon_t !== 1'b1) fail("pon upset: the top half's latch not set at the next rise");
+        for (int w = 0; w < 16; w++)
+            read_check(w[3:0], img[w], "after pon upset");
+        if (mac.errors != e0) fail("pon upset: damaged accesses");
 
         // 3. sleep: a read at the edge that registers sleep is ignored and Q holds
         $display("case sleep");
