@@ -7,7 +7,7 @@
 .model stim d_source(input_file="$ROOT/tests/cases/pon_upset.vec")
 vstk VSTACK_S 0 pwl(0 0 1u {vdd})
 * the pulse into the node that holds the top half's pon, high in READY
-xupset xdut.xcore.xut_pon.x VMID upset_pulse
+xupset xdut.xcore.xut_ponl.q VMID upset_pulse
 .save v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15) v(xdut.xcore.pont) v(xdut.xcore.xht.vhg)
