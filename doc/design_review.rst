@@ -128,9 +128,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The clean-clone CI run (README, results).
    * - V2
      - pon is sent once: a keeper that ends wrong (a supply ramp longer than N_PU, a disturbance in READY) is never set right while READY lasts.
-     - In part. The bottom half's pon crosses through a static shifter (dss_lsdc), whose output is pon's level at any time; its keeper had powered up on at fs and stalled VMID (design failures, "Power-up at fs: VMID stalled at 0.85 V"). The top half's pon is still a keeper set by pon's edges; a refresh every FORCE or every cycle is not built.
-     - powerup at every corner; powerup with the top half's pon keeper started high (not built)
-     - powerup at fs, run pu_fs2: 0 bit errors (16 before). The top half: open (pending).
+     - The bottom half's pon crosses through a static shifter (dss_lsdc), whose output is pon's level at any time; its keeper had powered up on at fs and stalled VMID (design failures, "Power-up at fs: VMID stalled at 0.85 V"). The top half's pon is a latch (dss_ponlat) on the half's ungated rails, set by clk.pon in every high half of CLK through one up-shifter and cleared by pon registered at the rise through another, whose keeper each set pulse puts back at its READY level (design notes, "pon"). Nothing refreshes it in STANDBY, where an upset that sets it costs standby current only.
+     - powerup at every corner; pon_upset (300 fC into the latch in READY); powerup with the latch held high and low through half the ramp (powerup_ponhi, powerup_ponlo); pon_cross (the transport alone, upsets of the latch and of the clear shifter's keeper) at every corner; pattern and powerup at tt
+     - powerup at fs, run pu_fs2: 0 bit errors (16 before). pon_upset at tt: with the old keeper 16 bits wrong, the top half's byte read 00 after the pulse (run up0); with the latch 0 bits wrong, the latch back 9.171 ns after the pulse (run up2). powerup_ponhi: 0 bits wrong, READY at 1.2435 us, highest half 2.1215 V (run puhi); powerup_ponlo: 0 bits wrong, READY at 1.2435 us, highest half 2.1365 V (run pulo). pon_cross: the latch back within 9.6 ns of an upset at every corner, the clear keeper within 18.3 ns (sf, 1.3 V half; runs pcx_tt to pcx_fs). pattern at tt: 0 bits wrong, access 3.535 ns, wake 63.69 ns (run pat_tt); powerup at tt: 0 bits wrong, READY at 1.2435 us, highest half 2.1361 V (run pu_tt; 2.107 V in run ci13, the half voltage of M4). Schematic with the extracted slice.
    * - V3
      - The standard-Vt pull-ups in the shifters change the delay and the drawn slice.
      - The slice is redrawn with them (DRC and LVS clean); the macro simulates the extracted slice.
@@ -173,9 +173,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - Runs ci13 and ci14 (clean-clone CI, README results): access met at every corner (4.667 ns at ss, every bit within 0.06 ns), midrail, wake, stack and standby current met, model_access 1.84 %. Open: pattern at ff (29 bits) and fs (16), the logic blocks' inner nets unloaded (pending). The pattern errors at fs are cells flipped within one time step at the wake (run pfs_diag), and so are the r9 flips with the logic blocks' loads (runs wl0_r9_tt, wl0_r9_ff); with chgtol 1 fC pattern reads 0 bits wrong at ff and fs with those loads (runs vp_ff, vp_fs), the step control of M5. The standby bench's search settles at ss and sf since its criterion follows the held current's resolution (runs sbn_tt to sbn_fs). With run x0's classes the timer failed (design failures).
    * - M3
      - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
-     - Open: the next issue.
-     - powerup with that keeper started high and low; a disturbance in READY
-     - Open.
+     - The latch of V2, set again at every CLK rise in READY, so that a lost state comes back within a cycle; the bottom half's static shifter follows pon at any time. The wake controller's fall-launched registers are reset by RST_N while CLK is low, so they take RESET's values with no CLK edge (design notes, "Wake controller").
+     - pon_upset; powerup_ponhi and powerup_ponlo; pon_cross at every corner; the controller bench's pon upset case and its outputs under reset before any CLK edge (make ctrl-sim). A core-rail dip in READY is not run.
+     - As V2. make ctrl-sim and ctrl-sim-verilator: 0 failures; make ctrl-flow: setup slack 2.230 ns, hold 0.100 ns, 0 route violations.
    * - M4
      - During the 1 us power-up ramp a half reaches 2.05 V at tt and 2.37 V at fs.
      - Open: the next issue.

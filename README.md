@@ -22,7 +22,7 @@ built is listed in `signoff/pending`.
         |                                   |
   dss_wake (rtl/dss_wake.sv)        dss_dff pin registers, dss_fgate gates,
   RESET>SETTLE>FORCE>READY>STANDBY  dss_wsplit dual-rail write pulses, dss_outlat output latches
-        |  run frc rst_dn pon           |  up: clk, A, CEN, WEN, pon levels; dt/df pulses
+        |  run frc rst_dn pon           |  up: clk, A, CEN, WEN, pon levels; dt/df, pon set pulses
         +-------------------------------+  down: ot_n/of_n pulses (dss_lsh, MIM-coupled)
                                         |
  VSTACK 3.3 V --+-- dss_half (top): bits 9-15, 16x7 cells, pre/wdrv/sa;   +-- Ctop
@@ -35,7 +35,7 @@ built is listed in `signoff/pending`.
 
 | level | file | what |
 |---|---|---|
-| leaf cells | `cells/dss_*.sch` | bit6t, pre, wdrv, sa, lsh, lsdc, rowdec, timer, pgate, dff, fgate, wsplit, outlat (xschem) |
+| leaf cells | `cells/dss_*.sch` | bit6t, pre, wdrv, sa, lsh, lsdc, ponlat, rowdec, timer, pgate, dff, fgate, wsplit, outlat (xschem) |
 | half | `macro/dss_half.sp` | 16 x 7 cells and 15 edge-column cells, gated decoder and timer, 7 column peripheries |
 | slice | `macro/dss_slice.sp`, `layout/dss_slice.tcl` | bits 7 and 8 at the stack boundary: peripheries, row-15 cells, bit 8's shifters |
 | core | `macro/dss_core.sp` | two halves, the slice, pin registers, all other shifters, latches, decap, well junctions |

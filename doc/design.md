@@ -135,25 +135,60 @@ MIM quickly; in an up-shifter rst is tied to the half's low rail and both are of
 
 `pon` is a half-facing output of `dss_wake`: high except in STANDBY and from reset until the
 power-up sequence ends. It goes straight from the controller: FORCE does not touch it, since
-FORCE leaves every keeper low and pon must be high after it. Into the top half it crosses through
-one `dss_lsh` up-shifter (rst tied off, as for every up-shifter into a half), whose keeper is set
-by pon's own edges. Into the bottom half, which shares VSS with the core rail, it crosses through
-`dss_lsdc`, a static shifter (pull-downs driven from the core rail, cross-coupled long pull-ups
-on the half's rails, an output inverter): its output is pon's level whenever the half is powered.
-A keeper there powered up with its output high at fs, before any edge of pon (design failures,
-"Power-up at fs: VMID stalled at 0.85 V").
+FORCE leaves every keeper low and pon must be high after it. Into the bottom half, which shares
+VSS with the core rail, it crosses through `dss_lsdc`, a static shifter (pull-downs driven from the
+core rail, cross-coupled long pull-ups on the half's rails, an output inverter): its output is
+pon's level whenever the half is powered. A keeper there powered up with its output high at fs,
+before any edge of pon (design failures, "Power-up at fs: VMID stalled at 0.85 V").
 
-| event | pon |
-|---|---|
-| rst_n low | low at once while CLK is low, else from the next CLK fall (the access in flight completes, R9) |
-| power-up | rises at the fall inside the last SETTLE cycle, half a cycle before FORCE: into a keeper powered as FORCE's are, however early rst_n was released (R6); 1.5 cycles before the edge that ends FORCE, the first accepted |
-| READY to STANDBY | falls at the first fall in STANDBY, with run |
-| wake | rises at the fall inside FORCE: 1.5 cycles before E2, the first accepted edge |
+Into the top half pon crosses as a set pulse and a clear level into `dss_ponlat`, a latch on the
+half's ungated rails, so that a lost state is set again within a cycle (design review M3, V2):
 
-The gated rail needs the up-shifter (about 0.5 ns) and 7.4 ns at ss (above) of those 30 ns.
+| net | made | crosses through | in the top half |
+|---|---|---|---|
+| pons | clk . pon (`dss_fgate`, frc tied low): a pulse in every high half of CLK while pon is high; pon moves only at a fall, so the pulse has no glitch | `xut_pons`, a `dss_lsh` with rst tied off | pst sets the latch |
+| ponr | pon registered at the rise (`dss_dff`): it falls half a cycle after the last set pulse ends and rises with the first | `xut_ponr`, a `dss_lsh` whose rst is pst | prt low clears the latch and wins over pst |
+
+`dss_ponlat` is an OAI21, qb = !((s + q) . r), cross-coupled with an inverter q = !qb, and an
+output inverter pon = !qb into the standby gate (sizes beside its devices). Every set pulse also
+puts the clear shifter's keeper back at its READY level through its rst, so in READY an upset of
+the latch, of either shifter's keeper or of both is undone by the next set pulse. In STANDBY
+nothing moves: pons and ponr rest low, the latch is cleared and held by its own feedback, and
+ponr's keeper holds the clear. An upset there that sets the latch turns the top half's gate on
+until the wake, which costs standby current and holds no data wrong; the clear is not refreshed
+in STANDBY, since a pulse a cycle would draw from the stack through the shifter in every standby
+cycle.
+
+The transport alone (`pon_cross`, schematic with the class loads, the standby gate's inputs as
+load; runs pcx_tt to pcx_fs), in ns: set and clear from the CLK rise to the latch output at 90 %
+and 10 % of the half; an upset of 300 fC (300 uA for 1 ns) into the latch's q, or into the clear
+shifter's keeper, 7.9 ns before a rise, to the output back at 90 %; the half at vdd/2 and at its
+1.3 V floor.
+
+| corner | set | clear | latch upset back | keeper upset back | set, 1.3 V | clear, 1.3 V | latch upset back, 1.3 V | keeper upset back, 1.3 V |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.92 | 0.83 | 8.75 | 10.13 | 1.22 | 1.04 | 9.04 | 13.47 |
+| ss | 1.17 | 1.19 | 9.05 | 9.74 | 1.83 | 1.58 | 9.59 | 14.85 |
+| ff | 0.76 | 0.65 | 8.60 | 9.48 | 0.95 | 0.80 | 8.79 | 11.18 |
+| sf | 0.96 | 0.88 | 8.79 | 11.05 | 1.52 | 1.38 | 9.38 | 18.32 |
+| fs | 1.05 | 0.92 | 8.85 | 9.62 | 1.36 | 1.11 | 9.14 | 12.08 |
+
+The keeper's way back is the clear shifter's rst during the set pulse (10 ns at 50 MHz), and the
+latch sets once the rst has put the keeper back. At sf and a 1.3 V half the output is back
+10.4 ns after the rise, as the set pulse ends: there a keeper upset can take a second cycle.
+
+| event | pon (controller) | top half's latch |
+|---|---|---|
+| rst_n low | low at once while CLK is low, else from the next CLK fall (the access in flight completes, R9) | cleared at the next rise |
+| power-up | rises at the fall inside the last SETTLE cycle, half a cycle before FORCE (R6) | as it powered up until FORCE's rise, which sets it: one cycle before the first accepted edge |
+| READY | high | set again at every rise |
+| READY to STANDBY | falls at the first fall in STANDBY, with run | cleared at the next rise |
+| wake | rises at the fall inside FORCE | set at E1, one cycle before E2, the first accepted edge |
+
+The gated rail needs the up-shifter (about 0.5 ns) and 7.4 ns at ss (above) of those 20 ns.
 Pin activity in STANDBY reaches no half: pon is a register of the controller's state, low
-throughout STANDBY. The standby bench holds the controller in RESET, where pon is low
-as in STANDBY, and starts the top half's pon keeper at rest (low) like the others.
+throughout STANDBY. The standby bench holds the controller in RESET, where pon is low as in
+STANDBY, and starts the two top pon shifters at rest (low) like the others and the latch cleared.
 
 ## Drawn slice
 
@@ -217,11 +252,12 @@ x, xb, y, kn, kp, rb; the driver's for the MIM bottom plates ind, inb).
 | | write driver nw | wd_nw |
 | | shifter x xb, ind inb, y, kn kp, rb | lsh_x, lsh_plate, lsh_y, lsh_k, lsh_rb |
 | | timer's replica bitline, replica wordline, replica cells | bl_column, wl_row (less the schematic's MIM), cell_q |
-| | inner nets of the undrawn blocks (timer, decoder, standby gate, registers, gates, write split, latches, static shifter) | gate (as sa_tf), stack (as sa_s, a node on channels only) |
+| | inner nets of the undrawn blocks (timer, decoder, standby gate, registers, gates, write split, latches, pon latch, static shifter) | gate (as sa_tf), stack (as sa_s, a node on channels only) |
 | dss_array | bitlines, wordlines | 16 (edge column 15) bl_cell; 8 (row 15: 7) wl_cell |
 | dss_half | inner columns' bitlines, write pulses, sense amplifier outputs; timer lines; wlen | bl_col; up_out; sa_out; 7 x pre_col, saen_col, sadone_col, wen_col; gate |
 | dss_core | shifted lines (clock, address, enables, standby gate) | up_out |
 | | write pulses into the up-shifters, gates' outputs (two up-shifters each), registers' outputs | wp_core, 2 x wp_core, gate |
+| | the top pon's set pulse and registered level into their up-shifters; those shifters' outputs into their latch beside them | wp_core; dn_out |
 | | down-shifters' outputs | dn_out |
 | | bit 7's write pulses and sense amplifier outputs outside the slice | wp_rest, sa_out_rest |
 
