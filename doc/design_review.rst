@@ -130,7 +130,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - pon is sent once: a keeper that ends wrong (a supply ramp longer than N_PU, a disturbance in READY) is never set right while READY lasts.
      - The bottom half's pon crosses through a static shifter (dss_lsdc), whose output is pon's level at any time; its keeper had powered up on at fs and stalled VMID (design failures, "Power-up at fs: VMID stalled at 0.85 V"). The top half's pon is a latch (dss_ponlat) on the half's ungated rails, set by clk.pon in every high half of CLK through one up-shifter and cleared by pon registered at the rise through another, whose keeper each set pulse puts back at its READY level (design notes, "pon"). Nothing refreshes it in STANDBY, where an upset that sets it costs standby current only.
      - powerup at every corner; pon_upset (300 fC into the latch in READY); powerup with the latch held high and low through half the ramp (powerup_ponhi, powerup_ponlo); pon_cross (the transport alone, upsets of the latch and of the clear shifter's keeper) at every corner; pattern and powerup at tt
-     - powerup at fs, run pu_fs2: 0 bit errors (16 before). pon_upset at tt: with the old keeper 16 bits wrong, the top half's byte read 00 after the pulse (run up0); with the latch 0 bits wrong, the latch back 9.171 ns after the pulse (run up2). powerup_ponhi: 0 bits wrong, READY at 1.2435 us, highest half 2.1215 V (run puhi); powerup_ponlo: 0 bits wrong, READY at 1.2435 us, highest half 2.1365 V (run pulo). pon_cross: the latch back within 9.6 ns of an upset at every corner, the clear keeper within 18.3 ns (sf, 1.3 V half; runs pcx_tt to pcx_fs). pattern at tt: 0 bits wrong, access 3.535 ns, wake 63.69 ns (run pat_tt); powerup at tt: 0 bits wrong, READY at 1.2435 us, highest half 2.1361 V (run pu_tt; 2.107 V in run ci13, the half voltage of M4). Schematic with the extracted slice.
+     - powerup at fs, run pu_fs2: 0 bit errors (16 before). pon_upset at tt: with the old keeper 16 bits wrong, the top half's byte read 00 after the pulse (run up0); with the latch 0 bits wrong, the latch back 9.171 ns after the pulse (run up2). powerup_ponhi (these three powerup runs before the split decap and the power-up force of M4): 0 bits wrong, READY at 1.2435 us, highest half 2.1215 V (run puhi); powerup_ponlo: 0 bits wrong, READY at 1.2435 us, highest half 2.1365 V (run pulo). pon_cross: the latch back within 9.6 ns of an upset at every corner, the clear keeper within 18.3 ns (sf, 1.3 V half; runs pcx_tt to pcx_fs). pattern at tt: 0 bits wrong, access 3.535 ns, wake 63.69 ns (run pat_tt); powerup at tt: 0 bits wrong, READY at 1.2435 us, highest half 2.1361 V (run pu_tt; 2.107 V in run ci13, the half voltage of M4). Schematic with the extracted slice.
    * - V3
      - The standard-Vt pull-ups in the shifters change the delay and the drawn slice.
      - The slice is redrawn with them (DRC and LVS clean); the macro simulates the extracted slice.

@@ -162,6 +162,14 @@ configuration `benches/crossings.toml`): 0 errors and slice_rw met in every run,
 benches on the schematic and the slice on its extraction (runs xc_*, the dilstacksram crossings
 document).
 
+The top half's pon latch (design-time configuration `benches/upset.toml`, tt, schematic with the
+extracted slice, before the split decap and the power-up force): 300 fC into the latch in READY
+flips it and it is back 9.171 ns later, every word read right (run up2; the former keeper stayed
+low and the top half's byte read 00, run up0); powerup with the latch held high and held low
+through half the ramp reaches READY at 1.2435 us and reads right (runs puhi, pulo); the transport
+alone (`pon_cross`) brings the latch back within 9.6 ns of an upset at every corner (runs pcx_tt to
+pcx_fs) (design notes, "pon").
+
 The write at sf at the column level (design-time configuration `benches/m5.toml`, schematic, runs
 m5_tight, m5_loose, m5_wtrip): every write of one half's columns completes at tight and at loose
 step control with the half at 1.3-1.6 V, and the lowest write trip of 80 mismatch samples is
