@@ -49,47 +49,43 @@ their fixes: `doc/failures.md`.
 
 ## Results
 
-Figures from the schematic with wire loads by net class (design notes, "Wire loads") and the drawn
-slice as its extraction (capacitance only), unless a line says otherwise. Corners: tt 3.3 V, 1.8 V
-core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V, 1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs
-3.465 V, 1.6 V, 85 C. Runs ci13 (commit 5f063af) and ci14 (commit eed3c5d) are clean-clone CI runs
-(see CI below); run ci14 gave every figure of run ci13 again, and standby's at every corner with
-the bench's present search. The
-benches that start from standby (pattern, midrail) run the controller built with 4 power-up
-settling cycles in place of 60, so that its preamble is short; powerup and standby run the
-product's controller.
+Figures from the schematic with wire loads by net class (design notes, "Wire loads"), the logic
+blocks' inner nets included, and the drawn slice as its extraction (capacitance only), unless a
+line says otherwise. Corners: tt 3.3 V, 1.8 V core, 27 C; ss 3.135 V, 1.6 V, -40 C; ff 3.465 V,
+1.95 V, 85 C; sf 3.135 V, 1.95 V, -40 C; fs 3.465 V, 1.6 V, 85 C. Run ci16 (commit e5e8615) is the
+clean-clone CI run (see CI below); every macro bench runs with the 0.25 ns largest time step and no
+`.ic` on VMID (design notes, "Time-step control"). The benches that start from standby (pattern,
+midrail) run the controller built with 4 power-up settling cycles in place of 60, so that its
+preamble is short; powerup and standby run the product's controller.
 
-Pattern bench, run ci13:
+Pattern bench, run ci16:
 
 | figure | tt | ss | ff | sf | fs | row, limit |
 |---|---|---|---|---|---|---|
-| bit errors, both wakes | **0** | 0 | **29** | 0 | **16** | pattern_tt: **met**; pattern: **not met** at ff and fs |
-| read access, CLK to the last bit at Q (worst bit) | 3.523 ns (0) | 4.667 ns (0) | 2.930 ns (9) | 3.778 ns (1) | 3.789 ns (10) | access, 6 ns: **met** |
-| wake, SLEEP falling to the first read at Q | 63.70 ns | 65.32 ns | 62.75 ns | 64.19 ns | 63.70 ns | wake, 100 ns: **met** |
+| bit errors, both wakes | **0** | 0 | 0 | 0 | 0 | pattern_tt, pattern: **met** |
+| read access, CLK to the last bit at Q (worst bit) | 3.852 ns (9) | 5.126 ns (9) | 3.147 ns (9) | 4.076 ns (1) | 4.104 ns (13) | access, 6 ns: **met** |
+| wake, SLEEP falling to the first read at Q | 64.06 ns | 65.84 ns | 63.01 ns | 64.69 ns | 64.07 ns | wake, 100 ns: **met** |
 
-Read access by bit (ns, run ci13; bits 0-7 the bottom half, 8-15 the top; bits 7 and 8 are the
+Read access by bit (ns, run ci16; bits 0-7 the bottom half, 8-15 the top; bits 7 and 8 are the
 drawn slice's columns):
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.523 | 3.520 | 3.523 | 3.520 | 3.523 | 3.520 | 3.523 | 3.515 | 3.513 | 3.518 | 3.523 | 3.518 | 3.523 | 3.518 | 3.523 | 3.518 |
-| ss | 4.667 | 4.640 | 4.667 | 4.640 | 4.667 | 4.640 | 4.667 | 4.640 | 4.614 | 4.640 | 4.614 | 4.640 | 4.614 | 4.640 | 4.614 | 4.640 |
-| ff | 2.899 | 2.926 | 2.899 | 2.926 | 2.899 | 2.926 | 2.899 | 2.925 | 2.891 | 2.930 | 2.900 | 2.930 | 2.900 | 2.930 | 2.900 | 2.930 |
-| sf | 3.760 | 3.778 | 3.760 | 3.778 | 3.760 | 3.778 | 3.760 | 3.771 | 3.750 | 3.778 | 3.759 | 3.778 | 3.759 | 3.778 | 3.759 | 3.778 |
-| fs | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.777 | 3.778 | 3.773 | 3.778 | 3.789 | 3.778 | 3.789 | 3.778 | 3.789 | 3.778 |
+| tt | 3.820 | 3.791 | 3.820 | 3.791 | 3.820 | 3.791 | 3.820 | 3.790 | 3.819 | 3.852 | 3.831 | 3.852 | 3.831 | 3.852 | 3.831 | 3.852 |
+| ss | 5.005 | 5.061 | 5.005 | 5.061 | 5.005 | 5.061 | 5.005 | 5.061 | 5.060 | 5.126 | 5.064 | 5.126 | 5.064 | 5.126 | 5.064 | 5.126 |
+| ff | 3.098 | 3.102 | 3.098 | 3.102 | 3.098 | 3.102 | 3.098 | 3.101 | 3.122 | 3.147 | 3.134 | 3.147 | 3.134 | 3.147 | 3.134 | 3.147 |
+| sf | 4.045 | 4.076 | 4.045 | 4.076 | 4.045 | 4.076 | 4.045 | 4.073 | 4.034 | 4.036 | 4.038 | 4.036 | 4.038 | 4.036 | 4.038 | 4.036 |
+| fs | 4.000 | 4.022 | 4.000 | 4.022 | 4.000 | 4.022 | 4.000 | 4.024 | 4.086 | 4.104 | 4.090 | 4.104 | 4.090 | 4.104 | 4.090 | 4.104 |
 
-The drawn columns now read as fast as the others: at ss the slowest bit is 4.667 ns against
-6.583 ns for bit 8 with the first drawing (run ci11). The errors at ff and fs are open (pending):
-at fs two rows of the top half flip within one accepted time step at the wake, with every
-wordline low (run pfs_diag), a fault of the benches' step control rather than of the circuit;
-with a charge tolerance of 1 fC pattern reads 0 bits wrong at ss, ff, sf and fs with the logic
-blocks' wire loads too (runs vp_ss, vp_ff, vp_sf and vp_fs: access 4.887, 3.004, 3.922 and 3.914
-ns), at about 1.6 times the CPU
-that CI's budget already lacks (design failures, "Pattern at ff and fs after the redraw"). Access
-and wake in the table are measured on the reads that came out right.
+Against run ci13 (1 ns largest step, the logic blocks' inner nets unloaded) the worst bit is
+0.22-0.46 ns later (4.667 ns at ss then), and ff and fs read 0 bits wrong where they read 29 and 16:
+those were cells set on their other state within one time step at the wake (design failures,
+"Pattern at ff and fs after the redraw"). Each half's header gate and clamps' gate stand at 0 % of
+the half in READY and at 100 % at the end of the second standby, entered from READY through the
+controller, at every corner (gate_*_pct; design review V6).
 
-Mismatch (pattern_mc, run ci13): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
-3.535, 3.562 and 3.547 ns.
+Mismatch (pattern_mc, run ci16): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
+3.821, 3.843 and 3.830 ns.
 
 Power-up (powerup, runs pu_tt, pu_ss, pu_ff, pu_sf and pu_fs, schematic with wire loads and the
 extracted slice; `signoff sim` of each corner): READY at 1.2435 us at tt, ff, sf and fs and 1.2437
@@ -106,28 +102,32 @@ of VSTACK/2 from 1 us after wake, stack current 94.73 uA, 0 bits wrong (0.587 % 
 ci13); pattern at tt (run pat_tt) 0 bits wrong, access 3.546 ns (worst bit 1) and wake 63.7 ns,
 against 0, 3.523 ns (bit 0) and 63.70 ns in run ci13.
 
-Mid-rail and stack current (midrail, run ci13): VMID's largest deviation from VSTACK/2 from 1 us
-after wake 0.587 % at tt, 0.833 % at ss, 0.523 % at ff, 1.037 % at sf and 0.659 % at fs
-(midrail, 10 %: **met**; the bench's own reads 0 bits wrong at every corner); stack current at tt
-94.51 uA (stack_current, 120 uA: **met**); 95.14, 129.39, 53.74 and 202.90 uA at ss, ff, sf and
-fs.
+Mid-rail and stack current (midrail, run ci16): VMID's largest deviation from VSTACK/2 from 1 us
+after wake 0.928 % at tt, 0.968 % at ss, 0.899 % at ff, 0.748 % at sf and 1.340 % at fs (midrail,
+10 %: **met**; the bench's own reads 0 bits wrong at every corner; 0.523-1.037 % in run ci13, before
+the top half's pon latch, whose set pulse reaches the top half in every cycle); stack current at tt
+98.00 uA (stack_current, 120 uA: **met**; 94.51 uA in run ci13); 98.74, 133.45, 55.69 and
+208.86 uA at ss, ff, sf and fs. Highest half voltage from wake: 1.850 V at tt, 1.749 V at ss,
+1.862 V at ff, 1.748 V at sf and 1.839 V at fs.
 
-Standby (standby, run ci14; the same figures in runs sbn_tt to sbn_fs, `signoff sim` of each
-corner; the former search of run ci13 did not settle at ss and sf):
+Standby (standby, run ci16):
 
 | figure | tt | ss | ff | sf | fs | row, limit |
 |---|---|---|---|---|---|---|
-| VMID's balance | 1.6072 V | 1.5623 V | 1.6646 V | 1.5666 V | 1.6990 V | |
-| lowest half voltage | 1.6072 V | 1.5623 V | 1.6646 V | 1.5666 V | 1.6990 V | standby_half, 1.3 V: **met** |
-| highest half voltage | 1.6928 V | 1.5727 V | 1.8004 V | 1.5684 V | 1.7660 V | |
-| stack current | | | 0.147 uA | | 0.231 uA | standby_current (ff), 2 uA: **met** |
-| gmin at which it settled | 1e-15 | 1e-15 | 1e-14 | 1e-16 | 1e-14 | |
+| VMID's balance | 1.6141 V | no figure | 1.6877 V | no figure | 1.7339 V | |
+| lowest half voltage | 1.6078 V | **no figure** | 1.6814 V | **no figure** | 1.7284 V | standby_half, 1.3 V: **met** at tt, ff and fs; **failed** at ss and sf |
+| highest half voltage | 1.6922 V | | 1.7836 V | | 1.7366 V | |
+| stack current | | | 0.151 uA | | 0.235 uA | standby_current (ff), 2 uA: **met** |
+| gmin at which it settled | 1e-15 | | 1e-14 | | 1e-14 | |
 
-At -40 C the macro leaks about 0.1 nA in standby, so the 200 ns free run from the balance gives
-no stack current to read there. At ss the settled point (gmin 1e-15) converged only by ngspice's
-transient fallback, which signoff notes; its balance, 1.5624 V, lies within 1 mV of the zero of a
-dc sweep of the held VMID at gmin 1e-14 (1.5617 V, run e10b) (design failures, "The standby
-bench's operating point at -40 C").
+At ss and sf the run timed out at 15 minutes (design failures, "The standby bench at -40 C after
+the pon latch"): at ss the stack current moved by 24 % between gmin 1e-14 and 1e-15 (0.113 and
+0.091 nA), over the loop's 10 %, so the loop went on to gmin 1e-16, whose operating point no
+method reached; at sf the first operating point after the balance (gmin 1e-13, at 1.582 V) fell
+to ngspice's transient fallback again and again. In run ci14 both settled (1.5623 and 1.5666 V).
+At tt, ff and fs the balance lies 7, 23 and 35 mV higher than in run ci14; with the split decap
+and the power-up force alone it had not moved (runs sb_ff, sb_fs), and the pon latch with its two
+shifters was not run apart from the rest.
 
 The drawn slice (`signoff run signoff/dss_slice.toml`: **SIGNOFF PASS**, extracted): area 3,310
 um2 (16,147 um2 with the first drawing), DRC 0 in KLayout and Magic, LVS matched,

@@ -217,3 +217,11 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
   through while RST_N was low, the free run's operating point at fs did not end within the bench's
   10 minutes (run sb1_fs). Cause: not established. Mend: RST_N low holds the force low; standby at
   fs runs to its figures (run sb_fs), its free run's operating point by the transient fallback.
+- **The standby bench at -40 C after the pon latch (open).** In run ci16 standby timed out at 15
+  minutes at ss and sf. At ss the stack current moved 24 % from gmin 1e-14 to 1e-15 (0.113 to
+  0.091 nA), over the loop's 10 %, so the loop went on to gmin 1e-16, whose operating point no
+  method reached. The change from gmin 1e-14 to 1e-15 is about nine tenths of gmin's own current
+  at 1e-14, so the loop judges the step before the one it stands on. At sf the first operating
+  point after the balance (gmin 1e-13) fell to the transient fallback again and again. Cause at sf:
+  not established; in run ci14, before the pon latch, the split decap and the power-up force, both
+  corners settled. Open (pending: dilstacksram:spec:standby_half).
