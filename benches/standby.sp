@@ -61,8 +61,9 @@ set gbal = "$&g_bal"
 echo "standby_balance gmin=1e-12 vmid=$vbal"
 * gmin stepped at the balance
 * settled within the held current's resolution at -40 C (about 6 pA, 4 mV at the balance) once
-* gmin's own current is under a tenth of the stack's; moved uses the slope at gmin 1e-12, about
-* 2.5 times the local one at -40 C, so a true move may be up to 2.5 times moved
+* gmin's own current is under a tenth of the stack's: gmin falls tenfold a step, so its own current
+* is the step's change over nine; moved uses the slope at gmin 1e-12, about 2.5 times the local one
+* at -40 C, so a true move may be up to 2.5 times moved
 set conv = 0
 set istk_prev = 1
 foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
@@ -95,7 +96,7 @@ foreach g 1e-13 1e-14 1e-15 1e-16 1e-17 1e-18
     echo "standby: the stack current rose as gmin fell: not the standby state; failing the run"
     quit 1
   end
-  let drift = abs(istk - iprev) / istk
+  let drift = abs(istk - iprev) / (9 * istk)
   let vnew = $vbal - ihere / $gbal
   let moved = abs(vnew - $vbal)
   let ina = istk * 1e9

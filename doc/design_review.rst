@@ -180,7 +180,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - During the 1 us power-up ramp a half reaches 2.05 V at tt and 2.37 V at fs.
      - Two causes (design failures, "A half above 1.95 V during the power-up ramp"): the 79 shifters hang about 9.8 pF of MIM from VMID onto core-rail nodes, bottom decap to a VSTACK ramp, so ``dss_decap`` is split three to one (six plates and fifteen gates across the top half, two and five across the bottom; the same area and total); and at 85 C the bottom half's up-shifter keepers, which power up off their rest, leak through their low-Vt pull-ups, so ``dss_pufrc`` forces the half-facing inputs in each power-up SETTLE cycle (design notes, "Split decoupling and power-up").
      - powerup v_half_max_v at every corner; standby at ff and fs; midrail at tt; pattern at tt
-     - Met. powerup, highest half of the run: 1.660 V at tt, 1.578 V at ss, 1.742 V at ff, 1.574 V at sf, 1.743 V at fs (runs pu_tt, pu_ss, pu_ff, pu_sf, pu_fs; 2.107 to 2.471 V in run ci13), READY at 1.2435-1.2437 us, ready_ok 1 at every corner. standby at ff and fs: 0.148 and 0.230 uA, balance 1.6646 and 1.6990 V (runs sb_ff, sb_fs; run ci14: 0.147 and 0.231 uA, the same balances), the fs run's free operating point by ngspice's transient fallback. midrail at tt: 0.593 %, 94.73 uA (run mr_tt; 0.587 %, 94.51 uA in run ci13). pattern at tt: 0 bits wrong, access 3.546 ns, wake 63.7 ns (run pat_tt).
+     - Met. Run ci16 (clean-clone CI, with the pon latch of M3 too): highest half of powerup 1.773 V at tt, 1.678 V at ss, 1.876 V at ff, 1.591 V at sf, 1.862 V at fs, READY at 1.2435-1.2437 us and both words right at every corner. Before the pon latch, powerup, highest half of the run: 1.660 V at tt, 1.578 V at ss, 1.742 V at ff, 1.574 V at sf, 1.743 V at fs (runs pu_tt, pu_ss, pu_ff, pu_sf, pu_fs; 2.107 to 2.471 V in run ci13), READY at 1.2435-1.2437 us, ready_ok 1 at every corner. standby at ff and fs: 0.148 and 0.230 uA, balance 1.6646 and 1.6990 V (runs sb_ff, sb_fs; run ci14: 0.147 and 0.231 uA, the same balances), the fs run's free operating point by ngspice's transient fallback. midrail at tt: 0.593 %, 94.73 uA (run mr_tt; 0.587 %, 94.51 uA in run ci13). pattern at tt: 0 bits wrong, access 3.546 ns, wake 63.7 ns (run pat_tt).
    * - M5
      - Three state flips inside one accepted time step are recorded; the pattern bench keeps the start that passes.
      - Numerical: the flips follow the step control, not the circuit. One control for every macro bench: trtol 7, chgtol 10 fC, bypass off, largest step 0.25 ns; no bench sets an .ic on VMID (design notes, "Time-step control").
@@ -193,9 +193,9 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The MIM at 107.0 fF low and 140.8 fF high. Every run errors 0 (disturb 0 in col_rw13) and slice_rw met; bit 8's down-shifter split 0.718 / 0.772 V at sf and 1.400 / 1.456 V at fs, low / high, x at half the core rail within 0.17 ns; lsh_down's slowest edge 0.655 ns at sf, MIM low. The crossings document's tables; the ss and ff crossings rerun on the same design, 0 errors.
    * - M7
      - CI costs 425 CPU-minutes; on a 2-core machine it would not land.
-     - Open: the next issue.
-     - the clean-clone run's wall and CPU time
-     - Open.
+     - Not met. A pattern cycle's time points are the circuit's own: 124 accepted points in a 20 ns cycle at tt, 105 of them in the 8 ns after the two clock edges, 0.28 rejected points for each accepted one and 5.2 Newton iterations a point, 79 % of the time in the devices' load; about three steps a cycle start after a breakpoint, at the pins' edges that start that activity and, in a third of the cycles, at the controller's outputs (design notes, "Time-step control"). Gear takes 40 % more iterations, and looser tolerances read bits wrong (design failures). signoff runs the benches in the order of the specification's rows (a three-bench configuration run at -j 1 ran them in row order, whatever the order or the minutes of its benches), so the project cannot put the longest runs first. Every macro run prints ngspice's statistics (rusage all) for this table.
+     - the clean-clone run's wall and CPU time; CPU-minutes per simulated microsecond of each macro run
+     - Run ci16 (commit e5e8615): WALL s wall and CPU CPU-minutes (run ci14: 5,125 s and 394). Per simulated microsecond, one run each (ci16 against ci11): pattern 16.1 against 16.3 at tt and 19.7 against 20.9 at sf; midrail 17.4 against 18.1 at tt and 19.9 against 25.2 at sf; powerup 9.7 against 6.3 at tt, where the 0.25 ns largest step sets most of the ramp's points. The figures moved with the step control of M5 and the logic blocks' loads, not with a cut (the README's results); pending ci_budget.
    * - M8
      - The project's own measurements have no test.
      - Tests with known answers (``tests/post``, ``tests/model``): synthetic waveform files in the benches' wrdata format give each figure of the macro post (access by bit and its worst bit in both orders, the last crossing after a glitch, wake of each half in both orders, bit errors of each wake and at part levels, VMID's deviation and its sign, the highest half either way, the stack current, READY and its time at power-up, the holds and the co-simulation check); the model's fits run on block runs' figures (charges and their slopes with VMID, capacitances, offsets and latch, access by bit) and its equations on set parameters (the mid-rail's settling point and sign, flips, the stacks). A missing, empty, cut or garbled waveform file, or one with a value that is not a number or time running back, fails the post: the last two passed before and now fail.

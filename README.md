@@ -87,20 +87,13 @@ controller, at every corner (gate_*_pct; design review V6).
 Mismatch (pattern_mc, run ci16): samples 1, 2 and 3 at tt read 0 bits wrong (**met**), access
 3.821, 3.843 and 3.830 ns.
 
-Power-up (powerup, runs pu_tt, pu_ss, pu_ff, pu_sf and pu_fs, schematic with wire loads and the
-extracted slice; `signoff sim` of each corner): READY at 1.2435 us at tt, ff, sf and fs and 1.2437
-us at ss (powerup_time, 5 us: **met**), both words read right at every corner (startup: **met**),
-and the highest half voltage of the run 1.660 V at tt, 1.578 V at ss, 1.742 V at ff, 1.574 V at sf
-and 1.743 V at fs, each under the 1.8 V devices' 1.95 V (design review M4; 2.107, 1.998, 2.361,
-1.985 and 2.471 V in run ci13, with equal decap halves and no power-up force; design notes, "Split
-decoupling and power-up"). With the split decap and `dss_pufrc`: standby at ff and fs (runs sb_ff,
-sb_fs) stack current 0.148 and 0.230 uA, VMID's balance 1.6646 and 1.6990 V, highest half 1.8004 and
-1.7660 V (0.147 and 0.231 uA, 1.6646 and 1.6990 V, 1.8004 and 1.7660 V in run ci14; at fs the free
-run's operating point converged only by ngspice's transient fallback, design failures, "The standby
-bench at fs timed out with the first power-up force"); midrail at tt (run mr_tt) VMID within 0.593 %
-of VSTACK/2 from 1 us after wake, stack current 94.73 uA, 0 bits wrong (0.587 % and 94.51 uA in run
-ci13); pattern at tt (run pat_tt) 0 bits wrong, access 3.546 ns (worst bit 1) and wake 63.7 ns,
-against 0, 3.523 ns (bit 0) and 63.70 ns in run ci13.
+Power-up (powerup, run ci16): READY at 1.2436 us at tt, 1.2437 us at ss, 1.2435 us at ff and sf
+and 1.2436 us at fs (powerup_time, 5 us: **met**), both words read right at every corner (startup:
+**met**), and the highest half voltage of the run 1.773 V at tt, 1.678 V at ss, 1.876 V at ff,
+1.591 V at sf and 1.862 V at fs, each under the 1.8 V devices' 1.95 V (design review M4; 2.107,
+1.998, 2.361, 1.985 and 2.471 V in run ci13, with equal decap halves and no power-up force; design
+notes, "Split decoupling and power-up"). With the split decap and the power-up force alone, before
+the pon latch, it was 1.660 to 1.743 V (runs pu_tt to pu_fs).
 
 Mid-rail and stack current (midrail, run ci16): VMID's largest deviation from VSTACK/2 from 1 us
 after wake 0.928 % at tt, 0.968 % at ss, 0.899 % at ff, 0.748 % at sf and 1.340 % at fs (midrail,

@@ -505,10 +505,10 @@ and each held point gives the current the macro draws from VMID there:
 1. held at VSTACK/2 and 0.2 V above (gmin 1e-12): the balance, where the line through the two
    currents crosses zero, and its slope, which must be positive (a stable balance);
 2. gmin lowered a decade at a time, held at the last balance, which moves by current over slope,
-   until it moves less than 5 mV and the stack current changes by less than a tenth from the
-   gmin before, so that gmin's own current is under a tenth of the leakage; at -40 C the macro
-   leaks about 0.1 nA and the held current is resolved to about 6 pA, 4 mV at the balance (design
-   failures). The move is current over the slope at gmin 1e-12, which at -40 C is about 2.5 times
+   until it moves less than 5 mV and gmin's own current is under a tenth of the leakage: gmin
+   falls tenfold a step, so its own current is the stack current's change from the gmin before
+   over nine; at -40 C the macro leaks about 0.1 nA and the held current is resolved to about
+   6 pA, 4 mV at the balance (design failures). The move is current over the slope at gmin 1e-12, which at -40 C is about 2.5 times
    the local slope (run e10b), so a true move may be up to 2.5 times the one printed. A failed
    operating point, a stack current that is not positive or that rises as gmin falls, or no
    settling by gmin 1e-18 fails the bench;
