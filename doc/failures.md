@@ -224,4 +224,6 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
   at 1e-14, so the loop judges the step before the one it stands on. At sf the first operating
   point after the balance (gmin 1e-13) fell to the transient fallback again and again. Cause at sf:
   not established; in run ci14, before the pon latch, the split decap and the power-up force, both
-  corners settled. Open (pending: dilstacksram:spec:standby_half).
+  corners settled. Fix at ss: the drift test as the bench's rule says (gmin's own current, the
+  change over nine, under a tenth of the leakage); standby at ss settles at gmin 1e-15, lowest half
+  1.563 V (run sb9_ss). Open at sf (pending: dilstacksram:spec:standby_half).
