@@ -55,14 +55,25 @@ READY    _____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾   first a
 ## Characteristics
 
 The characteristics, each with its run and its source (schematic with wire loads by net class, and
-the extracted slice), are the README's results; the figures here are from run ci13. Met at every
-corner: read access (2.93-4.67 ns against 6 ns; the drawn columns as fast as the others), wake
-(62.8-65.3 ns against 100 ns), mid-rail deviation (0.52-1.04 % against 10 %), power-up time
-(1.2435-1.2436 us against 5 us) and the first write and read after power-up; met where the
-specification names its corner: standby current at ff (0.147 uA against 2 uA) and stack current at
-tt (94.5 uA against 120 uA). Open, on `signoff/pending`: bit errors at ff (29) and fs (16) in the
-pattern bench, and standby's lowest half at ss and sf, whose bench did not converge (1.606 V or
-more at tt, ff and fs).
+the extracted slice), are the README's results; the figures here are from the clean-clone CI run
+ci16 (commit e5e8615). Limits are the specification's.
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| bit errors, pattern bench (both wakes) | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access, worst bit | 3.852 ns | 5.126 ns | 3.147 ns | 4.076 ns | 4.104 ns | 6 ns |
+| wake, SLEEP falling to the first read | 64.06 ns | 65.84 ns | 63.01 ns | 64.69 ns | 64.07 ns | 100 ns |
+| mid-rail off VSTACK/2 from 1 us after wake | 0.928 % | 0.968 % | 0.899 % | 0.748 % | 1.340 % | 10 % |
+| stack current, reads and writes at 50 MHz | 98.00 uA | 98.74 uA | 133.45 uA | 55.69 uA | 208.86 uA | 120 uA at tt |
+| highest half voltage, power-up | 1.773 V | 1.678 V | 1.876 V | 1.591 V | 1.862 V | 1.95 V (design review R7) |
+| highest half voltage, midrail from wake | 1.850 V | 1.749 V | 1.862 V | 1.748 V | 1.839 V | 1.95 V |
+| power-up, ramp start to READY | 1.2436 us | 1.2437 us | 1.2435 us | 1.2435 us | 1.2436 us | 5 us |
+| standby: lowest half | 1.608 V | no figure (1.563 V, run sb9_ss) | 1.681 V | no figure | 1.728 V | 1.3 V |
+| standby: highest half | 1.692 V | (1.572 V, run sb9_ss) | 1.784 V | | 1.737 V | 1.95 V |
+| standby: stack current | | | 0.151 uA | | 0.235 uA | 2 uA at ff |
+
+Open, on `signoff/pending`: standby at ss and sf timed out in run ci16 (the ss figure in brackets
+is from the bench with its drift test mended, run sb9_ss, `signoff sim`).
 
 ## Model figures
 
@@ -104,19 +115,21 @@ installed on this machine; the next issue's curves).
 
 ## Curves
 
-Made by `tools/plots.py` (`make plots`; generated files, committed with their generator) from this
-landing's typical-corner runs, schematic; the wake and midrail curves come from the benches'
-earlier forms (pattern with every word read after the inverse write, 1.81 us; midrail 2.0 us after
-wake), as the README's results mark them:
+Made by `tools/plots.py` (`make plots PLOT_ROOT=build/signoff/dilstacksram RUN=ci16`; generated
+files, committed with their generator) from the typical-corner runs of the clean-clone CI run
+ci16, schematic with the extracted slice; each names its run in its title:
 
 - `img/wake.png`: the pattern bench's second wake, with the top half low: standby, SLEEP falling,
   READY, the first reads at Q, and VMID from the top-low edge toward VSTACK/2.
+- `img/access.png`: the pattern bench's read access of every bit that moves Q on each word's first
+  read after wake (248 of the 256: word 0's zeros leave Q at 0 after FORCE), by half.
 - `img/midrail.png`: the midrail bench: VMID's deviation from VSTACK/2 and the stack current,
   reads and writes alternating with the cells flipping, from the standby point to the end.
-- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, VMID, READY, Q0 (run pu_tt, with the
-  split decap three to one and the power-up force).
+- `img/powerup.png`: the powerup bench: VSTACK's 1 us ramp, both halves' voltages against 1.95 V,
+  READY and Q0.
 
 ![wake](img/wake.png)
+![access](img/access.png)
 ![midrail](img/midrail.png)
 ![powerup](img/powerup.png)
 
