@@ -78,10 +78,12 @@ stack-ratio: all
 # the plots need matplotlib, which nothing else here uses
 HAVE_MPL = @python3 -c 'import matplotlib' 2>/dev/null || { echo "make $@ needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
 
-# The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model.
+# The model's curves (doc/img/access_spread.png, midrail_1m.png) from the parameters of make model,
+# or of another run's model folder (MODEL_RUN=build/signoff/dilstacksram/spec/model/tt RUN=name).
+MODEL_RUN ?= build/signoff/s_model/spec/model/tt
 model-plots:
 	$(HAVE_MPL)
-	python3 tools/model_plots.py build/signoff/s_model/spec/model/tt
+	RUN=$(RUN) python3 tools/model_plots.py $(MODEL_RUN)
 
 # The datasheet's curves (doc/img/*.png) from typical-corner runs: build/signoff/s_BENCH (make sim,
 # and signoff sim ... powerup/midrail --corner tt --out build/signoff/s_BENCH), or one signoff run's

@@ -110,7 +110,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - CI cost 349 CPU-minutes and 78 minutes on 8 cores.
      - Not met. The preamble of pattern and midrail is cut from 74 to 14 cycles and fault_circuit runs standby at ff in place of pattern at tt (R12); looser time-step control (trtol 20 and 40) read bits wrong and was not taken (design failures, "Looser time-step control read bits wrong"); standby, powerup and the model's decks reach their operating points without the harness's 1,000 Newton iterations, the model's decks step at 0.2 ns in place of 50 ps, and malloc uses transparent huge pages (design failures, "The operating point spent most of its time on the VMID .ic", "The model's block decks ran at a 50 ps step", "CI over its budget").
      - the clean-clone CI run
-     - Not met: run ci11 took 95 minutes and 425 CPU-minutes (run ci6 97 minutes and 460, run ci9 101 and 451); the runs that the locked rows need take over 300 CPU-minutes at the kit's cost per device (design failures, "CI over its budget"; pending: ci_budget).
+     - Not met: run ci16 took 6,264 s (104 minutes) and 484 CPU-minutes (28,920 s user and 108 s system) (run ci14 85 minutes and 394, run ci11 95 and 425, run ci6 97 and 460); the runs that the locked rows need take over 300 CPU-minutes at the kit's cost per device (design failures, "CI over its budget"; design review M7; pending: ci_budget).
    * - L5
      - The standby bench held only the checkerboard.
      - The three patterns run at ff; the bench holds the worst (all zeros, the lowest half).
@@ -175,7 +175,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The top half's pon lives in one capacitor-coupled keeper set by its edges and never refreshed in READY.
      - The latch of V2, set again at every CLK rise in READY, so that a lost state comes back within a cycle; the bottom half's static shifter follows pon at any time. The wake controller's fall-launched registers are reset by RST_N while CLK is low, so they take RESET's values with no CLK edge (design notes, "Wake controller").
      - pon_upset; powerup_ponhi and powerup_ponlo; pon_cross at every corner; the controller bench's pon upset case and its outputs under reset before any CLK edge (make ctrl-sim). A core-rail dip in READY is not run.
-     - As V2. make ctrl-sim and ctrl-sim-verilator: 0 failures; make ctrl-flow: setup slack 2.230 ns, hold 0.100 ns, 0 route violations.
+     - As V2. Run ci16 (clean-clone CI, with the latch): pattern 0 bits wrong and powerup's first write and read right at every corner, midrail 0.748-1.340 % with 0 bits wrong; the stack current at tt 98.00 uA against 94.51 uA in run ci13. make ctrl-sim and ctrl-sim-verilator: 0 failures; make ctrl-flow: setup slack 2.230 ns, hold 0.100 ns, 0 route violations.
    * - M4
      - During the 1 us power-up ramp a half reaches 2.05 V at tt and 2.37 V at fs.
      - Two causes (design failures, "A half above 1.95 V during the power-up ramp"): the 79 shifters hang about 9.8 pF of MIM from VMID onto core-rail nodes, bottom decap to a VSTACK ramp, so ``dss_decap`` is split three to one (six plates and fifteen gates across the top half, two and five across the bottom; the same area and total); and at 85 C the bottom half's up-shifter keepers, which power up off their rest, leak through their low-Vt pull-ups, so ``dss_pufrc`` forces the half-facing inputs in each power-up SETTLE cycle (design notes, "Split decoupling and power-up").
@@ -195,7 +195,7 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - CI costs 425 CPU-minutes; on a 2-core machine it would not land.
      - Not met. A pattern cycle's time points are the circuit's own: 124 accepted points in a 20 ns cycle at tt, 105 of them in the 8 ns after the two clock edges, 0.28 rejected points for each accepted one and 5.2 Newton iterations a point, 79 % of the time in the devices' load; about three steps a cycle start after a breakpoint, at the pins' edges that start that activity and, in a third of the cycles, at the controller's outputs (design notes, "Time-step control"). Gear takes 40 % more iterations, and looser tolerances read bits wrong (design failures). signoff runs the benches in the order of the specification's rows (a three-bench configuration run at -j 1 ran them in row order, whatever the order or the minutes of its benches), so the project cannot put the longest runs first. Every macro run prints ngspice's statistics (rusage all) for this table.
      - the clean-clone run's wall and CPU time; CPU-minutes per simulated microsecond of each macro run
-     - Run ci16 (commit e5e8615): WALL s wall and CPU CPU-minutes (run ci14: 5,125 s and 394). Per simulated microsecond, one run each (ci16 against ci11): pattern 16.1 against 16.3 at tt and 19.7 against 20.9 at sf; midrail 17.4 against 18.1 at tt and 19.9 against 25.2 at sf; powerup 9.7 against 6.3 at tt, where the 0.25 ns largest step sets most of the ramp's points. The figures moved with the step control of M5 and the logic blocks' loads, not with a cut (the README's results); pending ci_budget.
+     - Run ci16 (commit e5e8615): 6,264 s (104 minutes) wall and 484 CPU-minutes (28,920 s user and 108 s system) (run ci14: 5,125 s and 394). Per simulated microsecond, one run each (ci16 against ci11): pattern 16.1 against 16.3 at tt and 19.7 against 20.9 at sf; midrail 17.4 against 18.1 at tt and 19.9 against 25.2 at sf; powerup 9.7 against 6.3 at tt, where the 0.25 ns largest step sets most of the ramp's points. The figures moved with the step control of M5 and the logic blocks' loads, not with a cut (the README's results); pending ci_budget.
    * - M8
      - The project's own measurements have no test.
      - Tests with known answers (``tests/post``, ``tests/model``): synthetic waveform files in the benches' wrdata format give each figure of the macro post (access by bit and its worst bit in both orders, the last crossing after a glitch, wake of each half in both orders, bit errors of each wake and at part levels, VMID's deviation and its sign, the highest half either way, the stack current, READY and its time at power-up, the holds and the co-simulation check); the model's fits run on block runs' figures (charges and their slopes with VMID, capacitances, offsets and latch, access by bit) and its equations on set parameters (the mid-rail's settling point and sign, flips, the stacks). A missing, empty, cut or garbled waveform file, or one with a value that is not a number or time running back, fails the post: the last two passed before and now fail.

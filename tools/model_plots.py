@@ -33,7 +33,8 @@ def main():
     ax.hist([t * 1e9 for t in spread["times"]], bins=40, color="0.3")
     ax.set_xlabel("read access, CLK to Q (ns)")
     ax.set_ylabel("bits")
-    ax.set_title("model, tt: access of the 256 bits with the kit's mismatch", fontsize=9)
+    ax.set_title("model, tt: access of the 256 bits with the kit's mismatch"
+                 + (f" (run {os.environ['RUN']})" if os.environ.get("RUN") else ""), fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "access_spread.png"), dpi=90)
 
@@ -45,7 +46,8 @@ def main():
             [100 * (v - half) / half for v in walk["trace"]], color="0.2", lw=0.6)
     ax.set_xlabel("random reads and writes (thousands)")
     ax.set_ylabel("VMID off VSTACK/2 (%)")
-    ax.set_title("model, tt: mid-rail over a million random accesses", fontsize=9)
+    ax.set_title("model, tt: mid-rail over a million random accesses"
+                 + (f" (run {os.environ['RUN']})" if os.environ.get("RUN") else ""), fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "midrail_1m.png"), dpi=90)
 

@@ -142,9 +142,10 @@ slack 2.077 ns, hold slack 0.095 ns, 0 route violations (run ci13).
 
 The planted circuit fault `fault_circuit` (tests/faults/dss_pgate_short_l.patch: each half's
 standby header drawn at L 0.15 in place of 0.2) is aimed at standby at ff (design review R12). It
-is not caught in run ci13, nor with the bench's present search (run sbn_fault_ff): with it the
-standby bench's operating point at its balance fails at ff and the run gives no figure (pending;
-2.852 uA against 0.908 uA before the redraw, run f_sb_ff).
+is caught in run ci16: standby_current at ff 2.095 uA with it against 0.151 uA without (2 uA),
+its balance 1.731 V settled at gmin 1e-14 (in runs ci13 and ci14 its operating point at the
+balance failed and gave no figure). In run ci16 the planted fault `fault_circuit_model` could not
+be judged: model_access had no value without it (the model's run at tt killed for memory, above).
 The earlier candidate tests/faults/sa_strobe_saen.patch (sense amplifiers strobed by saen) is not
 caught: pattern at tt read 0 bits wrong with it (run flt, before the redraw); it stays on the
 pending list as a miss.
@@ -255,6 +256,7 @@ draws 166.90 and 167.25 uA (VMID's mean 1.6415 V stacked).
 
 | clean-clone `.ci/run` | commit | wall | CPU (user and system) | dilstacksram | dss_slice |
 |---|---|---|---|---|---|
+| run ci16 | e5e8615 | 6,264 s (104 min) | 484 min | **SIGNOFF FAIL** (standby_half at ss and sf; model_access and fault_circuit_model, see below) | **SIGNOFF PASS** |
 | run ci14 | eed3c5d | 5,125 s (85 min) | 394 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
 | run ci13 | 5f063af | 5,607 s (93 min) | 431 min | **SIGNOFF FAIL** (pattern at ff and fs, standby_half at ss and sf, fault_circuit; now on the pending list) | **SIGNOFF PASS** |
 | run ci11 | 970ac08 | 5,715 s (95 min) | 425 min | **SIGNOFF OPEN** | **SIGNOFF PASS** |
@@ -265,21 +267,32 @@ Each ran with an empty HOME on 8 cores, five simulations at a time. The budget i
 wall time and 200 CPU-minutes; neither is met (pending: ci_budget). The macro benches hold nearly
 all of it, and the kit's cost per device puts the runs that the locked rows need above 300
 CPU-minutes (design failures, "CI over its budget"). The time limits are 80 minutes for pattern
-and midrail, 10 for standby (its runs take 2-5 minutes; a failed operating point ends the run),
-30 for the model bench, and 25 for powerup.
+and midrail, 15 for standby, 30 for the model bench and 40 for powerup.
 
-Each macro run in run ci11, before the redraw (one ngspice thread, five runs sharing the 8 cores), with minutes per
-simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us; standby is mostly
-operating points and 0.2 us of transient; the model bench's CPU is its ngspice runs'):
+Run ci16 is not a clean verdict on model_access: its model bench at tt had its core deck killed
+by the kernel's out-of-memory killer (ngspice exit -9) when a standby run outside CI (run sb9_ss)
+was started on the same machine beside CI's five simulations; model_access was met in runs ci13
+and ci14 (1.84 %), and the model's figures at the other corners came out (mid-rail over a million
+accesses 1.391 % at ss and 1.617 % at ff, for instance). Its standby runs at ss and sf timed out
+(results above, pending).
+
+Each macro run in run ci16 (one ngspice thread, five runs sharing the 8 cores): CPU minutes, per
+simulated microsecond (pattern 1.34 us, midrail 1.74 us, powerup 1.39 us), accepted and rejected
+time points, and Newton iterations, from ngspice's own statistics; standby is mostly operating
+points and 0.2 us of transient (wall minutes); the model bench's CPU is its ngspice runs':
 
 | bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| pattern | 21.9 min (16.3/us) | 22.6 min (16.9/us) | 21.0 min (15.7/us) | 28.1 min (20.9/us) | 19.6 min (14.6/us) |
-| midrail | 31.5 min (18.1/us) | 35.7 min (20.5/us) | 33.2 min (19.1/us) | 43.9 min (25.2/us) | 30.3 min (17.4/us) |
-| powerup | 8.7 min (6.3/us) | 8.2 min (5.9/us) | 7.8 min (5.6/us) | 10.1 min (7.3/us) | 7.3 min (5.2/us) |
-| standby | 2.5 min | 2.5 min | 3.6 min | 3.8 min | 1.9 min |
-| pattern_mc, samples 1-3 | 21.4, 21.0, 23.1 min | | | | |
-| model (its ngspice runs) | 5.9 min | 6.5 min | 5.4 min | 6.9 min | 4.1 min |
+| pattern | 21.6 min (16.1/us), 10,204 / 2,331, 58,708 | 22.1 min (16.5/us), 9,947 / 2,434, 60,081 | 20.9 min (15.6/us), 10,117 / 2,219, 56,731 | 26.4 min (19.7/us), 10,712 / 2,721, 71,000 | 19.1 min (14.3/us), 9,518 / 1,913, 52,187 |
+| midrail | 30.3 min (17.4/us), 13,960 / 3,402, 82,932 | 30.1 min (17.3/us), 13,409 / 3,356, 82,853 | 28.6 min (16.4/us), 13,552 / 3,082, 78,210 | 34.6 min (19.9/us), 14,308 / 3,633, 94,599 | 26.9 min (15.5/us), 13,148 / 2,774, 73,736 |
+| powerup | 13.5 min (9.7/us), 7,722 / 1,137, 36,620 | 13.6 min (9.8/us), 7,468 / 1,071, 36,871 | 13.7 min (9.8/us), 7,888 / 1,131, 37,235 | 15.0 min (10.8/us), 7,875 / 1,119, 40,118 | 12.7 min (9.2/us), 7,496 / 967, 34,032 |
+| standby (wall) | 3.5 min | timed out | 2.6 min | timed out | 2.6 min |
+| pattern_mc, samples 1-3 | 22.6, 22.7, 22.7 min | | | | |
+| model (its ngspice runs) | killed | 6.6 min | 5.6 min | 7.6 min | 5.1 min |
+
+Against run ci11 (1 ns largest step, logic blocks unloaded): pattern 16.3/us at tt and 20.9/us at
+sf, midrail 18.1 and 25.2, powerup 6.3 and 7.3. The 0.25 ns cap costs little where the circuit is
+active and most where it is not: powerup's ramp and settling take a point every 0.25 ns.
 
 ## Set-up
 

@@ -154,7 +154,11 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
   per Newton iteration (run chain), 4.3 GB a macro bench, about 18 CPU-minutes per simulated
   microsecond at tt and 24 at sf (run T0). The locked rows need over 300 CPU-minutes. Looser
   tolerances changed the work by under 2 %; bypass saves 11 % and stays off; malloc on transparent
-  huge pages saves 8 % and is on. Open (pending: ci_budget).
+  huge pages saves 8 % and is on. A pattern cycle's points are the circuit's own (run st_tt_1n:
+  124 a cycle, 105 of them in the 8 ns after the two edges; design notes, "Time-step control"), so
+  no breakpoint or edge was cut; Gear took 40 % more iterations (run st_tt_gear). signoff runs the
+  benches in the specification's row order, so the longest cannot be put first. Run ci16: 6,264 s (104 minutes) and
+  484 CPU-minutes (28,920 s user and 108 s system). Open (pending: ci_budget).
 - **The model's block decks ran at a 50 ps step.** At the benches' 1 ns step the charges per access
   moved by up to 26 % (run model_tt2). Fix: 0.2 ns, within 1.1 % on reads and 10 % on writes of the
   50 ps run; access error 1.81 % against 1.66 % (run model_tt3).
