@@ -192,11 +192,8 @@ def standby(n=10):
 PU_W0, PU_W15 = 0xA5C3, 0x5A3C     # complementary words, at addresses differing in every bit
 
 
-def powerup(n_ready=64):
-    """Cold power-up (design review R6): VSTACK ramps over 1 us from the bench's start, RST_N is
-    released at the ramp's start, CLK runs at 50 MHz throughout. SETTLE counts 60 cycles, then
-    FORCE; READY rises a cycle before the first accepted edge. From cycle n_ready on: write words
-    0 and 15 with complementary data, read both."""
+def powerup_start(n_ready):
+    """RST_N low for the first cycle, idle to cycle n_ready, then words 0 and 15 written."""
     s = Seq()
     s.reads = []
     s.cycle(**idle(RST_N=0))
@@ -205,6 +202,15 @@ def powerup(n_ready=64):
     s.mark("first_access")
     write(s, 0, PU_W0)
     write(s, 15, PU_W15)
+    return s
+
+
+def powerup(n_ready=64):
+    """Cold power-up (design review R6): VSTACK ramps over 1 us from the bench's start, RST_N is
+    released at the ramp's start, CLK runs at 50 MHz throughout. SETTLE counts 60 cycles, then
+    FORCE; READY rises a cycle before the first accepted edge. From cycle n_ready on: write words
+    0 and 15 with complementary data, read both."""
+    s = powerup_start(n_ready)
     read(s, 0, PU_W0)
     read(s, 15, PU_W15)
     s.cycle(**idle())
@@ -219,14 +225,7 @@ def pon_upset(n_ready=64):
     """The top half's pon upset in READY (design review M3, V2): powerup's start, words 0 and 15
     written, then a current pulse into the node that holds the top half's pon, in CLK's low half
     of an idle cycle; an idle cycle, words 0 and 15 read, written with their inverses, read."""
-    s = Seq()
-    s.reads = []
-    s.cycle(**idle(RST_N=0))
-    for k in range(1, n_ready):
-        s.cycle(**idle())
-    s.mark("first_access")
-    write(s, 0, PU_W0)
-    write(s, 15, PU_W15)
+    s = powerup_start(n_ready)
     s.mark("upset")
     s.cycle(**idle())
     s.cycle(**idle())
