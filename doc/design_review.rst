@@ -200,4 +200,4 @@ schematic unless a row names the extracted slice; the corner figures are in the 
      - The project's own measurements have no test.
      - Tests with known answers (``tests/post``, ``tests/model``): synthetic waveform files in the benches' wrdata format give each figure of the macro post (access by bit and its worst bit in both orders, the last crossing after a glitch, wake of each half in both orders, bit errors of each wake and at part levels, VMID's deviation and its sign, the highest half either way, the stack current, READY and its time at power-up, the holds and the co-simulation check); the model's fits run on block runs' figures (charges and their slopes with VMID, capacitances, offsets and latch, access by bit) and its equations on set parameters (the mid-rail's settling point and sign, flips, the stacks). A missing, empty, cut or garbled waveform file, or one with a value that is not a number or time running back, fails the post: the last two passed before and now fail.
      - make unit (python3 -m unittest; make test runs it before signoff)
-     - 55 tests pass in about 7 s (36 of the post, 19 of the model). Of 45 changes planted one at a time in the post (19) and the model (26) and not kept (factors of two, swapped edges, halves or orders, signs, moved sampling points and thresholds), each fails a test but two that change no figure (bit 8's half in the model's general path, where bit 8 has its own; the strobe's time, which is 0). Not covered: the standby bench's figures, which its deck prints itself, and r9's post.
+     - 57 tests pass in about 7 s (38 of the post, the standby gates' figures included, 19 of the model). Of 45 changes planted one at a time in the post (19) and the model (26) and not kept (factors of two, swapped edges, halves or orders, signs, moved sampling points and thresholds), each fails a test but two that change no figure (bit 8's half in the model's general path, where bit 8 has its own; the strobe's time, which is 0). Not covered: the standby bench's figures, which its deck prints itself, and r9's post.
