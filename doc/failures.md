@@ -230,4 +230,6 @@ Each failure met: what was seen, its cause, its fix or that it is open, and the 
   not established; in run ci14, before the pon latch, the split decap and the power-up force, both
   corners settled. Fix at ss: the drift test as the bench's rule says (gmin's own current, the
   change over nine, under a tenth of the leakage); standby at ss settles at gmin 1e-15, lowest half
-  1.563 V (run sb9_ss). Open at sf (pending: dilstacksram:spec:standby_half).
+  1.563 V (run sb9_ss), and tt, ff and fs give run ci16's figures (runs sb9_tt, sb9_ff, sb9_fs).
+  Open at sf: alone on the machine its operating point at gmin 1e-13 still timed out (run sb9_sf)
+  (pending: dilstacksram:spec:standby_half).
