@@ -117,7 +117,11 @@ At ss and sf the run timed out at 15 minutes (design failures, "The standby benc
 the pon latch"): at ss the stack current moved by 24 % between gmin 1e-14 and 1e-15 (0.113 and
 0.091 nA), over the loop's 10 %, so the loop went on to gmin 1e-16, whose operating point no
 method reached; at sf the first operating point after the balance (gmin 1e-13, at 1.582 V) fell
-to ngspice's transient fallback again and again. In run ci14 both settled (1.5623 and 1.5666 V).
+to ngspice's transient fallback again and again. In run ci14 both settled (1.5623 and 1.5666 V). With
+the loop's drift test as its rule says (gmin's own current, the step's change over nine, under a
+tenth of the leakage; after run ci16, `signoff sim` of each corner): ss settles at gmin 1e-15,
+lowest half 1.563 V and highest 1.572 V (run sb9_ss), tt, ff and fs give the figures above (runs
+sb9_tt, sb9_ff, sb9_fs), and sf still times out at gmin 1e-13 (run sb9_sf).
 At tt, ff and fs the balance lies 7, 23 and 35 mV higher than in run ci14; with the split decap
 and the power-up force alone it had not moved (runs sb_ff, sb_fs), and the pon latch with its two
 shifters was not run apart from the rest.
