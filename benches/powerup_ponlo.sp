@@ -17,10 +17,10 @@ shold_ponl xdut.xcore.xut_ponl.qb VSTACK ponhold 0 swhold_op
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 1n 1.39u
+tran 1n 1.39u 0 0.25n
 meas tran vm0 find v(VMID) at=0
 echo "start_vmid_v = $&vm0"
-rusage totaltime
+rusage all
 wrdata powerup.dat v(CLK) v(SLEEP) v(READY) v(VMID) v(VSTACK) v(VCORE) i(vstk)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13)
 + v(Q14) v(Q15) v(xdut.xcore.pont)

@@ -419,7 +419,8 @@ every word) and its closing write and read of the checkerboard.
 
 ## Time-step control
 
-Every macro bench (pattern, midrail, powerup, r9, and standby's free run) runs ngspice's transient
+Every macro bench (pattern, midrail, powerup, r9, standby's free run, and the design-time pon_upset,
+powerup_ponhi and powerup_ponlo) runs ngspice's transient
 with trtol 7 (restored after XSPICE lowers it to 1), reltol 1e-3, chgtol 10 fC, device bypass off,
 and a largest step of 0.25 ns, the fourth argument of its `tran`. The cap is there because the
 truncation-error check weighs charge against chgtol, and a cell or keeper node holds a few fC:
