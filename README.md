@@ -161,7 +161,7 @@ benches on the schematic and the slice on its extraction (runs xc_*, the dilstac
 document).
 
 The top half's pon latch (design-time configuration `benches/upset.toml`, tt, schematic with the
-extracted slice, before the split decap and the power-up force): 300 fC into the latch in READY
+extracted slice, before the split decap, the power-up force and the 0.25 ns step): 300 fC into the latch in READY
 flips it and it is back 9.171 ns later, every word read right (run up2; the former keeper stayed
 low and the top half's byte read 00, run up0); powerup with the latch held high and held low
 through half the ramp reaches READY at 1.2435 us and reads right (runs puhi, pulo); the transport
